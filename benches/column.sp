@@ -1,0 +1,140 @@
+Clema column: the sequencer writes a 16-code frame into the column, then every cell is read
+
+.include spice/clema_column.spice
+.include spice/clema_trim.spice
+.include benches/drivers.spice
+
+* SUPPLY, REFERENCE AND TRIM
+Vdd vdd 0 {vdd}
+Iref iref 0 10u
+Vtrim trim 0 {trim_v}
+
+* CLOCK, RESET AND START
+Vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+Rclk clk_source clk 50
+Vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
+Rreset reset_source rst_n 50
+Vstart start_source 0 pwl(0 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0)
+Rstart start_source start 50
+
+* INPUT BRIDGE
+Ainput [start rst_n clk] [start_d rst_n_d clk_d] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* SEQUENCER
+Acolumn [start_d rst_n_d clk_d]
++ [ busy_d code_ready_d wle15_d wle14_d wle13_d wle12_d wle11_d wle10_d wle9_d wle8_d wle7_d wle6_d
++ wle5_d wle4_d wle3_d wle2_d wle1_d wle0_d th30_d th29_d th28_d th27_d th26_d th25_d th24_d th23_d
++ th22_d th21_d th20_d th19_d th18_d th17_d th16_d th15_d th14_d th13_d th12_d th11_d th10_d th9_d
++ th8_d th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d ] column
+.model column d_cosim simulation="ivlng" delay=50p
++ sim_args=["$ROOT/build/cosim/clema_column_source.vvp"]
+
+* OUTPUT BRIDGE
+Aoutput
++ [ busy_d code_ready_d wle15_d wle14_d wle13_d wle12_d wle11_d wle10_d wle9_d wle8_d wle7_d wle6_d
++ wle5_d wle4_d wle3_d wle2_d wle1_d wle0_d th30_d th29_d th28_d th27_d th26_d th25_d th24_d th23_d
++ th22_d th21_d th20_d th19_d th18_d th17_d th16_d th15_d th14_d th13_d th12_d th11_d th10_d th9_d
++ th8_d th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d ]
++ [ busy_b code_ready_b wle15_b wle14_b wle13_b wle12_b wle11_b wle10_b wle9_b wle8_b wle7_b wle6_b
++ wle5_b wle4_b wle3_b wle2_b wle1_b wle0_b th30_b th29_b th28_b th27_b th26_b th25_b th24_b th23_b
++ th22_b th21_b th20_b th19_b th18_b th17_b th16_b th15_b th14_b th13_b th12_b th11_b th10_b th9_b
++ th8_b th7_b th6_b th5_b th4_b th3_b th2_b th1_b th0_b ] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1f t_rise=100p t_fall=100p
+
+* KIT BUFFERS AND COLUMN
+Xdrivers vdd 0 th0_b th1_b th2_b th3_b th4_b th5_b th6_b th7_b th8_b th9_b th10_b th11_b th12_b th13_b th14_b th15_b th16_b th17_b th18_b th19_b th20_b th21_b th22_b th23_b th24_b th25_b th26_b th27_b th28_b th29_b th30_b
++ wle0_b wle1_b wle2_b wle3_b wle4_b wle5_b wle6_b wle7_b wle8_b wle9_b wle10_b wle11_b wle12_b wle13_b wle14_b wle15_b
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bench_drivers
+Xcolumn vdd 0 iref trim th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bl mir0 mir1 mir2 mir3 mir4 mir5 mir6 mir7 mir8 mir9 mir10 mir11 mir12 mir13 mir14 mir15 clema_column
+
+* MIRROR ELECTRODES
+Cmir0 mir0 0 20f
+Cmir1 mir1 0 20f
+Cmir2 mir2 0 20f
+Cmir3 mir3 0 20f
+Cmir4 mir4 0 20f
+Cmir5 mir5 0 20f
+Cmir6 mir6 0 20f
+Cmir7 mir7 0 20f
+Cmir8 mir8 0 20f
+Cmir9 mir9 0 20f
+Cmir10 mir10 0 20f
+Cmir11 mir11 0 20f
+Cmir12 mir12 0 20f
+Cmir13 mir13 0 20f
+Cmir14 mir14 0 20f
+Cmir15 mir15 0 20f
+
+.control
+set num_threads=1
+tran 50p 450n
+
+* FRAME READ
+* Slot k starts at the clock edge of 27.5 ns + k*25 ns. The frame ends at 427.5 ns.
+compose frame values 0 31 0 31 16 15 1 30 8 23 4 27 2 29 12 19
+let row = 0
+while row < 16
+  let code = frame[$&row]
+  meas tran stored find v(mir$&row) at=440n
+  echo "$&row $&code $&stored" >> frame.txt
+  let row = row + 1
+end
+
+* POWER
+meas tran supply avg i(vdd) from=27.5n to=427.5n
+let power = -supply*v(vdd)[0]*1e3
+echo "power_mw = $&power"
+
+* DEVICE STRESS
+* Worst |Vgs|, |Vgd| or |Vds| of every word-line driver and cell device over the frame.
+* Each pair below is two terminals of one device; the rails stand for VDD and VSS.
+let stress = 0
+let supply = v(vdd)
+set first_node = ".n1"
+set copy_node = ".n2"
+set far_end = "f"
+foreach section 1 2 3 4
+  foreach place 0 1 2 3
+    let index = 4*($section - 1) + $place
+    set row = "$&index"
+    let enable = v(wle$row)
+    let first = v(xcolumn.xdrv$row$first_node)
+    let copy = v(xcolumn.xdrv$row$copy_node)
+    let line = v(xcolumn.wl$row)
+    let lineb = v(xcolumn.wlb$row)
+    let far = v(xcolumn.wl$row$far_end)
+    let farb = v(xcolumn.wlb$row$far_end)
+    let cell = v(mir$row)
+    let bit = v(xcolumn.bl$section)
+    let stress = max(stress, vecmax(abs(enable)))
+    let stress = max(stress, vecmax(abs(supply - enable)))
+    let stress = max(stress, vecmax(abs(enable - first)))
+    let stress = max(stress, vecmax(abs(first)))
+    let stress = max(stress, vecmax(abs(supply - first)))
+    let stress = max(stress, vecmax(abs(first - line)))
+    let stress = max(stress, vecmax(abs(line)))
+    let stress = max(stress, vecmax(abs(supply - line)))
+    let stress = max(stress, vecmax(abs(enable - copy)))
+    let stress = max(stress, vecmax(abs(supply - copy)))
+    let stress = max(stress, vecmax(abs(copy)))
+    let stress = max(stress, vecmax(abs(copy - lineb)))
+    let stress = max(stress, vecmax(abs(lineb)))
+    let stress = max(stress, vecmax(abs(supply - lineb)))
+    let stress = max(stress, vecmax(abs(far - bit)))
+    let stress = max(stress, vecmax(abs(far - cell)))
+    let stress = max(stress, vecmax(abs(farb - bit)))
+    let stress = max(stress, vecmax(abs(farb - cell)))
+    let stress = max(stress, vecmax(abs(bit - cell)))
+    let stress = max(stress, vecmax(abs(supply - cell)))
+    let stress = max(stress, vecmax(abs(cell)))
+    let stress = max(stress, vecmax(abs(supply - bit)))
+    let stress = max(stress, vecmax(abs(bit)))
+  end
+end
+echo "stress_v = $&stress"
+.endc
+.end

@@ -1,0 +1,100 @@
+Clema hold: far cell drift after 15 full-scale writes on its bit line and 100 us of hold
+
+.include spice/clema_column.spice
+.include spice/clema_trim.spice
+.include benches/drivers.spice
+
+* SUPPLY, REFERENCE AND TRIM
+Vdd vdd 0 {vdd}
+Iref iref 0 10u
+Vtrim trim 0 {trim_v}
+
+* Leakage is judged in pA, so gmin is cut from its default 1e-12 S, which alone would
+* leak about 1.6 pA from the stored node through its junctions.
+.option gmin=1e-15
+
+* WRITE PATTERN
+* Slot 0 writes the far cell with full scale (high = 1) or zero (high = 0). Slots 1 to 15
+* write the other cells with alternating full-scale codes, the first one opposite, so the
+* bit line rests at the opposite full scale for the whole hold.
+.param slot=25n first=20n high=1
+Vpattern pattern 0 pwl(0 {vdd*high}
++ {first + 1*slot} {vdd*high} {first + 1*slot + 100p} {vdd*(1-high)}
++ {first + 2*slot} {vdd*(1-high)} {first + 2*slot + 100p} {vdd*high}
++ {first + 3*slot} {vdd*high} {first + 3*slot + 100p} {vdd*(1-high)}
++ {first + 4*slot} {vdd*(1-high)} {first + 4*slot + 100p} {vdd*high}
++ {first + 5*slot} {vdd*high} {first + 5*slot + 100p} {vdd*(1-high)}
++ {first + 6*slot} {vdd*(1-high)} {first + 6*slot + 100p} {vdd*high}
++ {first + 7*slot} {vdd*high} {first + 7*slot + 100p} {vdd*(1-high)}
++ {first + 8*slot} {vdd*(1-high)} {first + 8*slot + 100p} {vdd*high}
++ {first + 9*slot} {vdd*high} {first + 9*slot + 100p} {vdd*(1-high)}
++ {first + 10*slot} {vdd*(1-high)} {first + 10*slot + 100p} {vdd*high}
++ {first + 11*slot} {vdd*high} {first + 11*slot + 100p} {vdd*(1-high)}
++ {first + 12*slot} {vdd*(1-high)} {first + 12*slot + 100p} {vdd*high}
++ {first + 13*slot} {vdd*high} {first + 13*slot + 100p} {vdd*(1-high)}
++ {first + 14*slot} {vdd*(1-high)} {first + 14*slot + 100p} {vdd*high}
++ {first + 15*slot} {vdd*high} {first + 15*slot + 100p} {vdd*(1-high)})
+
+* WORD LINES
+* The far cell opens in slot 0 and cell k in slot k + 1. The sequencer clock stops after
+* slot 15, so the hold takes long time steps.
+Vwin15 win15 0 pulse(0 {vdd} {first} 100p 100p 19.9n 1)
+Vwin0 win0 0 pulse(0 {vdd} {first + 1*slot} 100p 100p 19.9n 1)
+Vwin1 win1 0 pulse(0 {vdd} {first + 2*slot} 100p 100p 19.9n 1)
+Vwin2 win2 0 pulse(0 {vdd} {first + 3*slot} 100p 100p 19.9n 1)
+Vwin3 win3 0 pulse(0 {vdd} {first + 4*slot} 100p 100p 19.9n 1)
+Vwin4 win4 0 pulse(0 {vdd} {first + 5*slot} 100p 100p 19.9n 1)
+Vwin5 win5 0 pulse(0 {vdd} {first + 6*slot} 100p 100p 19.9n 1)
+Vwin6 win6 0 pulse(0 {vdd} {first + 7*slot} 100p 100p 19.9n 1)
+Vwin7 win7 0 pulse(0 {vdd} {first + 8*slot} 100p 100p 19.9n 1)
+Vwin8 win8 0 pulse(0 {vdd} {first + 9*slot} 100p 100p 19.9n 1)
+Vwin9 win9 0 pulse(0 {vdd} {first + 10*slot} 100p 100p 19.9n 1)
+Vwin10 win10 0 pulse(0 {vdd} {first + 11*slot} 100p 100p 19.9n 1)
+Vwin11 win11 0 pulse(0 {vdd} {first + 12*slot} 100p 100p 19.9n 1)
+Vwin12 win12 0 pulse(0 {vdd} {first + 13*slot} 100p 100p 19.9n 1)
+Vwin13 win13 0 pulse(0 {vdd} {first + 14*slot} 100p 100p 19.9n 1)
+Vwin14 win14 0 pulse(0 {vdd} {first + 15*slot} 100p 100p 19.9n 1)
+
+* COLUMN
+Xdrivers vdd 0 pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern
++ win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bench_drivers
+Xcolumn vdd 0 iref trim th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bl mir0 mir1 mir2 mir3 mir4 mir5 mir6 mir7 mir8 mir9 mir10 mir11 mir12 mir13 mir14 mir15 clema_column
+
+
+* MIRROR ELECTRODES
+Cmir0 mir0 0 20f
+Cmir1 mir1 0 20f
+Cmir2 mir2 0 20f
+Cmir3 mir3 0 20f
+Cmir4 mir4 0 20f
+Cmir5 mir5 0 20f
+Cmir6 mir6 0 20f
+Cmir7 mir7 0 20f
+Cmir8 mir8 0 20f
+Cmir9 mir9 0 20f
+Cmir10 mir10 0 20f
+Cmir11 mir11 0 20f
+Cmir12 mir12 0 20f
+Cmir13 mir13 0 20f
+Cmir14 mir14 0 20f
+Cmir15 mir15 0 20f
+
+.control
+set num_threads=1
+save v(mir15)
+let level = 1
+while level >= 0
+  alterparam high = $&level
+  reset
+  tran 5n 100.5u
+  meas tran written find v(mir15) at=44n
+  meas tran held find v(mir15) at=100.5u
+  let code = 31*level
+  echo "$&code $&written $&held" >> hold.txt
+  let level = level - 1
+end
+.endc
+.end

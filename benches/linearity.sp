@@ -1,0 +1,104 @@
+Clema linearity: the 32 codes written in turn into the far cell
+
+.include spice/clema_column.spice
+.include spice/clema_trim.spice
+.include benches/drivers.spice
+
+* SUPPLY, REFERENCE AND TRIM
+Vdd vdd 0 {vdd}
+Iref iref 0 10u
+Vtrim trim 0 {trim_v}
+
+* CODE RAMP
+* Code k is on the bit line during slot k, so thermometer line i rises at the start of slot i + 1.
+.param slot=25n first=20n
+Vin0 in0 0 pulse(0 {vdd} {first + 1*slot} 100p 100p 1 2)
+Vin1 in1 0 pulse(0 {vdd} {first + 2*slot} 100p 100p 1 2)
+Vin2 in2 0 pulse(0 {vdd} {first + 3*slot} 100p 100p 1 2)
+Vin3 in3 0 pulse(0 {vdd} {first + 4*slot} 100p 100p 1 2)
+Vin4 in4 0 pulse(0 {vdd} {first + 5*slot} 100p 100p 1 2)
+Vin5 in5 0 pulse(0 {vdd} {first + 6*slot} 100p 100p 1 2)
+Vin6 in6 0 pulse(0 {vdd} {first + 7*slot} 100p 100p 1 2)
+Vin7 in7 0 pulse(0 {vdd} {first + 8*slot} 100p 100p 1 2)
+Vin8 in8 0 pulse(0 {vdd} {first + 9*slot} 100p 100p 1 2)
+Vin9 in9 0 pulse(0 {vdd} {first + 10*slot} 100p 100p 1 2)
+Vin10 in10 0 pulse(0 {vdd} {first + 11*slot} 100p 100p 1 2)
+Vin11 in11 0 pulse(0 {vdd} {first + 12*slot} 100p 100p 1 2)
+Vin12 in12 0 pulse(0 {vdd} {first + 13*slot} 100p 100p 1 2)
+Vin13 in13 0 pulse(0 {vdd} {first + 14*slot} 100p 100p 1 2)
+Vin14 in14 0 pulse(0 {vdd} {first + 15*slot} 100p 100p 1 2)
+Vin15 in15 0 pulse(0 {vdd} {first + 16*slot} 100p 100p 1 2)
+Vin16 in16 0 pulse(0 {vdd} {first + 17*slot} 100p 100p 1 2)
+Vin17 in17 0 pulse(0 {vdd} {first + 18*slot} 100p 100p 1 2)
+Vin18 in18 0 pulse(0 {vdd} {first + 19*slot} 100p 100p 1 2)
+Vin19 in19 0 pulse(0 {vdd} {first + 20*slot} 100p 100p 1 2)
+Vin20 in20 0 pulse(0 {vdd} {first + 21*slot} 100p 100p 1 2)
+Vin21 in21 0 pulse(0 {vdd} {first + 22*slot} 100p 100p 1 2)
+Vin22 in22 0 pulse(0 {vdd} {first + 23*slot} 100p 100p 1 2)
+Vin23 in23 0 pulse(0 {vdd} {first + 24*slot} 100p 100p 1 2)
+Vin24 in24 0 pulse(0 {vdd} {first + 25*slot} 100p 100p 1 2)
+Vin25 in25 0 pulse(0 {vdd} {first + 26*slot} 100p 100p 1 2)
+Vin26 in26 0 pulse(0 {vdd} {first + 27*slot} 100p 100p 1 2)
+Vin27 in27 0 pulse(0 {vdd} {first + 28*slot} 100p 100p 1 2)
+Vin28 in28 0 pulse(0 {vdd} {first + 29*slot} 100p 100p 1 2)
+Vin29 in29 0 pulse(0 {vdd} {first + 30*slot} 100p 100p 1 2)
+Vin30 in30 0 pulse(0 {vdd} {first + 31*slot} 100p 100p 1 2)
+
+* FAR CELL OPEN FOR 20 NS OF EVERY SLOT
+Vwin15 win15 0 pulse(0 {vdd} {first} 100p 100p 19.9n {slot})
+Vwin0 win0 0 0
+Vwin1 win1 0 0
+Vwin2 win2 0 0
+Vwin3 win3 0 0
+Vwin4 win4 0 0
+Vwin5 win5 0 0
+Vwin6 win6 0 0
+Vwin7 win7 0 0
+Vwin8 win8 0 0
+Vwin9 win9 0 0
+Vwin10 win10 0 0
+Vwin11 win11 0 0
+Vwin12 win12 0 0
+Vwin13 win13 0 0
+Vwin14 win14 0 0
+
+* COLUMN
+Xdrivers vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 in30
++ win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bench_drivers
+Xcolumn vdd 0 iref trim th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
++ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bl mir0 mir1 mir2 mir3 mir4 mir5 mir6 mir7 mir8 mir9 mir10 mir11 mir12 mir13 mir14 mir15 clema_column
+
+
+* MIRROR ELECTRODES
+Cmir0 mir0 0 20f
+Cmir1 mir1 0 20f
+Cmir2 mir2 0 20f
+Cmir3 mir3 0 20f
+Cmir4 mir4 0 20f
+Cmir5 mir5 0 20f
+Cmir6 mir6 0 20f
+Cmir7 mir7 0 20f
+Cmir8 mir8 0 20f
+Cmir9 mir9 0 20f
+Cmir10 mir10 0 20f
+Cmir11 mir11 0 20f
+Cmir12 mir12 0 20f
+Cmir13 mir13 0 20f
+Cmir14 mir14 0 20f
+Cmir15 mir15 0 20f
+
+.control
+set num_threads=1
+save v(mir15)
+tran 100p 830n
+let code = 0
+while code < 32
+  let moment = 20e-9 + code*25e-9 + 24e-9
+  meas tran stored find v(mir15) at=$&moment
+  echo "$&code $&stored" >> levels.txt
+  let code = code + 1
+end
+.endc
+.end

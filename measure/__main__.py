@@ -1,0 +1,45 @@
+"""python3 -m measure KIND FILE: print the figures of one bench's data file as 'name = value'."""
+
+import argparse
+import sys
+
+from . import BadData, _rows, droop, frame_errors, linearity, read_levels, read_trace, settling
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    kinds.add_parser("levels", help="lines 'code volts' for codes 0 to 31").add_argument("file")
+    kinds.add_parser("frame", help="lines 'row code volts'").add_argument("file")
+    kinds.add_parser("hold", help="lines 'code written end' for codes 0 and 31").add_argument("file")
+    settle = kinds.add_parser("settle", help="wrdata columns 'time cell drive'")
+    settle.add_argument("file")
+    settle.add_argument("--level", type=float, required=True, help="drive threshold in V")
+    settle.add_argument("--window", type=float, required=True, help="seconds judged after each drive edge")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.kind == "levels":
+            inl, dnl, span = linearity(read_levels(args.file))
+            print(f"inl_lsb = {inl:.6g}\ndnl_lsb = {dnl:.6g}\nfull_scale_v = {span:.6g}")
+        elif args.kind == "frame":
+            cells = [(row[1], row[2]) for row in _rows(args.file, 3)]
+            print(f"frame_errors = {frame_errors(cells)}")
+        elif args.kind == "hold":
+            rows = {row[0]: row[1:] for row in _rows(args.file, 3)}
+            if sorted(rows) != [0, 31] or len(_rows(args.file, 3)) != 2:
+                raise BadData(f"{args.file}: needs one line for code 0 and one for code 31")
+            worst, step = droop(*rows[0], *rows[31])
+            print(f"droop_lsb = {worst:.6g}\nhold_lsb_mv = {step * 1e3:.6g}")
+        else:
+            time, cell, drive = read_trace(args.file)
+            worst, up, down, step = settling(time, cell, drive, args.level, args.window)
+            print(f"settle_ns = {worst * 1e9:.6g}\nsettle_up_ns = {up * 1e9:.6g}\nsettle_down_ns = {down * 1e9:.6g}\nsettle_lsb_mv = {step * 1e3:.6g}")
+    except BadData as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import measure
+from measure import BadData
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def ideal(step=0.03):
+    return [code * step for code in range(32)]
+
+
+def write_levels(path, levels):
+    path.write_text("".join(f"{code} {volts:.9g}\n" for code, volts in enumerate(levels)))
+    return path
+
+
+# LINEARITY
+
+def test_bow_gives_known_inl_and_dnl():
+    levels = [code * 0.03 + 2e-4 * code * (31 - code) for code in range(32)]
+    inl, dnl, span = measure.linearity(levels)
+    assert inl == pytest.approx(1.6, rel=1e-9)
+    assert dnl == pytest.approx(0.2, rel=1e-9)
+    assert span == pytest.approx(0.93)
+
+
+def test_offset_and_gain_are_not_inl():
+    levels = [0.1 + code * 0.027 for code in range(32)]
+    inl, dnl, span = measure.linearity(levels)
+    assert inl < 1e-9 and dnl < 1e-9
+    assert span == pytest.approx(0.837)
+
+
+@pytest.mark.parametrize("high, low", [(0.4, -0.3), (0.3, -0.4)])
+def test_worst_inl_in_both_orders(high, low):
+    levels = ideal()
+    levels[5] += high * 0.03
+    levels[20] += low * 0.03
+    inl, dnl, _ = measure.linearity(levels)
+    assert inl == pytest.approx(0.4)
+    assert dnl == pytest.approx(0.4)
+
+
+def test_inl_sign_is_kept_per_code():
+    levels = ideal()
+    levels[9] -= 0.012
+    inl, dnl = measure.endpoint_errors(levels)
+    assert inl[9] == pytest.approx(-0.4)
+    assert dnl[8] == pytest.approx(-0.4) and dnl[9] == pytest.approx(0.4)
+
+
+def test_falling_span_has_no_lsb():
+    with pytest.raises(BadData):
+        measure.linearity(list(reversed(ideal())))
+
+
+@pytest.mark.parametrize("name", ["levels_garbled.txt", "levels_unordered.txt", "levels_text.txt", "levels_short.txt", "absent.txt"])
+def test_bad_level_files_fail(name):
+    with pytest.raises(BadData):
+        measure.read_levels(CASES / name)
+
+
+def test_command_prints_figures(tmp_path):
+    path = write_levels(tmp_path / "levels.txt", [code * 0.03 + 2e-4 * code * (31 - code) for code in range(32)])
+    done = subprocess.run([sys.executable, "-m", "measure", "levels", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if line)
+    assert float(figures["inl_lsb"]) == pytest.approx(1.6, rel=1e-5)
+    assert float(figures["full_scale_v"]) == pytest.approx(0.93, rel=1e-5)
+
+
+def test_command_fails_on_garbled_file():
+    done = subprocess.run([sys.executable, "-m", "measure", "levels", str(CASES / "levels_text.txt")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "not numeric" in done.stderr
+
+
+# FRAME
+
+def frame(offsets):
+    codes = [0, 31, 0, 31, 16, 15, 1, 30, 8, 23, 4, 27, 2, 29, 12, 19]
+    return [(code, 0.01 + code * 0.03 + offsets.get(row, 0.0)) for row, code in enumerate(codes)]
+
+
+def test_frame_counts_cells_past_half_lsb():
+    assert measure.frame_errors(frame({})) == 0
+    assert measure.frame_errors(frame({4: 0.4 * 0.03, 5: -0.45 * 0.03})) == 0
+    assert measure.frame_errors(frame({4: 0.6 * 0.03, 9: -0.6 * 0.03})) == 2
+
+
+def test_frame_without_full_scale_fails():
+    rows = [(row[1], row[2]) for row in measure._rows(CASES / "frame_no_full_scale.txt", 3)]
+    with pytest.raises(BadData):
+        measure.frame_errors(rows)
+
+
+# SETTLING
+
+def exponential_steps(tau_up, tau_down, delay=0.0, up_at=20e-9, down_at=100e-9, top=0.93):
+    time = [index * 1e-11 for index in range(20001)]
+    drive = [1.8 if up_at <= moment < down_at else 0.0 for moment in time]
+    cell = []
+    for moment in time:
+        if moment < up_at + delay:
+            cell.append(0.0)
+        elif moment < down_at + delay:
+            cell.append(top * (1 - math.exp(-(moment - up_at - delay) / tau_up)))
+        else:
+            start = top * (1 - math.exp(-(down_at - up_at) / tau_up))
+            cell.append(start * math.exp(-(moment - down_at - delay) / tau_down))
+    return time, cell, drive
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(2e-9, 3e-9), (3e-9, 2e-9)])
+def test_settling_of_both_steps(tau_up, tau_down):
+    worst, up, down, step = measure.settling(*exponential_steps(tau_up, tau_down), level=0.9, window=60e-9)
+    assert step == pytest.approx(0.93 / 31, rel=1e-3)
+    assert up == pytest.approx(tau_up * math.log(62), rel=2e-3)
+    assert down == pytest.approx(tau_down * math.log(62), rel=2e-3)
+    assert worst == pytest.approx(3e-9 * math.log(62), rel=2e-3)
+
+
+def test_settling_counts_from_the_drive_edge():
+    _, up, _, _ = measure.settling(*exponential_steps(2e-9, 2e-9, delay=1e-9), level=0.9, window=60e-9)
+    assert up == pytest.approx(1e-9 + 2e-9 * math.log(62), rel=2e-3)
+
+
+def test_settling_window_past_the_trace_fails():
+    with pytest.raises(BadData):
+        measure.settling(*exponential_steps(2e-9, 2e-9), level=0.9, window=150e-9)
+
+
+def test_settling_needs_both_steps():
+    time, cell, drive = exponential_steps(2e-9, 2e-9, down_at=1.0)
+    with pytest.raises(BadData):
+        measure.settling(time, cell, drive, level=0.9, window=60e-9)
+
+
+def test_trace_with_time_going_back_fails(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("0 0 0\n1e-9 0.1 1.8\n0.5e-9 0.2 1.8\n")
+    with pytest.raises(BadData):
+        measure.read_trace(path)
+
+
+# HOLD
+
+@pytest.mark.parametrize("low_drift, high_drift", [(0.006, -0.010), (0.010, -0.006)])
+def test_droop_in_both_orders(low_drift, high_drift):
+    worst, step = measure.droop(0.0, low_drift, 0.93, 0.93 + high_drift)
+    assert step == pytest.approx(0.03)
+    assert worst == pytest.approx(1 / 3)
+
+
+def test_droop_lsb_follows_the_written_span():
+    worst, step = measure.droop(-0.01, -0.004, 0.806, 0.806)
+    assert step == pytest.approx(0.816 / 31)
+    assert worst == pytest.approx(0.006 / (0.816 / 31))
+
+
+def test_hold_file_needs_both_polarities():
+    done = subprocess.run([sys.executable, "-m", "measure", "hold", str(CASES / "hold_one_polarity.txt")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
