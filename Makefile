@@ -4,7 +4,7 @@ CONFIG := signoff/clema.toml
 RUNS := build/signoff/clema.sim
 COSIM := build/cosim/clema_column_source.vvp
 
-.PHONY: all column build test unit rtl signoff pending trim leakage tgres pedestal clean
+.PHONY: all column build test unit rtl signoff pending trim dac leakage tgres pedestal clean
 
 all: column
 
@@ -13,7 +13,7 @@ build: $(COSIM)
 
 $(COSIM): rtl/clema_sequencer.sv benches/cosim/clema_column_source.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s clema_column_source -o $@ $^
 
 rtl:
 	yosys -q -p "read_slang rtl/clema_sequencer.sv; synth -top clema_sequencer; check -assert"
@@ -28,6 +28,10 @@ column: build
 trim: build
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(PYTHON) scripts/trim.py $(RUNS).trim/spec/trim/tt/trim.txt spice/clema_trim.spice
+
+dac:
+	for corner in tt ss_cold ff_hot sf_cold fs_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) dac_dc --corner $$corner --at temp=-20,85 || exit 1; done
 
 leakage:
 	$(PYTHON) scripts/leakage.py

@@ -89,7 +89,7 @@ let level = 1
 while level >= 0
   alterparam high = $&level
   reset
-  tran 5n 100.5u
+  tran 1n 100.5u 0 1u
   meas tran written find v(mir15) at=44n
   meas tran held find v(mir15) at=100.5u
   let code = 31*level

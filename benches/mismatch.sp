@@ -6,7 +6,8 @@
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Iref iref 0 10u
-Vtrim trim 0 0.6
+.include spice/clema_trim.spice
+Vtrim trim 0 {trim_v}
 
 * DAC
 Xbias vdd 0 iref trim pbias pcasc clema_bias
@@ -79,7 +80,6 @@ Xbuf30 code30 0 0 vdd vdd th30 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-set numdgt=9
 op
 let supply = v(vdd)
 set high = "$&supply"

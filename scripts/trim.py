@@ -15,8 +15,11 @@ def choose(rows, target=TARGET):
 
 
 def main(sweep, output):
-    with open(sweep) as handle:
-        rows = [tuple(map(float, line.split())) for line in handle if line.strip()]
+    try:
+        with open(sweep) as handle:
+            rows = [tuple(map(float, line.split())) for line in handle if line.strip()]
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{sweep}: {error}") from None
     if len(rows) < 2 or any(len(row) != 2 for row in rows):
         raise SystemExit(f"{sweep}: needs lines 'trim span'")
     trim = choose(rows)

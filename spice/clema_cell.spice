@@ -1,10 +1,3 @@
-* clema_cell: one pixel cell of the column, a CMOS transmission gate from the
-* bit line to the stored node MIR and a 100 fF MIM capacitor holding it.
-* WL high and WLB low open the gate. Word-line low level is VSS (path A):
-* the 85 C leakage sweep (scripts/leakage.py) fits the 8 pA channel budget
-* with a plain NMOS at every corner.
-* Junction areas: contacted diffusion 0.29 um long, ad = W*0.29,
-* pd = 2*(W + 0.29), on both sides of each device.
 .subckt clema_cell BL WL WLB MIR VDD VSS
 * NMOS 0.75/0.35: the shortest length that still holds the channel under
 * 8 pA at 85 C at every corner (7.4 pA at sf). Its channel charge sets the

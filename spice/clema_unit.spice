@@ -1,4 +1,3 @@
-* clema_unit
 .subckt clema_unit VDD VSS PBIAS PCASC TH OUT DUMMY
 
 * CURRENT SOURCE

@@ -1,16 +1,6 @@
-* clema_wldrv: word-line driver of one row, 16 columns. WLE (active high,
-* from a sky130_fd_sc_hd__buf_2 on VDD) opens the row: WL follows WLE and
-* drives the 16 NMOS gates, WLB is its complement and drives the 16 PMOS
-* gates. Plain CMOS on VDD (path A): no static level leaves 0 to VDD.
-* Loads: WL about 30 fF of wire + 16 x 2.6 fF of NMOS gate (about 70 fF),
-* WLB about 30 fF + 16 x 14 fF of PMOS gate (about 250 fF).
-* Two stages on each path, so that WL falling and WLB rising (the closing
-* edge) cross together: WL = IL(I1(WLE)), WLB = IB(T(WLE)), where the
-* always-on pass gate T stands in for I1's delay. Measured at the far end of
-* the row (benches/pedestal.sp) WLB crosses VDD/2 within 30 ps of WL at
-* every corner; WL falls in 180 to 235 ps, WLB rises in 155 to 280 ps.
-* Junction areas: ad = W*0.29, pd = 2*(W + 0.29) on both sides.
 .subckt clema_wldrv VDD VSS WLE WL WLB
+* WL and WLB each take two stages so that they cross together on the closing edge. The
+* always-on pass gate T stands in for the first inverter's delay on the WLB side.
 * I1: small first inverter, a light load on the kit buffer.
 XI1N n1 WLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,0 +1,131 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, and twice more by reading the plan and
+the specification. Each finding below was worked as a concrete failing case. The table keeps
+our own account of it, the fix we carry, and the test or run in this project that covers it.
+Runs are named as ``bench@corner`` and come from the schematic unless said otherwise.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The hold budget was worked in fA. 15 mV on about 120 fF over 100 us is 18 pA, and
+       ngspice's default gmin alone leaks about 1.6 pA through the junctions.
+     - serious
+     - Budget of 18 pA (8 pA channel, 2 pA junctions, 1 pA PMOS, 3 mV coupling). The word-line
+       low level was chosen from a leakage sweep at 85 C: every NMOS option fits at VSS, so WL
+       low is VSS. The hold deck sets gmin to 1e-15.
+     - ``make leakage`` (table in design_notes), row hold at every corner
+   * - 2
+     - Headroom is tightest hot: at ss, 1.62 V, res high and 85 C the untrimmed full scale
+       reaches about 1.09 V and leaves 0.53 V for switch, cascode and source.
+     - serious
+     - Source overdrive near 0.13 V, low-Vt cascode. The inl and settling rows run at -20 C
+       and 85 C at every corner.
+     - row inl at ss_cold temp=85
+   * - 3
+     - A negative word line has no usable gate level for devices whose source sits at VNEG.
+     - serious
+     - Not taken: the leakage sweep kept the word line low at VSS (path A), so no device sits
+       on VNEG. The column bench prints the worst device voltage.
+     - row device_stress (own row)
+   * - 4
+     - A cell NMOS in a p-well at VNEG sees over 2.2 V gate to body with WL high.
+     - minor
+     - Cell body at VSS. Path A has no VNEG.
+     - ``make tgres`` at the cold corners
+   * - 5
+     - At 1.62 V and -20 C a plain transmission gate has a high-resistance zone near 0.7 to
+       0.9 V.
+     - serious
+     - Low-Vt PMOS. The gate still peaks above the 10 kOhm budget at ss_cold and sf_cold
+       (16.3 and 13.4 kOhm), because a wider PMOS bends the pedestal. Settling is the figure
+       that matters and it holds.
+     - ``make tgres``, row settling at -20 C at every corner
+   * - 6
+     - The NMOS pedestal at code 0 would fail a settle figure taken after the word line falls.
+     - serious
+     - Settling is measured with the word line open, against the cell's value at the end of
+       the window. The pedestal is an accuracy term held by the INL and function rows.
+     - settle and linearity benches
+   * - 7
+     - Code 0 stored below 0 V puts more than the supply across the off PMOS, and a trim
+       aimed at the DC output misses the written span.
+     - minor
+     - The trim search uses the written span V(31) - V(0) of the far cell. The NMOS is sized
+       so code 0 stays above -20 mV. The stress is still over 1.98 V at ff_hot (listed).
+     - row full_scale_tt, row device_stress
+   * - 8
+     - A 200 MHz clock through the 100 us hold gives minutes per run.
+     - serious
+     - The hold bench drives fixed patterns with no clock after the last write and lets the
+       time step grow to 1 us in the tail.
+     - hold bench run time, in design_notes
+   * - 9
+     - A drawn array kept only in the models configuration is never checked for DRC or LVS.
+     - serious
+     - The array will get a configuration of kind analog with its own locked limits before
+       its layout starts. Not built yet.
+     - listed in signoff/pending
+   * - 10
+     - 1.5 % unit mismatch assumed 0.2 V of overdrive, which the headroom does not allow.
+     - minor
+     - 0.13 V overdrive at about 15 um2 of gate, about 2.3 % per unit.
+     - rows mismatch_inl and mismatch_dnl
+   * - 11
+     - The power budget left out the unit drivers and the kit buffers.
+     - minor
+     - Budget restated at about 0.8 mW. The column bench measures every supply, buffers
+       included.
+     - row power
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - Word lines span 16 columns, but the plan gave every column its own sequencer and 16
+       drivers. In a 16 by 16 array, starting column 1 opens row 0 in column 0 as well and
+       overwrites its stored code, and idle drivers fight the active one.
+     - serious
+     - One row timing and one driver per row serve every column. The sequencer has a
+       COLUMNS parameter: one thermometer lane per column, all loaded on the same edge, and
+       one set of word lines. clema_column holds the row drivers once, loaded with the gates
+       of the other 15 columns. The model's 16 by 16 frame must share the word lines.
+     - column bench (one column with the shared drivers). The array of columns and the model
+       frame are not built yet and are listed in signoff/pending.
+   * - A2
+     - code_ready had no direction or capture edge, so a registered source could store every
+       code one row late.
+     - serious
+     - code_ready is an output, high for exactly the clock whose ending edge captures code.
+       The source holds code valid at that edge and advances after it. After start,
+       code_ready is high for the next clock, and that edge captures row 0.
+     - column bench (registered source in benches/cosim). The sequencer's own bench is not
+       built yet and is listed.
+   * - A3
+     - The hold row was budgeted against a 30 mV LSB where the column's real step at ff_hot
+       is about 26 mV.
+     - minor
+     - The hold and settling measurements take their LSB from the written span at the run's
+       own corner and temperature, divided by 31. The leakage budget is restated at ff_hot
+       with low capacitance in design_notes.
+     - tests/test_measure.py, rows hold and settling

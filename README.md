@@ -1,0 +1,109 @@
+# Clema
+
+Clema is the column loader of a micromirror writer chip on SKY130. A 5-bit grayscale code
+selects M of 31 thermometer-coded PMOS current sources of 10 uA, which steer into a 3 kOhm
+res_high_po load, so the bit line settles to M x 10 uA x 3 kOhm (30 mV a step, 0.93 V full
+scale). The addressed pixel cell samples the bit line on a 100 fF cap_mim_m3_1 through a
+CMOS transmission gate and holds it under its mirror electrode until the next frame. One cell
+is written every 25 ns, 40 Mcell/s per column.
+
+Every source conducts all the time and only steers between the bit line and a matched dummy
+load, so the supply current does not depend on the code and no source has to start up
+between writes. This differs from switched sources that turn off, which lose accuracy while
+their gate and cascode nodes recover. The cell stores on a MIM capacitor, not on a gate: its
+value is linear in voltage, lies above the active area and leaks only through the
+transmission gate's channel and junctions, which the hold row bounds at 85 C.
+
+```
+            IREF  TRIM
+             |     |
+         +---v-----v---+  PBIAS, PCASC   +---------------------+   BL
+         |  clema_bias |---------------->|  clema_array        |-------+------------ ... ----+
+         +-------------+                 |  31 x clema_unit    |       |          |           |
+                                         |  PMOS source,       |--+  clema_load  clema_cell 0 ... clema_cell 15
+ th[30:0] from clema_sequencer --------->|  cascode, steering  |  |  3k to VSS   gate + 100 fF MIM (+20 fF mirror)
+                                         +---------------------+  |                ^  ^
+                                                       DUMMY -----+-- 3k to VSS    |  |  WL, WLB
+ wle[15:0] from clema_sequencer --------------------> 16 x clema_wldrv ------------+--+
+```
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| clema_bias | spice/clema_bias.spice | VDD VSS IREF TRIM PBIAS PCASC |
+| clema_unit | spice/clema_unit.spice | VDD VSS PBIAS PCASC TH OUT DUMMY |
+| clema_array | spice/clema_array.spice | VDD VSS PBIAS PCASC TH0..TH30 OUT DUMMY |
+| clema_load | spice/clema_load.spice | OUT DUMMY VSS |
+| clema_cell | spice/clema_cell.spice | BL WL WLB MIR VDD VSS |
+| clema_wldrv | spice/clema_wldrv.spice | VDD VSS WLE WL WLB |
+| clema_column | spice/clema_column.spice | VDD VSS IREF TRIM TH0..TH30 WLE0..WLE15 BL MIR0..MIR15 |
+| clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start code code_ready th wle busy |
+
+IREF is a 10 uA current sunk from the pin. TRIM (0 to 1.2 V) sets the unit current, and
+spice/clema_trim.spice holds the value that `make trim` found at typical. One word-line
+driver serves a row across all 16 columns, so clema_column holds the row drivers once,
+loaded with the gates of the other 15 columns, and the sequencer's COLUMNS parameter gives
+one thermometer lane per column on one row timing.
+
+## Sequencer timing
+
+The sequencer runs at 200 MHz, five clocks a slot. code_ready is an output, high for
+exactly the clock whose ending rising edge captures code, and the source advances after
+that edge. After start, code_ready is high for the next clock. The capturing edge loads
+th and raises wle[row], which stays high for four clocks (20 ns). The fifth clock
+requests the next code, so a cell never sees the following code. A frame of 16 cells
+takes 400 ns. rst_n clears th and wle at once, and start while busy is ignored.
+
+## Results
+
+From one `signoff run signoff/clema.toml` of this tree, on the schematic (kit models,
+junction areas, estimated wire loads). Nothing here is drawn or extracted yet.
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| function_tt (cells off the frame's endpoint line by more than 0.5 LSB) | 0 | 0 | tt | column, schematic |
+| function | 0 | 0 at every corner | all five corners | column, schematic |
+| full_scale_tt (written span V(31) - V(0)) | 0.915 to 0.945 V | 0.928 V | tt | linearity, schematic |
+| inl_tt | 0.5 LSB | 0.212 LSB | tt | linearity, schematic |
+| inl | 0.5 LSB | 0.287 LSB | ff_hot, 85 C (worst of 10) | linearity, schematic |
+| inl_stretch | 0.25 LSB | 0.287 LSB, missed | ff_hot | linearity, schematic |
+| settling | 20 ns | 14.4 ns | ss_cold, 85 C (worst of 10) | settle, schematic |
+| settling_stretch | 12 ns | 11.9 ns | ss_cold | settle, schematic |
+| mismatch_inl | 0.5 LSB | 0.151 LSB | tt, worst of 30 samples | mismatch, schematic |
+| mismatch_dnl | 0.5 LSB | 0.057 LSB | tt, worst of 30 samples | mismatch, schematic |
+| hold | 0.5 LSB | 0.226 LSB | sf_cold, 85 C (worst of 5) | hold, schematic |
+| power | 1.3 mW | 0.661 mW | tt | column, schematic |
+| device_stress (own row) | 1.98 V | 2.114 V, missed | ff_hot | column, schematic |
+| model, model_frame | 6 mV, 0 cells | not built | | |
+| sequencer_bench, sequencer_reset, flow rows | 0, 0, slack and routing | not built | | |
+
+The last `signoff run` of this tree ended in SIGNOFF OPEN: every failing item is on the
+pending list. The planted fault (tests/faults/array_shared_line.patch, two array units on
+one thermometer line) was caught by the mismatch_dnl row.
+
+Figures not yet met, and every part of the specification not built yet, stand in
+signoff/pending, which CI prints.
+
+## Use
+
+`signoff` is a tool the project needs: it runs the benches at every corner and holds each
+figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
+OPEN means every failing item is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the column bench at typical and prints the stored frame |
+| `make test` | everything CI runs: builds the co-simulation, the unit tests, a Yosys check of the RTL and `signoff run` |
+| `make trim` | searches TRIM at typical and rewrites spice/clema_trim.spice |
+| `make leakage`, `make tgres`, `make pedestal` | the cell's design sweeps behind doc/design_notes.rst |
+
+The tools are ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with
+read_slang, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for
+each of them and fails if one is missing.
+
+## Documents
+
+- doc/design_notes.rst: measured design decisions and the runs that made them
+- doc/design_review.rst: findings of the design reviews, with their fixes and covers
+- doc/failures.rst: design failures met, with cause and fix
