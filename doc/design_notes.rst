@@ -38,10 +38,12 @@ Leakage budget at the hold corner
 ---------------------------------
 
 The hold row's LSB is the written span V(31) - V(0) at the run's own corner and temperature,
-divided by 31, not a nominal 30 mV. At ff_hot the span is about 0.81 V, so half an LSB is
-about 13 mV. With low capacitance (1.77 fF/um2) the cell holds about 88 fF plus the 20 fF
-mirror, so 100 us of drift within 13 mV allows about 14 pA in all. The sweep's worst total
-at 85 C is 7.6 pA, and the hold bench measures the drift directly at every corner.
+divided by 31, not a nominal 30 mV. At ff_hot and 85 C the hold bench measured a span of
+0.915 V (29.5 mV a step), not the 0.81 V that a fixed IREF would give, because the trim
+transconductor carries more current at the fast corner. With low capacitance (1.78 fF/um2
+and a smaller edge) the cell holds about 87 fF, plus the 20 fF mirror, so 100 us of drift
+within half a step allows about 16 pA in all. The sweep's worst total at 85 C is 7.6 pA,
+and the hold bench measured 0.199 LSB of drift at ff_hot and 0.226 LSB at sf_cold.
 
 Transmission gate
 -----------------
@@ -59,7 +61,7 @@ sf_cold     13.35    6.69
 fs_cold     5.17     4.51
 ==========  =======  =====
 
-The gate misses the plan's 10 kOhm budget at ss_cold and sf_cold, cold, near 0.72 to 0.78 V.
+The gate misses its 10 kOhm budget at ss_cold and sf_cold, cold, near 0.72 to 0.78 V.
 A wider PMOS lowers that peak, but its channel charge is dumped only at the upper codes and
 bends the pedestal against code, which goes straight into INL:
 
@@ -93,7 +95,7 @@ fs_cold     -10.2 mV   +18.9 mV    -2 ps                 223 ps
 
 The pedestal moves by up to 37 mV from code 0 to full scale. Its linear part is a gain and
 offset that the endpoint line removes, and its bend is 0.24 LSB at tt and 0.32 LSB at
-ff_hot, above the plan's 0.1 LSB share. WL and WLB cross within 30 ps at every corner,
+ff_hot, above the 0.1 LSB share that the INL budget gives it. WL and WLB cross within 30 ps at every corner,
 inside the 100 ps rule. The driver uses two stages on each side, with an always-on pass gate
 standing in for the first inverter's delay on the WLB side.
 
@@ -186,7 +188,7 @@ eight cores, including the 30 mismatch samples and the planted fault.
 Mismatch
 --------
 
-``mismatch@tt`` with 30 fixed-seed samples gave a worst INL of 0.151 LSB and a worst DNL of
-0.057 LSB (run before the trim file was read by this deck, at TRIM = 0.6 V). The full scale
-spreads from 0.868 to 0.968 V, mostly from mismatch between the reference and the units,
-which the later per-column trim removes.
+``mismatch@tt`` under the row's 30 fixed-seed samples, with the trim from typical, gave a worst
+INL of 0.152 LSB (sample 26) and a worst DNL of 0.057 LSB (sample 12) in ``signoff run``. The
+DC full scale spreads from 0.846 to 0.944 V over the samples, mostly from mismatch between
+the reference and the units, which a per-column trim would remove.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was drawn, and twice more by reading the plan and
+The plan was reviewed before any circuit was drawn, and once more later by reading the plan and
 the specification. Each finding below was worked as a concrete failing case. The table keeps
 our own account of it, the fix we carry, and the test or run in this project that covers it.
 Runs are named as ``bench@corner`` and come from the schematic unless said otherwise.
@@ -110,8 +110,9 @@ Second review of the plan
        COLUMNS parameter: one thermometer lane per column, all loaded on the same edge, and
        one set of word lines. clema_column holds the row drivers once, loaded with the gates
        of the other 15 columns. The model's 16 by 16 frame must share the word lines.
-     - column bench (one column with the shared drivers). The array of columns and the model
-       frame are not built yet and are listed in signoff/pending.
+     - column bench (one column with the shared drivers). No two-column run was made, since
+       the array of columns is not built yet. It and the model frame are listed in
+       signoff/pending.
    * - A2
      - code_ready had no direction or capture edge, so a registered source could store every
        code one row late.
@@ -119,7 +120,8 @@ Second review of the plan
      - code_ready is an output, high for exactly the clock whose ending edge captures code.
        The source holds code valid at that edge and advances after it. After start,
        code_ready is high for the next clock, and that edge captures row 0.
-     - column bench (registered source in benches/cosim). The sequencer's own bench is not
+     - column bench: a registered source in benches/cosim feeds the RTL, and every row of the
+       16-code frame holds its own code at every corner. The sequencer's own bench is not
        built yet and is listed.
    * - A3
      - The hold row was budgeted against a 30 mV LSB where the column's real step at ff_hot

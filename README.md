@@ -70,7 +70,7 @@ junction areas, estimated wire loads). Nothing here is drawn or extracted yet.
 | inl_stretch | 0.25 LSB | 0.287 LSB, missed | ff_hot | linearity, schematic |
 | settling | 20 ns | 14.4 ns | ss_cold, 85 C (worst of 10) | settle, schematic |
 | settling_stretch | 12 ns | 11.9 ns | ss_cold | settle, schematic |
-| mismatch_inl | 0.5 LSB | 0.151 LSB | tt, worst of 30 samples | mismatch, schematic |
+| mismatch_inl | 0.5 LSB | 0.152 LSB | tt, worst of 30 samples | mismatch, schematic |
 | mismatch_dnl | 0.5 LSB | 0.057 LSB | tt, worst of 30 samples | mismatch, schematic |
 | hold | 0.5 LSB | 0.226 LSB | sf_cold, 85 C (worst of 5) | hold, schematic |
 | power | 1.3 mW | 0.661 mW | tt | column, schematic |
