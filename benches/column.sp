@@ -1,8 +1,7 @@
 Clema column: the sequencer writes a 16-code frame into the column, then every cell is read
 
-.include spice/clema_column.spice
 .include spice/clema_trim.spice
-.include benches/drivers.spice
+.include benches/column_bench.spice
 
 * SUPPLY, REFERENCE AND TRIM
 Vdd vdd 0 {vdd}
@@ -44,30 +43,8 @@ Aoutput
 + input_load=1f t_rise=100p t_fall=100p
 
 * KIT BUFFERS AND COLUMN
-Xdrivers vdd 0 th0_b th1_b th2_b th3_b th4_b th5_b th6_b th7_b th8_b th9_b th10_b th11_b th12_b th13_b th14_b th15_b th16_b th17_b th18_b th19_b th20_b th21_b th22_b th23_b th24_b th25_b th26_b th27_b th28_b th29_b th30_b
-+ wle0_b wle1_b wle2_b wle3_b wle4_b wle5_b wle6_b wle7_b wle8_b wle9_b wle10_b wle11_b wle12_b wle13_b wle14_b wle15_b
-+ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
-+ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bench_drivers
-Xcolumn vdd 0 iref trim th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
-+ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bl mir0 mir1 mir2 mir3 mir4 mir5 mir6 mir7 mir8 mir9 mir10 mir11 mir12 mir13 mir14 mir15 clema_column
-
-* MIRROR ELECTRODES
-Cmir0 mir0 0 20f
-Cmir1 mir1 0 20f
-Cmir2 mir2 0 20f
-Cmir3 mir3 0 20f
-Cmir4 mir4 0 20f
-Cmir5 mir5 0 20f
-Cmir6 mir6 0 20f
-Cmir7 mir7 0 20f
-Cmir8 mir8 0 20f
-Cmir9 mir9 0 20f
-Cmir10 mir10 0 20f
-Cmir11 mir11 0 20f
-Cmir12 mir12 0 20f
-Cmir13 mir13 0 20f
-Cmir14 mir14 0 20f
-Cmir15 mir15 0 20f
+Xbench vdd 0 iref trim th0_b th1_b th2_b th3_b th4_b th5_b th6_b th7_b th8_b th9_b th10_b th11_b th12_b th13_b th14_b th15_b th16_b th17_b th18_b th19_b th20_b th21_b th22_b th23_b th24_b th25_b th26_b th27_b th28_b th29_b th30_b
++ wle0_b wle1_b wle2_b wle3_b wle4_b wle5_b wle6_b wle7_b wle8_b wle9_b wle10_b wle11_b wle12_b wle13_b wle14_b wle15_b column_bench
 
 .control
 set num_threads=1
@@ -79,7 +56,7 @@ compose frame values 0 31 0 31 16 15 1 30 8 23 4 27 2 29 12 19
 let row = 0
 while row < 16
   let code = frame[$&row]
-  meas tran stored find v(mir$&row) at=440n
+  meas tran stored find v(xbench.mir$&row) at=440n
   echo "$&row $&code $&stored" >> frame.txt
   let row = row + 1
 end
@@ -94,22 +71,25 @@ echo "power_mw = $&power"
 * Each pair below is two terminals of one device; the rails stand for VDD and VSS.
 let stress = 0
 let supply = v(vdd)
-set first_node = ".n1"
-set copy_node = ".n2"
-set far_end = "f"
+set first_node = ".xdrv.n1"
+set copy_node = ".xdrv.n2"
+set line_node = ".wl"
+set lineb_node = ".wlb"
+set far_node = ".wl_far"
+set farb_node = ".wlb_far"
 foreach section 1 2 3 4
   foreach place 0 1 2 3
     let index = 4*($section - 1) + $place
     set row = "$&index"
-    let enable = v(wle$row)
-    let first = v(xcolumn.xdrv$row$first_node)
-    let copy = v(xcolumn.xdrv$row$copy_node)
-    let line = v(xcolumn.wl$row)
-    let lineb = v(xcolumn.wlb$row)
-    let far = v(xcolumn.wl$row$far_end)
-    let farb = v(xcolumn.wlb$row$far_end)
-    let cell = v(mir$row)
-    let bit = v(xcolumn.bl$section)
+    let enable = v(xbench.wle$row)
+    let first = v(xbench.xcolumn.xrow$row$first_node)
+    let copy = v(xbench.xcolumn.xrow$row$copy_node)
+    let line = v(xbench.xcolumn.xrow$row$line_node)
+    let lineb = v(xbench.xcolumn.xrow$row$lineb_node)
+    let far = v(xbench.xcolumn.xrow$row$far_node)
+    let farb = v(xbench.xcolumn.xrow$row$farb_node)
+    let cell = v(xbench.mir$row)
+    let bit = v(xbench.xcolumn.bl$section)
     let stress = max(stress, vecmax(abs(enable)))
     let stress = max(stress, vecmax(abs(supply - enable)))
     let stress = max(stress, vecmax(abs(enable - first)))

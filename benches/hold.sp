@@ -1,8 +1,7 @@
 Clema hold: far cell drift after 15 full-scale writes on its bit line and 100 us of hold
 
-.include spice/clema_column.spice
 .include spice/clema_trim.spice
-.include benches/drivers.spice
+.include benches/column_bench.spice
 
 * SUPPLY, REFERENCE AND TRIM
 Vdd vdd 0 {vdd}
@@ -56,42 +55,19 @@ Vwin13 win13 0 pulse(0 {vdd} {first + 14*slot} 100p 100p 19.9n 1)
 Vwin14 win14 0 pulse(0 {vdd} {first + 15*slot} 100p 100p 19.9n 1)
 
 * COLUMN
-Xdrivers vdd 0 pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern
-+ win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15
-+ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
-+ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bench_drivers
-Xcolumn vdd 0 iref trim th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30
-+ wle0 wle1 wle2 wle3 wle4 wle5 wle6 wle7 wle8 wle9 wle10 wle11 wle12 wle13 wle14 wle15 bl mir0 mir1 mir2 mir3 mir4 mir5 mir6 mir7 mir8 mir9 mir10 mir11 mir12 mir13 mir14 mir15 clema_column
-
-
-* MIRROR ELECTRODES
-Cmir0 mir0 0 20f
-Cmir1 mir1 0 20f
-Cmir2 mir2 0 20f
-Cmir3 mir3 0 20f
-Cmir4 mir4 0 20f
-Cmir5 mir5 0 20f
-Cmir6 mir6 0 20f
-Cmir7 mir7 0 20f
-Cmir8 mir8 0 20f
-Cmir9 mir9 0 20f
-Cmir10 mir10 0 20f
-Cmir11 mir11 0 20f
-Cmir12 mir12 0 20f
-Cmir13 mir13 0 20f
-Cmir14 mir14 0 20f
-Cmir15 mir15 0 20f
+Xbench vdd 0 iref trim pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern
++ win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 column_bench
 
 .control
 set num_threads=1
-save v(mir15)
+save v(xbench.mir15)
 let level = 1
 while level >= 0
   alterparam high = $&level
   reset
   tran 1n 100.5u 0 1u
-  meas tran written find v(mir15) at=44n
-  meas tran held find v(mir15) at=100.5u
+  meas tran written find v(xbench.mir15) at=44n
+  meas tran held find v(xbench.mir15) at=100.5u
   let code = 31*level
   echo "$&code $&written $&held" >> hold.txt
   let level = level - 1

@@ -1,5 +1,3 @@
-"""Figures of the Clema benches: linearity, settling, hold drift and frame errors."""
-
 import math
 
 CODES = 32
@@ -54,7 +52,6 @@ def read_trace(path, columns=3):
 # LINEARITY
 
 def lsb_of_span(low, high):
-    """One step of the written span V(31) - V(0)."""
     step = (high - low) / STEPS
     if step <= 0:
         raise BadData(f"the span {high - low:.4g} V is not positive, so it has no LSB")

@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""Hold-leakage sweep of clema_cell: the table that decides the word-line low level.
-
-Runs benches/leakage.sp (cell alone, WL at VSS, WLB at VDD, bit line at the
-opposite full scale, gmin 1e-15) at 85 C at every corner of the locked
-signoff/clema.limits.toml, each at that corner's own supply (tt 1.80 V, ss
-1.62 V, ff 1.98 V, sf 1.62 V, fs 1.62 V), for several NMOS options in place of
-the drawn one: the drawn device, L = 0.5, 1 and 2 um at the drawn width, and a
-stack of two 0.5 um devices. The PMOS and the capacitor stay as drawn.
-
-Prints, per corner and option, the NMOS channel current, the PMOS channel, the
-net junction current and the total on the stored node (pA, the worse of the
-two polarities, positive toward the bit line), then the path decision:
-path A (WL low at VSS) if some NMOS option holds its channel within 8 pA at
-every corner, else path B (negative word line).
-
-    python3 scripts/leakage.py [--vdd V] [--temp C] [--jobs N]
-
---vdd runs every corner at one supply instead (1.62 is the PMOS's worst).
-Exit status 0 when the table was made, 1 when a simulation failed.
-"""
 import argparse
 import concurrent.futures
 import os
@@ -158,10 +138,13 @@ def run_one(corner, temp, vdd, cell_text):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--vdd", type=float, help="one supply for every corner")
-    ap.add_argument("--temp", type=float, default=85.0)
-    ap.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
+    ap = argparse.ArgumentParser(description="Hold leakage of clema_cell at every locked corner,"
+                                 " for several NMOS options in place of the drawn one")
+    ap.add_argument("--vdd", type=float,
+                    help="one supply for every corner instead of its own (1.62 is the PMOS's worst)")
+    ap.add_argument("--temp", type=float, default=85.0, help="temperature in C")
+    ap.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
+                    help="simulations run at once")
     a = ap.parse_args()
 
     with open(CELL) as f:

@@ -1,0 +1,28 @@
+.include clema_wldrv.spice
+.include clema_cell.spice
+
+.subckt clema_row VDD VSS WLE BL MIR
+* One driver serves the row across all 16 columns. Its wire is split in two halves, with the
+* gates of the other 15 columns lumped at the middle and this column's cell at the far end.
+Xdrv VDD VSS WLE wl wlb clema_wldrv
+
+* WORD-LINE WIRES
+Rwl_near wl wl_mid sky130_fd_pr__res_generic_m1 w=0.14 l=80
+Rwl_far wl_mid wl_far sky130_fd_pr__res_generic_m1 w=0.14 l=80
+Rwlb_near wlb wlb_mid sky130_fd_pr__res_generic_m1 w=0.14 l=80
+Rwlb_far wlb_mid wlb_far sky130_fd_pr__res_generic_m1 w=0.14 l=80
+Cwl_mid wl_mid VSS 15f
+Cwl_far wl_far VSS 15f
+Cwlb_mid wlb_mid VSS 15f
+Cwlb_far wlb_far VSS 15f
+
+* OTHER 15 COLUMNS
+* Change these with clema_cell, because they stand for the gates of 15 cells on each line.
+XNother VSS wl_mid VSS VSS sky130_fd_pr__nfet_01v8 w=11.25 l=0.35 ad=3.262 as=3.262 pd=23.08 ps=23.08
+XPother VDD wlb_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XNdummyother VSS wlb_mid VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPdummyother VDD wl_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* CELL
+Xcell BL wl_far wlb_far MIR VDD VSS clema_cell
+.ends clema_row
