@@ -2,45 +2,81 @@
 
 .subckt clema_array VDD VSS PBIAS PCASC TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30 OUT DUMMY
 
-* EDGE DUMMY
-* End cells are never switched and their source gate is held at VDD, so they carry no current.
-Xedge_left VDD VSS VDD VDD VSS VSS VSS clema_unit
+* Instances follow the drawn tiles, row by row from the bottom and left to right. Units 2m and
+* 2m+1 sit point-symmetric about the centre of the 4 x 8 slots. The ring around the slots and
+* the spare are dummy units with their source gate at VDD, so they carry no current. Their
+* cascode gate is at VSS, so the node between source and cascode is held at VSS through the
+* cascode and the dummy switch and does not float.
 
-* UNITS
-* Instances follow the row from left to right. Unit k sits alternately right and left of
-* the centre, so a linear gradient across the row cancels pairwise as the code rises.
-Xunit30 VDD VSS PBIAS PCASC TH30 OUT DUMMY clema_unit
-Xunit28 VDD VSS PBIAS PCASC TH28 OUT DUMMY clema_unit
-Xunit26 VDD VSS PBIAS PCASC TH26 OUT DUMMY clema_unit
-Xunit24 VDD VSS PBIAS PCASC TH24 OUT DUMMY clema_unit
+* RING BELOW
+Xring0 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring1 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring2 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring3 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring4 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring5 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring6 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring7 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring8 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring9 VDD VSS VDD VSS VSS VSS VSS clema_unit
+
+* ROW 0
+Xring10 VDD VSS VDD VSS VSS VSS VSS clema_unit
 Xunit22 VDD VSS PBIAS PCASC TH22 OUT DUMMY clema_unit
-Xunit20 VDD VSS PBIAS PCASC TH20 OUT DUMMY clema_unit
-Xunit18 VDD VSS PBIAS PCASC TH18 OUT DUMMY clema_unit
-Xunit16 VDD VSS PBIAS PCASC TH16 OUT DUMMY clema_unit
-Xunit14 VDD VSS PBIAS PCASC TH14 OUT DUMMY clema_unit
-Xunit12 VDD VSS PBIAS PCASC TH12 OUT DUMMY clema_unit
-Xunit10 VDD VSS PBIAS PCASC TH10 OUT DUMMY clema_unit
-Xunit8 VDD VSS PBIAS PCASC TH8 OUT DUMMY clema_unit
-Xunit6 VDD VSS PBIAS PCASC TH6 OUT DUMMY clema_unit
 Xunit4 VDD VSS PBIAS PCASC TH4 OUT DUMMY clema_unit
-Xunit2 VDD VSS PBIAS PCASC TH2 OUT DUMMY clema_unit
-Xunit0 VDD VSS PBIAS PCASC TH0 OUT DUMMY clema_unit
-Xunit1 VDD VSS PBIAS PCASC TH1 OUT DUMMY clema_unit
-Xunit3 VDD VSS PBIAS PCASC TH3 OUT DUMMY clema_unit
-Xunit5 VDD VSS PBIAS PCASC TH5 OUT DUMMY clema_unit
-Xunit7 VDD VSS PBIAS PCASC TH7 OUT DUMMY clema_unit
-Xunit9 VDD VSS PBIAS PCASC TH9 OUT DUMMY clema_unit
-Xunit11 VDD VSS PBIAS PCASC TH11 OUT DUMMY clema_unit
 Xunit13 VDD VSS PBIAS PCASC TH13 OUT DUMMY clema_unit
-Xunit15 VDD VSS PBIAS PCASC TH15 OUT DUMMY clema_unit
-Xunit17 VDD VSS PBIAS PCASC TH17 OUT DUMMY clema_unit
 Xunit19 VDD VSS PBIAS PCASC TH19 OUT DUMMY clema_unit
-Xunit21 VDD VSS PBIAS PCASC TH21 OUT DUMMY clema_unit
-Xunit23 VDD VSS PBIAS PCASC TH23 OUT DUMMY clema_unit
-Xunit25 VDD VSS PBIAS PCASC TH25 OUT DUMMY clema_unit
-Xunit27 VDD VSS PBIAS PCASC TH27 OUT DUMMY clema_unit
 Xunit29 VDD VSS PBIAS PCASC TH29 OUT DUMMY clema_unit
+Xunit0 VDD VSS PBIAS PCASC TH0 OUT DUMMY clema_unit
+Xunit25 VDD VSS PBIAS PCASC TH25 OUT DUMMY clema_unit
+Xunit11 VDD VSS PBIAS PCASC TH11 OUT DUMMY clema_unit
+Xring11 VDD VSS VDD VSS VSS VSS VSS clema_unit
 
-* EDGE DUMMY
-Xedge_right VDD VSS VDD VDD VSS VSS VSS clema_unit
+* ROW 1
+Xring12 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xunit27 VDD VSS PBIAS PCASC TH27 OUT DUMMY clema_unit
+Xunit9 VDD VSS PBIAS PCASC TH9 OUT DUMMY clema_unit
+Xunit2 VDD VSS PBIAS PCASC TH2 OUT DUMMY clema_unit
+Xspare VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xunit20 VDD VSS PBIAS PCASC TH20 OUT DUMMY clema_unit
+Xunit14 VDD VSS PBIAS PCASC TH14 OUT DUMMY clema_unit
+Xunit6 VDD VSS PBIAS PCASC TH6 OUT DUMMY clema_unit
+Xunit16 VDD VSS PBIAS PCASC TH16 OUT DUMMY clema_unit
+Xring13 VDD VSS VDD VSS VSS VSS VSS clema_unit
+
+* ROW 2
+Xring14 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xunit17 VDD VSS PBIAS PCASC TH17 OUT DUMMY clema_unit
+Xunit7 VDD VSS PBIAS PCASC TH7 OUT DUMMY clema_unit
+Xunit15 VDD VSS PBIAS PCASC TH15 OUT DUMMY clema_unit
+Xunit21 VDD VSS PBIAS PCASC TH21 OUT DUMMY clema_unit
+Xunit30 VDD VSS PBIAS PCASC TH30 OUT DUMMY clema_unit
+Xunit3 VDD VSS PBIAS PCASC TH3 OUT DUMMY clema_unit
+Xunit8 VDD VSS PBIAS PCASC TH8 OUT DUMMY clema_unit
+Xunit26 VDD VSS PBIAS PCASC TH26 OUT DUMMY clema_unit
+Xring15 VDD VSS VDD VSS VSS VSS VSS clema_unit
+
+* ROW 3
+Xring16 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xunit10 VDD VSS PBIAS PCASC TH10 OUT DUMMY clema_unit
+Xunit24 VDD VSS PBIAS PCASC TH24 OUT DUMMY clema_unit
+Xunit1 VDD VSS PBIAS PCASC TH1 OUT DUMMY clema_unit
+Xunit28 VDD VSS PBIAS PCASC TH28 OUT DUMMY clema_unit
+Xunit18 VDD VSS PBIAS PCASC TH18 OUT DUMMY clema_unit
+Xunit12 VDD VSS PBIAS PCASC TH12 OUT DUMMY clema_unit
+Xunit5 VDD VSS PBIAS PCASC TH5 OUT DUMMY clema_unit
+Xunit23 VDD VSS PBIAS PCASC TH23 OUT DUMMY clema_unit
+Xring17 VDD VSS VDD VSS VSS VSS VSS clema_unit
+
+* RING ABOVE
+Xring18 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring19 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring20 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring21 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring22 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring23 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring24 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring25 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring26 VDD VSS VDD VSS VSS VSS VSS clema_unit
+Xring27 VDD VSS VDD VSS VSS VSS VSS clema_unit
 .ends clema_array
