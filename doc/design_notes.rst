@@ -26,9 +26,10 @@ stack 2 x 0.5       1.06   0.59   1.95   2.76   0.42
 
 Every option fits the 8 pA channel budget at every corner, so we take path A: WL low is VSS
 and the driver is plain CMOS on VDD. No second supply is needed, and no device sits on a
-negative rail. Net junction current is 0.23 pA at every corner. The PMOS held off at VDD
-leaks 3.16 pA at fs (1.62 V), over its 1 pA share, but the NMOS and PMOS peaks fall at
-different corners, so the worst total on the stored node is 7.6 pA (sf) against 18 pA.
+negative rail. Net junction current is 0.57 pA at every corner with the cell's charge-
+cancelling dummies (0.23 pA before them). The PMOS held off at VDD leaks 3.16 pA at fs
+(1.62 V), over its 1 pA share, but the NMOS and PMOS peaks fall at different corners, so the
+worst total on the stored node is 7.96 pA (sf) against 18 pA.
 
 We draw the shortest option, L = 0.35. A longer NMOS leaks less but carries more channel
 charge, and L = 0.5 already stores code 0 at -23 mV at ff_hot, below the -20 mV floor.
@@ -42,8 +43,7 @@ divided by 31, not a nominal 30 mV. At ff_hot and 85 C the hold bench measured a
 0.915 V (29.5 mV a step), not the 0.81 V that a fixed IREF would give, because the trim
 transconductor carries more current at the fast corner. With low capacitance (1.78 fF/um2
 and a smaller edge) the cell holds about 87 fF, plus the 20 fF mirror, so 100 us of drift
-within half a step allows about 16 pA in all. The sweep's worst total at 85 C is 7.6 pA,
-and the hold bench measured 0.199 LSB of drift at ff_hot and 0.226 LSB at sf_cold.
+within half a step allows about 16 pA in all. The sweep's worst total at 85 C is 7.96 pA.
 
 Transmission gate
 -----------------
@@ -77,51 +77,141 @@ PMOS W      R ss_cold -20 C  pedestal bow tt / ff_hot  code 0 at ff_hot (mV)
 We keep W = 4. The resistance budget exists for settling, and the settling row, run at both
 temperature ends at every corner, is the judge of it.
 
-Pedestal and word-line driver
+Pedestal and its cancellation
 -----------------------------
 
-``make pedestal`` (benches/pedestal.sp, one row of 16 columns through the real driver, bit
-line driven through 3.3 kOhm) gives the stored value minus the bit line:
+The first cut stored the bit line minus the transmission gate's channel charge. ``make
+pedestal`` (benches/pedestal.sp, one row of 16 columns through the real driver, bit line
+driven through 3.3 kOhm) gave the stored value minus the bit line:
 
-==========  =========  ==========  ====================  ==============
-corner      code 0     full scale  WL/WLB skew, closing  WL fall time
-==========  =========  ==========  ====================  ==============
-tt          -12.7 mV   +11.3 mV    -22 ps                200 ps
-ss_cold     -9.3 mV    +4.6 mV     -4 ps                 235 ps
-ff_hot      -16.8 mV   +20.7 mV    -27 ps                181 ps
-sf_cold     -11.2 mV   +2.7 mV     -4 ps                 191 ps
-fs_cold     -10.2 mV   +18.9 mV    -2 ps                 223 ps
-==========  =========  ==========  ====================  ==============
+==========  =========  ==========  ===========
+corner      code 0     full scale  bend
+==========  =========  ==========  ===========
+tt          -12.7 mV   +11.3 mV    0.24 LSB
+ss_cold     -9.3 mV    +4.6 mV     0.11 LSB
+ff_hot      -16.8 mV   +20.7 mV    0.32 LSB
+sf_cold     -11.2 mV   +2.7 mV
+fs_cold     -10.2 mV   +18.9 mV
+==========  =========  ==========  ===========
 
-The pedestal moves by up to 37 mV from code 0 to full scale. Its linear part is a gain and
-offset that the endpoint line removes, and its bend is 0.24 LSB at tt and 0.32 LSB at
-ff_hot, above the 0.1 LSB share that the INL budget gives it. WL and WLB cross within 30 ps at every corner,
-inside the 100 ps rule. The driver uses two stages on each side, with an always-on pass gate
-standing in for the first inverter's delay on the WLB side.
+The linear part of the pedestal is a gain and offset that the endpoint line removes, but its
+bend was most of the INL, and code 0 below VSS put more than 1.98 V across the off PMOS at
+ff_hot. The cell now carries a dummy device for each gate device, source and drain on MIR,
+gated in the opposite phase, so each dummy forms its channel from MIR as its partner
+releases charge onto it. We ran the pedestal bench with the dummies sized as below (first cut
+word-line driver, so the WL fall time is about 260 ps):
+
+======================================  ===============  ================  ==============
+NMOS / NMOS dummy, PMOS dummy 2/0.35    code 0 tt, ff    full scale tt, ff  bend tt, ff
+======================================  ===============  ================  ==============
+0.84/0.35 and 0.42/0.35 (half size)     -2.3, -3.4 mV    0.0, +0.5 mV      0.031, 0.029
+0.75/0.35 and 0.42/0.35                 -0.4, -0.9 mV    +0.4, +1.2 mV     0.026, 0.025
+0.75/0.35 and 0.42/0.45                 +2.8, +3.1 mV    +1.0, +2.5 mV     0.028, 0.029
+0.75/0.35 and 0.5/0.35 (drawn)          +2.0, +2.1 mV    +1.2, +2.5 mV     0.028, 0.028
+======================================  ===============  ================  ==============
+
+An exactly half-size dummy leaves code 0 a few mV below VSS, because the NMOS leaves a little
+more than half its channel on the stored node at these edges. We keep the first cut's NMOS,
+whose leakage was chosen above, and take a 0.5/0.35 dummy, the smallest in the table that
+stores code 0 above VSS. The dummies add the gates of 15 more cells to each word line, so the
+row's lumped load carries them too (spice/clema_row.spice).
+
+Word-line driver
+----------------
+
+The dummies slow WL's fall from about 200 ps to 260 to 330 ps and widen the WL/WLB skew to
+about -55 ps. The WL driver's NMOS went from 1 to 1.4 um, and the first stage and the pass
+gate T from minimum size to four times it, which also loads the kit buffer that drives WLE and
+lowers its overshoot above VDD (see Device voltage). ``make pedestal`` with the drawn cell and
+driver:
+
+==========  =======  ==========  ==========  ====================  ============
+corner      code 0   full scale  bend        WL/WLB skew, closing  WL fall time
+==========  =======  ==========  ==========  ====================  ============
+tt          +2.5 mV  +1.2 mV     0.021 LSB   -14 ps                195 ps
+ss_cold     +2.0 mV  +0.4 mV     0.018 LSB   0 ps                  224 ps
+ff_hot      +3.0 mV  +2.5 mV     0.020 LSB   -17 ps                184 ps
+==========  =======  ==========  ==========  ====================  ============
+
+WL and WLB cross within 20 ps, inside the 100 ps rule.
 
 DAC core
 --------
 
-The unit is a pfet_01v8 source of 15/1 (overdrive near 0.14 V), a pfet_01v8 cascode of 60/1
-and a low-Vt steering pair of 2/0.35, with its own two-inverter driver that pulls down hard
-and up weakly so that one switch is always on. A low-Vt cascode was tried first and gave
+The unit is a pfet_01v8 source of 15/1 (overdrive near 0.14 V), a pfet_01v8 cascode of 20/0.5
+in two fingers and a low-Vt steering pair of 1.5/0.35, with its own two-inverter driver that
+pulls up weakly so that one switch is always on. A low-Vt cascode was tried first and gave
 only 8 MOhm at ss and 85 C (see failures). The bias mirrors IREF through a cascoded
-reference scaled by 1.296, and TRIM adds current through a degenerated low-Vt NMOS. With no
-amplifier and no loop, no stability or start-up row applies.
+reference scaled by 1.296, and TRIM adds current through a degenerated low-Vt NMOS. PBIAS and
+PCASC are decoupled to VDD by 2 pF each. With no amplifier and no loop, no stability or
+start-up row applies.
 
-DC transfer of bias, array and load at each corner (benches/dac_dc.sp, TRIM at 0.6 V):
+Tail node and settling
+----------------------
 
-============  ============  ========  ==================  ===========
-corner, temp  full scale V  INL LSB   Rout per unit MOhm  cascode margin mV
-============  ============  ========  ==================  ===========
-tt 27         0.931         0.0016    285                 466
-ss -20        0.951         0.0017    235                 303
-ss 85         1.072         0.0038    86                  115
-ff -20        0.801         0.0010    377                 796
-ff 85         0.908         0.0016    298                 619
-sf 85         1.023         0.0030    111                 143
-fs 85         0.963         0.0030    160                 235
-============  ============  ========  ==================  ===========
+Through the on switch each unit's tail node follows the bit line, so a full-scale step must
+charge 31 tails through RL. In the first cut the settle bench at ss_cold and 85 C showed the
+bit line at 0.80 V 1 ns after the step and then a creep to 1.05 V with a time constant of
+5.7 ns (fitted from 10 % to 1 % of the step on the stored node), and PCASC, coupled to the 31
+cascode drains, swung by 56 mV and recovered over about 10 ns. ``tail_cap`` (benches/tail_cap.sp)
+gives the capacitance that the 31 on units add to the DAC output at 10 MHz, divided by 31.
+
+We ran ``settle`` at ss_cold and 85 C and ``dac_dc`` at ss and 85 C on copies of the tree
+with only the unit changed (first cut cell, TRIM 0.5774 V):
+
+=================================  ==========  ================  ==========
+cascode, switch, decoupling        settle ns   source / cascode  Rout MOhm
+                                               margin mV
+=================================  ==========  ================  ==========
+60/1, 2 um (first cut)             14.4        127 / 115         86
+60/1 in 6 fingers, 2 um            12.8        127 / 115         86
+30/1 in 4 fingers, 2 um            10.4        87 / 136          64
+20/1 in 2 fingers, 2 um            9.5         62 / 149          44
+30/0.5 in 4 fingers, 2 um          10.8        161 / 75          44
+15/0.5 in 2 fingers, 2 um          9.5         121 / 94          39
+20/0.5 in 2 fingers, 2 um          10.0        138 / 86          43
+20/0.5, 1.5 um, no decoupling      9.6         138 / 69          35
+20/0.5, 1.5 um, 2 pF (drawn)       9.2         138 / 69          35
+=================================  ==========  ================  ==========
+
+The drain and gate overlap of the cascode set the tail, and a shorter cascode keeps its
+overdrive with a narrower device. A narrower cascode at L = 1 takes its overdrive out of the
+source's margin instead, and moving PCASC to give it back (a 3 or 4 um PCASC diode) cut the
+source margin to 87 and 53 mV. We keep 20/0.5, which holds the source's margin at 138 mV. Its
+output resistance falls to 35 MOhm at the worst corner, below the 50 MOhm of the plan, but
+the DC INL that it costs is 0.009 LSB there (``dac_dc`` at ss and 85 C). The 2 pF
+decoupling cut the PCASC swing from 56 to 16 mV.
+
+With the drawn unit, ``tail_cap`` at ss_cold and 85 C gives 17.7 fF a tail against 48.5 fF in
+the first cut, so the 31 tails add 0.55 pF to the bit line instead of 1.50 pF. The bit line
+itself, with the open cell, is about 0.2 pF, so the budget of twice the bit line is still
+missed. The time constant of the creep fell from 5.7 to 2.5 ns, and settling to 9.2 ns in
+this sweep (9.4 ns on the schematic with the new cell and trim).
+
+Bit-line kick
+-------------
+
+When a unit turns on, its output switch's gate falls from VDD, and before the switch conducts
+its gate overlap pulls the bit line down. In the first cut the gate fell in about 50 ps and 31
+switches together pulled the bit line 80 mV below VSS in the settle bench at ff_hot and 85 C
+(0.11 V in the column bench). The pull-down of the output switch's inverter sets that edge,
+so we lengthened it (settle bench at ff_hot and 85 C, settling at ss_cold and 85 C, 15/0.5
+cascode and 2 um switch unless stated):
+
+===============================  =============  ===================
+output switch pull-down          bit line min   settle ns, ss_cold
+===============================  =============  ===================
+0.84/0.15, 20/0.5 cascode        -79 mV         10.0
+0.42/0.3                         -48 mV         9.5
+0.42/0.6                         -34 mV         9.6
+0.42/1                           -23 mV         9.8
+0.84/0.15, 1.5 um switch         -65 mV         8.9
+0.42/1, 1.5 um switch (drawn)    -21 mV         9.6
+===============================  =============  ===================
+
+A gate that falls over about 1 ns, longer than the bit line's own time constant, lets RL
+carry most of the coupled charge away. Only the output switch's turn-on is slowed. Its
+turn-off, and the dummy switch's edges, keep their timing, so the tail is never cut off.
 
 The source device keeps 94 to 134 mV of margin at every corner and temperature end. The
 bias draws 33.5 uA at tt. Iu is 7.80, 10.0 and 16.7 uA at TRIM = 0, 0.6 and 1.2 V at tt
@@ -166,17 +256,61 @@ high-resistance zone near mid-scale. INL is mostly the bend of the pedestal, lar
 and at the fast corners. The column bench wrote its 16-code frame with no error at every
 corner and drew 0.661 mW at tt (0.806 mW at ff_hot).
 
+Crossings
+---------
+
+Before the corners were closed, ``make crossings`` ran each block's shortest bench once on the
+schematic at the corners that cross the specification's ranges (benches/crossings.toml):
+fast devices at 1.62 V and 85 C with low res and cap (ff_low_hot), slow devices at 1.62 V with
+low res and cap (ss_rc_low), and fast devices at 1.98 V with high res and cap (ff_rc_high),
+the last two at -20 C and 85 C. Slow and cold (ss, 1.62 V, -20 C) is the signed-off ss_cold
+corner. The benches were dac_dc for bias, array and load, tgres and pedestal for the cell and
+the word-line driver, and settle, linearity, hold and column for the column.
+
+===========  ======  ======  ========  =========  =========  ======  ========  ===========
+corner       temp C  span V  INL LSB   settle ns  droop LSB  frame   stress V  TG peak kOhm
+===========  ======  ======  ========  =========  =========  ======  ========  ===========
+ff_low_hot   85      0.901   0.028     6.1        0.136      0       1.657     4.0
+ss_rc_low    -20     0.741   0.010     7.7                   0       1.687     16.3
+ss_rc_low    85      0.848   0.019     6.5        0.055      0       1.661     7.7
+ff_rc_high   -20     1.016   0.026     7.1                   0       2.021     2.4
+ff_rc_high   85      1.136   0.024     8.0        0.094      0       2.016     2.8
+===========  ======  ======  ========  =========  =========  ======  ========  ===========
+
+Every row holds at the crossings except device_stress at ff_rc_high, whose supply is 1.98 V
+as at ff_hot (see below). The pedestal bench stored code 0 between +2.0 and +3.0 mV with a
+bend of at most 0.029 LSB at every crossing. The source device keeps at least 106 mV of
+margin. Cold, the smallest rise of Iu over a 50 mV TRIM step falls to 0.0004 nA (ss_rc_low)
+and 0.002 nA (ff_rc_high), against 0.2 nA and more elsewhere. Iu stays monotonic, and
+TRIM = 0 still gives -19 % at both corners. We did not look at where in the range the flat
+step lies. No block needed mending,
+so no crossing was added as a row.
+
 Device voltage
 --------------
 
 The column bench prints the worst |Vgs|, |Vgd| or |Vds| of every word-line driver and cell
-device over the frame (stress_v): 1.878 V at tt, 1.71 to 1.72 V at the 1.62 V corners and
-2.114 V at ff_hot. A run of the same deck at ff_hot that printed each pair above 1.98 V
-showed that the worst pair is the off cell PMOS from its gate (WLB at VDD) to the bit line,
-which dips about 0.11 V below VSS while the 31 steering switches change over: the gates of
-the switches being turned on fall fast, and their gate-drain charge kicks the bit line. Code
-0 stored near -17 mV and the kit buffers' overshoot of about 55 mV above VDD would each
-exceed 1.98 V on their own at this corner. The row is listed as unmet.
+device over the frame (stress_v), held to 1.98 V by the own row device_stress. At ff_hot the
+supply is 1.98 V itself, so the row fails on any edge that takes a node past a rail. The first
+cut gave 2.114 V there, from three causes: the bit line dipping 0.11 V below VSS as the
+switches changed over, code 0 stored near -17 mV under the off PMOS's gate at VDD, and the
+kit buffers' overshoot of about 55 mV above VDD on WLE. We made three attempts:
+
+==  ==================================  ==============  ===================================
+#   attempt                             bench           figure at ff_hot
+==  ==================================  ==============  ===================================
+0   first cut                           column          stress_v 2.114 V
+1   charge-cancelling dummies in cell   pedestal        holding stress 1.997 to 1.980 V
+2   slower, smaller output switch       settle, 85 C    bit line minimum -80 to -21 mV
+3   larger word-line driver input       column          stress_v 2.016 V
+==  ==================================  ==============  ===================================
+
+Attempt 3 loads the kit buffer, whose Miller feedthrough lifted WLE 55 mV over VDD, and
+brings that to 23 mV. A run of the column bench at ff_hot that printed each terminal pair
+separately showed what is left: the first stage's output (n1) 36 mV over VDD from the same
+feedthrough inside the driver, WLE 23 mV over VDD, and the bit line 25 mV below VSS at a
+full-scale step up. Each comes from a fast edge passing a rail by a few tens of mV. The row
+stays unmet and listed.
 
 Run time
 --------

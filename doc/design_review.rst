@@ -30,7 +30,8 @@ Plan review
      - Headroom is tightest hot: at ss, 1.62 V, res high and 85 C the untrimmed full scale
        reaches about 1.09 V and leaves 0.53 V for switch, cascode and source.
      - serious
-     - Source overdrive near 0.13 V, low-Vt cascode. The inl and settling rows run at -20 C
+     - Source overdrive near 0.13 V and a regular-Vt cascode (a low-Vt one was tried and gave
+       too little output resistance, see failures). The inl and settling rows run at -20 C
        and 85 C at every corner.
      - row inl at ss_cold temp=85
    * - 3
@@ -74,9 +75,10 @@ Plan review
    * - 9
      - A drawn array kept only in the models configuration is never checked for DRC or LVS.
      - serious
-     - The array will get a configuration of kind analog with its own locked limits before
-       its layout starts. Not built yet.
-     - listed in signoff/pending
+     - signoff/clema_array.toml, of kind analog, includes the array's locked limits and
+       judges its DRC, LVS and the row array_mismatch_inl on the extracted array.
+     - ``signoff run signoff/clema_array.toml`` in CI, and its planted fault
+       tests/faults/layout_tail_via.patch
    * - 10
      - 1.5 % unit mismatch assumed 0.2 V of overdrive, which the headroom does not allow.
      - minor
@@ -131,3 +133,63 @@ Second review of the plan
        own corner and temperature, divided by 31. The leakage budget is restated at ff_hot
        with low capacitance in design_notes.
      - tests/test_measure.py, rows hold and settling
+
+Review of the first cut
+-----------------------
+
+The first cut's waveforms were read at its worst corners. Each finding below was repaired
+and is covered as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - A full-scale step settled with a 5.7 ns tail at ss_cold and 85 C (14.4 ns in all),
+       because the 31 tail nodes, 48.5 fF each, sit on the bit line through the on switches,
+       and PCASC swung 56 mV on every step.
+     - serious
+     - Cascode 20/0.5 in two fingers, 1.5 um switches, 2 pF on PBIAS and on PCASC. 17.7 fF a
+       tail, 2.5 ns, 9.4 ns settling on the schematic.
+     - rows settling and settling_stretch at both temperature ends, ``make tailcap``
+   * - B2
+     - At a full-scale step the output switches' gates fell in 50 ps and pulled the bit line
+       0.11 V below VSS, over 1.98 V across the off cell PMOS at ff_hot.
+     - serious
+     - The output switch's pull-down is 0.42/1, so its gate falls over about 1 ns. The dip is
+       25 mV. The row device_stress is still unmet (other edges overshoot too) and listed.
+     - row device_stress (own row), settle bench's bit line in design_notes
+   * - B3
+     - The sampling pedestal bent by 0.32 LSB against code at ff_hot, most of the INL, and
+       stored code 0 17 mV below VSS.
+     - serious
+     - Charge-cancelling dummies on MIR in the opposite phase. Bend at most 0.03 LSB, code 0
+       at +2 to +3 mV, INL at most 0.034 LSB on the schematic.
+     - rows inl and inl_stretch, planted fault tests/faults/cell_dummy_phase.patch,
+       ``make pedestal``
+   * - B4
+     - The review table called the cascode low-Vt, but it is regular-Vt.
+     - minor
+     - Corrected in finding 2.
+     - this table
+   * - B5
+     - The column repeated 14 lines for each row, and the benches the column and its 16 mirror
+       loads.
+     - minor
+     - clema_row holds one row, and benches/column_bench.spice the buffers, column and mirror
+       loads. Every bench printed the same figures before and after.
+     - every bench of signoff/clema.toml
+   * - B6
+     - The array's drawn wiring coupled 92 fF from the 31 thermometer lines into PBIAS, which
+       kicked PBIAS up 29 mV on a full-scale step and slowed settling at ss_cold and 85 C to
+       35.6 ns with the extracted array.
+     - serious
+     - Risers run only from each device to its own track, and the thermometer tracks are kept
+       apart from the analog ones.
+     - row settling on the extracted array
+

@@ -26,16 +26,6 @@ The gate peaks at 16.3 kOhm (ss_cold) and 13.4 kOhm (sf_cold) near 0.75 V at -20
 wide enough for 10 kOhm (W = 12) bends the pedestal by about 1 LSB at ff_hot, so we kept
 W = 4 and let the settling row judge the gate. Not fixed. See the design notes.
 
-Device voltage over 1.98 V at ff_hot
-------------------------------------
-
-At ff_hot the supply is 1.98 V itself. Code 0 is stored about 17 mV below VSS, so the off
-PMOS of the cell sees about 2.00 V from gate to drain, and the kit buffers overshoot their
-rails by about 55 mV on each edge, which the word-line driver's first inverter sees. The
-column bench prints the worst device voltage (stress_v) and the own row device_stress
-holds it to 1.98 V. Not fixed yet: pedestal compensation in the cell and a slower first
-stage in the driver are the candidates. Listed in signoff/pending.
-
 Icarus bridge hangs on wide ports
 ---------------------------------
 
@@ -57,3 +47,45 @@ Control-language names
 ngspice reads a dot as part of a variable name, so ``v(xcolumn.xdrv$row.n1)`` looked up a
 variable named ``row.n1`` and the stress figure lost half its devices. The column deck now
 keeps the name tails in variables of their own (``$row$first_node``).
+
+Settling set by the units' tail nodes
+-------------------------------------
+
+In the first cut a full-scale step reached 0.88 V on the bit line within 0.5 ns and then
+crept to its final value with a time constant near 5.7 ns at ss_cold and 85 C, which put
+settling at 14.4 ns against the 12 ns stretch. Through the on switches the 31 tail nodes sit
+in parallel with the bit line, and each carried 48.5 fF, mostly the drain and gate overlap of
+the 60/1 cascode (``tail_cap``). PCASC, coupled to those drains, dipped by 56 mV on each step
+and dragged the units' current while it recovered. We cut the cascode to 20/0.5 in two
+fingers on a shared drain, the switches to 1.5 um, and decoupled PBIAS and PCASC to VDD with
+2 pF each. The tail now carries 17.7 fF, the time constant is 2.5 ns and settling 9.2 ns at
+that corner. See the design notes.
+
+Bit-line kick below VSS
+-----------------------
+
+At a full-scale step up, the gates of the 31 output switches fell from VDD to VSS in about
+50 ps, and their gate overlap pulled the bit line 80 mV below VSS (settle bench at ff_hot,
+85 C) before the switches conducted. The output switch's pull-down is now a 0.42/1 NMOS, so
+the gate falls over about 1 ns, longer than the bit line's own time constant, and with the
+smaller switch the dip is 21 mV.
+
+Pedestal bend and code 0 below VSS
+----------------------------------
+
+The transmission gate left its channel charge on the stored node when the word line closed,
+12 to 17 mV below VSS at code 0 and a bend of up to 0.32 LSB against code, most of the INL.
+The cell now has dummy devices on MIR, gated in the opposite phase: a 0.5/0.35 NMOS on WLB
+and a 2/0.35 low-Vt PMOS on WL. Code 0 is stored 1.8 to 3.0 mV above VSS at every corner and
+the bend is at most 0.021 LSB (``make pedestal``). An exactly half-size NMOS dummy (0.42 um
+with a 0.84 um gate) still left code 0 at -3.4 mV at ff_hot, so the dummy is a little larger.
+
+Device voltage over 1.98 V at ff_hot
+------------------------------------
+
+At ff_hot the supply is 1.98 V itself, so the own row device_stress fails on any edge that
+overshoots a rail. Three attempts are recorded in the design notes. The pedestal and the
+switch kick above were the first two, and a four times larger first stage in the word-line
+driver, which loads the kit buffer and lowers its overshoot, was the third. The row is still
+unmet and stays in signoff/pending with its best figure.
+

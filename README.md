@@ -4,7 +4,8 @@ Clema is the column loader of a micromirror writer chip on SKY130. A 5-bit grays
 selects M of 31 thermometer-coded PMOS current sources of 10 uA, which steer into a 3 kOhm
 res_high_po load, so the bit line settles to M x 10 uA x 3 kOhm (30 mV a step, 0.93 V full
 scale). The addressed pixel cell samples the bit line on a 100 fF cap_mim_m3_1 through a
-CMOS transmission gate and holds it under its mirror electrode until the next frame. One cell
+CMOS transmission gate, whose channel charge is taken back by dummy devices switched in the
+opposite phase, and holds it under its mirror electrode until the next frame. One cell
 is written every 25 ns, 40 Mcell/s per column.
 
 Every source conducts all the time and only steers between the bit line and a matched dummy
@@ -37,12 +38,13 @@ transmission gate's channel and junctions, which the hold row bounds at 85 C.
 | clema_load | spice/clema_load.spice | OUT DUMMY VSS |
 | clema_cell | spice/clema_cell.spice | BL WL WLB MIR VDD VSS |
 | clema_wldrv | spice/clema_wldrv.spice | VDD VSS WLE WL WLB |
+| clema_row | spice/clema_row.spice | VDD VSS WLE BL MIR |
 | clema_column | spice/clema_column.spice | VDD VSS IREF TRIM TH0..TH30 WLE0..WLE15 BL MIR0..MIR15 |
 | clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start code code_ready th wle busy |
 
 IREF is a 10 uA current sunk from the pin. TRIM (0 to 1.2 V) sets the unit current, and
 spice/clema_trim.spice holds the value that `make trim` found at typical. One word-line
-driver serves a row across all 16 columns, so clema_column holds the row drivers once,
+driver serves a row across all 16 columns, so clema_column holds it once in each clema_row,
 loaded with the gates of the other 15 columns, and the sequencer's COLUMNS parameter gives
 one thermometer lane per column on one row timing.
 
