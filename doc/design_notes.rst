@@ -101,14 +101,14 @@ gated in the opposite phase, so each dummy forms its channel from MIR as its par
 releases charge onto it. We ran the pedestal bench with the dummies sized as below (first cut
 word-line driver, so the WL fall time is about 260 ps):
 
-======================================  ===============  ================  ==============
+======================================  ===============  =================  ==============
 NMOS / NMOS dummy, PMOS dummy 2/0.35    code 0 tt, ff    full scale tt, ff  bend tt, ff
-======================================  ===============  ================  ==============
-0.84/0.35 and 0.42/0.35 (half size)     -2.3, -3.4 mV    0.0, +0.5 mV      0.031, 0.029
-0.75/0.35 and 0.42/0.35                 -0.4, -0.9 mV    +0.4, +1.2 mV     0.026, 0.025
-0.75/0.35 and 0.42/0.45                 +2.8, +3.1 mV    +1.0, +2.5 mV     0.028, 0.029
-0.75/0.35 and 0.5/0.35 (drawn)          +2.0, +2.1 mV    +1.2, +2.5 mV     0.028, 0.028
-======================================  ===============  ================  ==============
+======================================  ===============  =================  ==============
+0.84/0.35 and 0.42/0.35 (half size)     -2.3, -3.4 mV    0.0, +0.5 mV       0.031, 0.029
+0.75/0.35 and 0.42/0.35                 -0.4, -0.9 mV    +0.4, +1.2 mV      0.026, 0.025
+0.75/0.35 and 0.42/0.45                 +2.8, +3.1 mV    +1.0, +2.5 mV      0.028, 0.029
+0.75/0.35 and 0.5/0.35 (drawn)          +2.0, +2.1 mV    +1.2, +2.5 mV      0.028, 0.028
+======================================  ===============  =================  ==============
 
 An exactly half-size dummy leaves code 0 a few mV below VSS, because the NMOS leaves a little
 more than half its channel on the stored node at these edges. We keep the first cut's NMOS,
@@ -223,38 +223,100 @@ Trim
 
 ``make trim`` runs benches/trim.sp at tt, which writes code 31 and then code 0 into the far
 cell for TRIM from 0 to 1.2 V in 0.1 V steps, and scripts/trim.py interpolates the written
-span to 0.93 V. It wrote trim_v = 0.5774 V into spice/clema_trim.spice, which every bench
-reads.
+span to 0.93 V. With the repaired unit it wrote trim_v = 0.6006 V (0.5774 V in the first cut)
+into spice/clema_trim.spice, which every bench reads. The trim search ran on the schematic
+array.
 
 Column at the corners
 ---------------------
 
-From ``signoff run signoff/clema.toml`` on this tree (schematic). The linearity bench writes
-the 32 codes into the far cell in turn, with the trim found at typical, and judges INL against
-the line through the written codes 0 and 31. The settle bench steps all 31 lines together
-with the far cell's word line open, and judges each step against the cell's value 40 ns
-later, with the LSB taken from that settled span.
+From the ``signoff run signoff/clema.toml`` of CI_RUN, with the extracted array and every
+other block on the schematic. The linearity bench writes the 32 codes into the far cell in
+turn, with the trim found at typical, and judges INL against the line through the written
+codes 0 and 31. The settle bench steps all 31 lines together with the far cell's word line
+open, and judges each step against the cell's value 40 ns later, with the LSB taken from that
+settled span.
 
-==========  ======  ==========  ========  ==========  =============  ==========
-corner      temp C  INL LSB     span V    settle ns   settle up/down  droop LSB
-==========  ======  ==========  ========  ==========  =============  ==========
-tt          27      0.212       0.928     10.0        10.0 / 4.2
-tt          -20     0.140       0.873     8.9         8.9 / 3.9
-tt          85      0.251       1.000     11.0        11.0 / 4.6     0.091
-ss_cold     -20     0.097       0.942     11.9        11.9 / 5.2
-ss_cold     85      0.189       1.072     14.4        14.4 / 6.2     0.043
-ff_hot      -20     0.172       0.794     6.8         6.8 / 2.9
-ff_hot      85      0.287       0.916     8.4         8.4 / 3.4      0.199
-sf_cold     -20     0.056       0.895     9.7         9.7 / 4.2
-sf_cold     85      0.203       1.022     12.2        12.2 / 4.9     0.226
-fs_cold     -20     0.235       0.850     9.9         9.9 / 4.2
-fs_cold     85      0.233       0.975     11.4        11.4 / 4.9     0.036
-==========  ======  ==========  ========  ==========  =============  ==========
+==========  ======  ========  ========  ==============  ==========
+corner      temp C  INL LSB   span V    settle ns       droop LSB
+                                        (up / down)
+==========  ======  ========  ========  ==============  ==========
+tt          27      0.016     0.929     8.3 / 5.3
+tt          -20     0.018     0.880     7.7 / 5.0
+tt          85      0.018     0.994     9.0 / 5.7       0.070
+ss_cold     -20     0.015     0.950     10.1 / 6.6
+ss_cold     85      0.021     1.070     11.4 / 7.5      0.037
+ff_hot      -20     0.025     0.799     5.9 / 3.9
+ff_hot      85      0.027     0.906     7.1 / 4.4       0.135
+sf_cold     -20     0.015     0.905     8.8 / 5.4
+sf_cold     85      0.022     1.021     9.6 / 6.1       0.178
+fs_cold     -20     0.021     0.850     8.4 / 5.4
+fs_cold     85      0.023     0.961     9.3 / 6.1       0.034
+==========  ======  ========  ========  ==============  ==========
 
 The rising step is always the slow one, because the cell charges through the gate's
-high-resistance zone near mid-scale. INL is mostly the bend of the pedestal, largest hot
-and at the fast corners. The column bench wrote its 16-code frame with no error at every
-corner and drew 0.661 mW at tt (0.806 mW at ff_hot).
+high-resistance zone near mid-scale. With the pedestal cancelled, INL is at most 0.027 LSB
+(0.287 LSB in the first cut). The extracted array settles about 2 ns slower than the
+schematic (9.4 ns at ss_cold and 85 C), mostly from its wiring on OUT and the tails. The
+column bench wrote its 16-code frame with no error at every corner and drew 0.719 mW at tt
+(0.878 mW at ff_hot). The larger word-line driver input stage and the extracted array added
+about 0.06 mW to the first cut's 0.661 mW.
+
+Array layout
+------------
+
+layout/clema_array.tcl draws the array in Magic from the kit's device generators (``make
+layout``). Each unit is one tile of 7.81 um by 23.31 um holding its source, cascode, switch
+pair and driver. The 31 units and one spare fill a 4 by 8 grid inside a ring of dummy tiles,
+6 by 10 tiles in all, and the block measures 107.9 um by 153.9 um (16,525 um2 by the sign-off's
+count). Dummy tiles and the spare are whole units with the source gate at VDD and every other
+pin at VSS, so every unit has the same neighbours. Units 2m and 2m+1 sit point-symmetric
+about the centre, and units 30 and the spare take two of the four centre slots. Rows from the
+bottom, left to right:
+
+===  ==  ==  ==  ==  ==  ==  ==  ==
+row  slots
+---  ------------------------------
+0    22  4   13  19  29  0   25  11
+1    27  9   2   S   20  14  6   16
+2    17  7   15  21  30  3   8   26
+3    10  24  1   28  18  12  5   23
+===  ==  ==  ==  ==  ==  ==  ==  ==
+
+Every tile row carries metal 4 tracks for its eight thermometer lines, grouped between VSS
+and VDD shields away from the PBIAS, PCASC, OUT and DUMMY tracks, and each riser on metal 3
+runs only from its device to its own track. A VDD plate on metal 3 covers the source and
+cascode gates. Only the via to a tile's own thermometer track differs from tile to tile.
+
+The first drawn routing ran every riser across the whole tile (see failures). The extracted
+coupling between nets, summed over the array, before and after:
+
+=========================  ========  =======
+nets                       before    after
+=========================  ========  =======
+PBIAS to thermometer       91.9 fF   0.3 fF
+PCASC to thermometer       21.7 fF   0.8 fF
+OUT to thermometer         71.7 fF   5.9 fF
+OUT to DUMMY               76.1 fF   8.7 fF
+OUT to PCASC               45.7 fF   0.6 fF
+OUT, all                   273 fF    92 fF
+DUMMY, all                 266 fF    108 fF
+=========================  ========  =======
+
+Settling still reacts to a few fF from the thermometer lines into PBIAS: at 2.5 fF the settle
+bench at ss_cold and 85 C gave 12.1 ns, and with the source gate fully shielded 11.4 ns.
+``tail_cap`` on the extracted array gives 20.6 fF a tail at that corner (17.7 fF on the
+schematic).
+
+Extraction is capacitance only, so the IR drop of the rails was estimated by hand, with metal 4
+at 0.047 Ohm/sq. Each tile row has a 2 um VDD rail on metal 4, 99 um between the 6 um VDD
+straps at its two ends (about 2.3 Ohm), and its eight units draw at most 80 uA from it, so a
+row's middle sits 19 to 32 uV below its ends. The straps add about 7 uV between rows, so two
+units differ by at most about 20 uV. At 0.13 V of overdrive, gm/I is about 15 /V, so that is
+0.03 % of a unit, under 0.001 LSB for one unit and under 0.01 LSB if 15 units' errors added,
+against the 0.05 LSB allowed. Fed from one side only, the VDD buses would add a gradient of
+up to about 60 uV across the array, which the common centroid cancels to first order. PBIAS
+carries only gate leakage, so it has no static drop.
 
 Crossings
 ---------
@@ -289,12 +351,12 @@ so no crossing was added as a row.
 Device voltage
 --------------
 
-The column bench prints the worst |Vgs|, |Vgd| or |Vds| of every word-line driver and cell
-device over the frame (stress_v), held to 1.98 V by the own row device_stress. At ff_hot the
-supply is 1.98 V itself, so the row fails on any edge that takes a node past a rail. The first
-cut gave 2.114 V there, from three causes: the bit line dipping 0.11 V below VSS as the
-switches changed over, code 0 stored near -17 mV under the off PMOS's gate at VDD, and the
-kit buffers' overshoot of about 55 mV above VDD on WLE. We made three attempts:
+The column bench prints the worst ``|Vgs|``, ``|Vgd|`` or ``|Vds|`` of every word-line driver
+and cell device over the frame (stress_v), held to 1.98 V by the own row device_stress. At
+ff_hot the supply is 1.98 V itself, so the row fails on any edge that takes a node past a
+rail. The first cut gave 2.114 V there, from three causes: the bit line dipping 0.11 V below
+VSS as the switches changed over, code 0 stored near -17 mV under the off PMOS's gate at VDD,
+and the kit buffers' overshoot of about 55 mV above VDD on WLE. We made three attempts:
 
 ==  ==================================  ==============  ===================================
 #   attempt                             bench           figure at ff_hot
@@ -315,14 +377,20 @@ stays unmet and listed.
 Run time
 --------
 
-The longest run at one corner was linearity at tt and 85 C, 144 s, with eight runs sharing
-the eight cores (column at tt alone took 115 s). The whole ``signoff run`` took 9 min 27 s on
-eight cores, including the 30 mismatch samples and the planted fault.
+The CI_RUN sign-off of signoff/clema.toml took SPEC_MIN minutes for its rows and FAULT_MIN for the
+planted fault on eight cores, and signoff/clema_array.toml ARRAY_MIN minutes. The extracted array
+holds 60 tiles (the 31 units, the spare and the 28 dummies) and about 2,600 capacitors, and a
+column transient on it takes six to eight minutes when eight runs share the cores, about
+twice the first cut's time. The linearity and settle rows without a temperature list run
+once more at each corner's own temperature, which repeats 10 of the 30 long runs. The whole
+of CI is above the 30 minutes the specification aims at.
 
 Mismatch
 --------
 
-``mismatch@tt`` under the row's 30 fixed-seed samples, with the trim from typical, gave a worst
-INL of 0.152 LSB (sample 26) and a worst DNL of 0.057 LSB (sample 12) in ``signoff run``. The
-DC full scale spreads from 0.846 to 0.944 V over the samples, mostly from mismatch between
-the reference and the units, which a per-column trim would remove.
+``mismatch@tt`` under the row's 30 fixed-seed samples, with the trim from typical and the
+extracted array, gave a worst INL of 0.129 LSB (sample 23) and a worst DNL of 0.058 LSB
+(sample 17) in the CI_RUN sign-off. The DC full scale spreads from 0.877 to 0.966 V over the
+samples, mostly from mismatch between the reference and the units, which a per-column trim
+would remove. signoff/clema_array.toml holds its own row array_mismatch_inl on the same
+bench and array, ARRAY_INL LSB.

@@ -170,8 +170,9 @@ and is covered as shown.
      - serious
      - Charge-cancelling dummies on MIR in the opposite phase. Bend at most 0.03 LSB, code 0
        at +2 to +3 mV, INL at most 0.034 LSB on the schematic.
-     - rows inl and inl_stretch, planted fault tests/faults/cell_dummy_phase.patch,
-       ``make pedestal``
+     - own rows pedestal_bend (0.1 LSB, the INL budget's share) and pedestal_code0 (at or
+       above VSS) at every corner, rows inl and inl_stretch, planted fault
+       tests/faults/cell_dummy_phase.patch
    * - B4
      - The review table called the cascode low-Vt, but it is regular-Vt.
      - minor

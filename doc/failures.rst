@@ -89,3 +89,25 @@ switch kick above were the first two, and a four times larger first stage in the
 driver, which loads the kit buffer and lowers its overshoot, was the third. The row is still
 unmet and stays in signoff/pending with its best figure.
 
+
+Thermometer lines coupled into PBIAS in the drawn array
+-------------------------------------------------------
+
+The first drawn array ran every pin's metal 3 riser across the whole tile, so each riser
+crossed every metal 4 track of its row. The extracted netlist coupled the 31 thermometer
+lines to PBIAS by 92 fF and to OUT by 72 fF. A full-scale step lifted PBIAS by 29 mV, which
+then recovered through the bias block's 2 pF over tens of ns, and settling at ss_cold and 85 C
+went from 9.4 ns on the schematic to 35.6 ns. Risers now end at their own track, the
+thermometer tracks are grouped between shields away from the analog tracks, and a VDD plate
+on metal 3 covers the source and cascode gates. PBIAS to the thermometer lines is 0.3 fF,
+OUT carries 92 fF in all instead of 273 fF, and settling with the extracted array is 11.4 ns.
+
+Source drawn in two fingers ran 4.5 % hot
+-----------------------------------------
+
+With the 15/1 source drawn as two 7.5 um fingers, LVS matched the schematic's single device,
+but the extracted array gave a nominal full scale of 0.948 V against 0.908 V on the
+schematic. In the kit's models two 7.5 um fingers do not carry the current of one 15 um device
+at the same bias. Both sizes lie in the same model bin, and we did not trace the difference
+further. The source is drawn as one 15 um finger, and the two views then agree within
+0.3 mV.

@@ -59,33 +59,18 @@ takes 400 ns. rst_n clears th and wle at once, and start while busy is ignored.
 
 ## Results
 
-From one `signoff run signoff/clema.toml` of this tree, on the schematic (kit models,
-junction areas, estimated wire loads). Nothing here is drawn or extracted yet.
+RESULTS_TABLE
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| function_tt (cells off the frame's endpoint line by more than 0.5 LSB) | 0 | 0 | tt | column, schematic |
-| function | 0 | 0 at every corner | all five corners | column, schematic |
-| full_scale_tt (written span V(31) - V(0)) | 0.915 to 0.945 V | 0.928 V | tt | linearity, schematic |
-| inl_tt | 0.5 LSB | 0.212 LSB | tt | linearity, schematic |
-| inl | 0.5 LSB | 0.287 LSB | ff_hot, 85 C (worst of 10) | linearity, schematic |
-| inl_stretch | 0.25 LSB | 0.287 LSB, missed | ff_hot | linearity, schematic |
-| settling | 20 ns | 14.4 ns | ss_cold, 85 C (worst of 10) | settle, schematic |
-| settling_stretch | 12 ns | 11.9 ns | ss_cold | settle, schematic |
-| mismatch_inl | 0.5 LSB | 0.152 LSB | tt, worst of 30 samples | mismatch, schematic |
-| mismatch_dnl | 0.5 LSB | 0.057 LSB | tt, worst of 30 samples | mismatch, schematic |
-| hold | 0.5 LSB | 0.226 LSB | sf_cold, 85 C (worst of 5) | hold, schematic |
-| power | 1.3 mW | 0.661 mW | tt | column, schematic |
-| device_stress (own row) | 1.98 V | 2.114 V, missed | ff_hot | column, schematic |
-| model, model_frame | 6 mV, 0 cells | not built | | |
-| sequencer_bench, sequencer_reset, flow rows | 0, 0, slack and routing | not built | | |
+## Layout
 
-The last `signoff run` of this tree ended in SIGNOFF OPEN: every failing item is on the
-pending list. The planted fault (tests/faults/array_shared_line.patch, two array units on
-one thermometer line) was caught by the mismatch_dnl row.
+The source array (clema_array) is drawn by layout/clema_array.tcl from the kit's device
+generators and built by `make layout` into build/layout/. The 31 units and a spare sit in a
+4 by 8 common-centroid grid inside a ring of dummy units, at a unit pitch of 7.81 um by
+23.31 um. The block measures 107.9 um by 153.9 um (16,525 um2). signoff/clema_array.toml
+judges its DRC, LVS and mismatch on the extracted netlist, and every bench of
+signoff/clema.toml simulates that extracted array. The other blocks are not drawn yet.
 
-Figures not yet met, and every part of the specification not built yet, stand in
-signoff/pending, which CI prints.
+![clema_array](doc/clema_array.png)
 
 ## Use
 
@@ -96,13 +81,18 @@ OPEN means every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | runs the column bench at typical and prints the stored frame |
-| `make test` | everything CI runs: builds the co-simulation, the unit tests, a Yosys check of the RTL and `signoff run` |
+| `make test` | everything CI runs: builds the co-simulation and the array layout, the unit tests, a Yosys check of the RTL and `signoff run` on both configurations |
+| `make layout` | draws the array in Magic into build/layout/clema_array.gds |
+| `make layout-png` | renders doc/clema_array.png from the built layout (needs `PYTHON_EXE` with the klayout module) |
 | `make trim` | searches TRIM at typical and rewrites spice/clema_trim.spice |
+| `make crossings` | the shortest benches at the corners that cross the specification's ranges (benches/crossings.toml), outside CI |
+| `make dac`, `make tailcap` | the DAC's DC transfer and its tail capacitance at every corner |
 | `make leakage`, `make tgres`, `make pedestal` | the cell's design sweeps behind doc/design_notes.rst |
 
 The tools are ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with
-read_slang, Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for
-each of them and fails if one is missing.
+read_slang, Magic, Netgen and KLayout (used by `signoff` for DRC, LVS and extraction),
+Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for each of them
+and fails if one is missing.
 
 ## Documents
 
