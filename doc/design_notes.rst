@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Measured decisions for the first cut of the column, each with the run that made it. Every
-figure here comes from the schematic (kit models, junction areas on every MOS, estimated
-wire loads). ``signoff sim signoff/clema.toml BENCH --corner C`` is written ``BENCH@C``.
+Measured decisions for the column, each with the run that made it. Figures come from the
+schematic (kit models, junction areas on every MOS, estimated wire loads) unless a section
+says they come from the extracted array. ``signoff sim signoff/clema.toml BENCH --corner C`` is written ``BENCH@C``.
 
 Word-line low level
 -------------------
@@ -146,15 +146,40 @@ reference scaled by 1.296, and TRIM adds current through a degenerated low-Vt NM
 PCASC are decoupled to VDD by 2 pF each. With no amplifier and no loop, no stability or
 start-up row applies.
 
+DC transfer of bias, array and load at each corner (``make dac``, benches/dac_dc.sp on the
+schematic, TRIM at 0.6 V):
+
+============  ============  ========  ==================  ================
+corner, temp  full scale V  INL LSB   Rout per unit MOhm  margin mV
+                                                          source / cascode
+============  ============  ========  ==================  ================
+tt -20        0.883         0.0029    136                 112 / 502
+tt 85         0.997         0.0046    108                 147 / 312
+ss -20        0.952         0.0041    98                  104 / 262
+ss 85         1.073         0.0087    35                  138 / 69
+ff -20        0.803         0.0022    170                 119 / 747
+ff 85         0.910         0.0032    149                 154 / 564
+sf -20        0.908         0.0028    114                 104 / 271
+sf 85         1.024         0.0066    48                  139 / 97
+fs -20        0.853         0.0045    105                 108 / 378
+fs 85         0.966         0.0061    78                  142 / 181
+============  ============  ========  ==================  ================
+
+The source device keeps 104 to 154 mV of margin at every corner and temperature end. The
+bias draws 30.6 to 37.0 uA. Iu rises with TRIM at every 50 mV step, but at -20 C the
+smallest rise is below 0.003 nA, so part of the range is nearly flat there. TRIM = 0 still
+gives -15.8 % at ss and -20 C, the smallest downward range.
+
 Tail node and settling
 ----------------------
 
 Through the on switch each unit's tail node follows the bit line, so a full-scale step must
 charge 31 tails through RL. In the first cut the settle bench at ss_cold and 85 C showed the
-bit line at 0.80 V 1 ns after the step and then a creep to 1.05 V with a time constant of
-5.7 ns (fitted from 10 % to 1 % of the step on the stored node), and PCASC, coupled to the 31
-cascode drains, swung by 56 mV and recovered over about 10 ns. ``tail_cap`` (benches/tail_cap.sp)
-gives the capacitance that the 31 on units add to the DAC output at 10 MHz, divided by 31.
+bit line at 0.80 V 1 ns after the step and then a creep to 1.05 V with a time constant of 5.7
+ns (fitted from 10 % to 1 % of the step on the stored node), and PCASC, coupled to the 31
+cascode drains, swung by 56 mV and recovered over about 10 ns. ``tail_cap``
+(benches/tail_cap.sp) gives the capacitance that the 31 on units add to the DAC output at 10
+MHz, divided by 31.
 
 We ran ``settle`` at ss_cold and 85 C and ``dac_dc`` at ss and 85 C on copies of the tree
 with only the unit changed (first cut cell, TRIM 0.5774 V):
@@ -213,11 +238,6 @@ A gate that falls over about 1 ns, longer than the bit line's own time constant,
 carry most of the coupled charge away. Only the output switch's turn-on is slowed. Its
 turn-off, and the dummy switch's edges, keep their timing, so the tail is never cut off.
 
-The source device keeps 94 to 134 mV of margin at every corner and temperature end. The
-bias draws 33.5 uA at tt. Iu is 7.80, 10.0 and 16.7 uA at TRIM = 0, 0.6 and 1.2 V at tt
-(-22 % and +67 %), rising at every 50 mV step. The downward range is smallest at ss and fs,
-cold, at -15.9 %.
-
 Trim
 ----
 
@@ -230,7 +250,8 @@ array.
 Column at the corners
 ---------------------
 
-From the ``signoff run signoff/clema.toml`` of CI_RUN, with the extracted array and every
+From the ``signoff run signoff/clema.toml`` of the last ``.ci/run`` of this tree on a clean
+clone, with the extracted array and every
 other block on the schematic. The linearity bench writes the 32 codes into the far cell in
 turn, with the trim found at typical, and judges INL against the line through the written
 codes 0 and 31. The settle bench steps all 31 lines together with the far cell's word line
@@ -342,10 +363,9 @@ ff_rc_high   85      1.136   0.024     8.0        0.094      0       2.016     2
 Every row holds at the crossings except device_stress at ff_rc_high, whose supply is 1.98 V
 as at ff_hot (see below). The pedestal bench stored code 0 between +2.0 and +3.0 mV with a
 bend of at most 0.029 LSB at every crossing. The source device keeps at least 106 mV of
-margin. Cold, the smallest rise of Iu over a 50 mV TRIM step falls to 0.0004 nA (ss_rc_low)
-and 0.002 nA (ff_rc_high), against 0.2 nA and more elsewhere. Iu stays monotonic, and
-TRIM = 0 still gives -19 % at both corners. We did not look at where in the range the flat
-step lies. No block needed mending,
+margin. Cold, the smallest rise of Iu over a 50 mV TRIM step is 0.0004 nA (ss_rc_low)
+and 0.002 nA (ff_rc_high), as at every signed-off corner at -20 C (see DAC core). Iu stays
+monotonic, and TRIM = 0 still gives -19 % at both corners. No block needed mending,
 so no crossing was added as a row.
 
 Device voltage
@@ -377,20 +397,21 @@ stays unmet and listed.
 Run time
 --------
 
-The CI_RUN sign-off of signoff/clema.toml took SPEC_MIN minutes for its rows and FAULT_MIN for the
-planted fault on eight cores, and signoff/clema_array.toml ARRAY_MIN minutes. The extracted array
-holds 60 tiles (the 31 units, the spare and the 28 dummies) and about 2,600 capacitors, and a
-column transient on it takes six to eight minutes when eight runs share the cores, about
-twice the first cut's time. The linearity and settle rows without a temperature list run
-once more at each corner's own temperature, which repeats 10 of the 30 long runs. The whole
-of CI is above the 30 minutes the specification aims at.
+In the last ``.ci/run`` on a clean clone, the rows of signoff/clema.toml took 30 minutes on
+eight cores and its planted fault 4 s, signoff/clema_array.toml took 5.6 minutes, and the
+whole of CI 36 minutes. The extracted array holds 60 tiles (the 31 units, the spare and the 28
+dummies) and about 2,600 capacitors, and a column transient on it takes six to eight minutes
+when eight runs share the cores, about twice the first cut's time. The linearity and settle
+rows without a temperature list run once more at each corner's own temperature, which repeats
+8 of the 30 long runs at corners whose own temperature is -20 or 85 C. The whole of CI is
+above the 30 minutes the specification aims at.
 
 Mismatch
 --------
 
 ``mismatch@tt`` under the row's 30 fixed-seed samples, with the trim from typical and the
 extracted array, gave a worst INL of 0.129 LSB (sample 23) and a worst DNL of 0.058 LSB
-(sample 17) in the CI_RUN sign-off. The DC full scale spreads from 0.877 to 0.966 V over the
+(sample 17) in the same run. The DC full scale spreads from 0.877 to 0.966 V over the
 samples, mostly from mismatch between the reference and the units, which a per-column trim
 would remove. signoff/clema_array.toml holds its own row array_mismatch_inl on the same
-bench and array, ARRAY_INL LSB.
+bench and array, and gave the same 0.129 LSB.

@@ -59,7 +59,41 @@ takes 400 ns. rst_n clears th and wle at once, and start while busy is ignored.
 
 ## Results
 
-RESULTS_TABLE
+From the `signoff run` of both configurations in one `.ci/run` of this tree on a clean clone
+(8 cores). Every bench that holds the array simulates its extracted netlist, and every other
+block is on the schematic (kit models, junction areas, estimated wire loads). The pedestal
+rows come from one row of 16 cells and its driver, with no array.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| function_tt (cells off the frame's endpoint line by more than 0.5 LSB) | 0 | 0 | tt |
+| function | 0 | 0 at every corner | all five corners |
+| full_scale_tt (written span V(31) - V(0)) | 0.915 to 0.945 V | 0.929 V | tt |
+| inl_tt | 0.5 LSB | 0.016 LSB | tt |
+| inl | 0.5 LSB | 0.027 LSB | ff_hot, 85 C (worst of 10) |
+| inl_stretch | 0.25 LSB | 0.027 LSB, met | ff_hot |
+| settling | 20 ns | 11.4 ns | ss_cold, 85 C (worst of 10) |
+| settling_stretch | 12 ns | 10.1 ns, met | ss_cold |
+| mismatch_inl | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
+| mismatch_dnl | 0.5 LSB | 0.058 LSB | tt, worst of 30 samples |
+| hold | 0.5 LSB | 0.178 LSB | sf_cold, 85 C (worst of 5) |
+| power | 1.3 mW | 0.719 mW | tt |
+| device_stress (own row) | 1.98 V | 2.016 V, missed | ff_hot |
+| pedestal_bend (own row) | 0.1 LSB | 0.032 LSB | fs_cold (worst of 5) |
+| pedestal_code0 (own row) | 0 mV or more | +2.0 mV | ss_cold (lowest of 5) |
+| array_mismatch_inl (clema_array) | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
+| model, model_frame | 6 mV, 0 cells | not built | |
+| sequencer_bench, sequencer_reset, flow rows | 0, 0, slack and routing | not built | |
+
+The array configuration ends in SIGNOFF PASS, with no DRC error in KLayout or Magic and an
+LVS match of 480 devices and 37 ports. The column configuration ends in SIGNOFF OPEN: every
+failing item is on the pending list. The planted faults were caught: the cell's dummy PMOS
+gated on the wrong phase (tests/faults/cell_dummy_phase.patch) by pedestal_bend, and a missing
+via in the array (tests/faults/layout_tail_via.patch) by LVS. The settling_stretch row runs at
+each corner's own temperature, and settling at 85 C is also below 12 ns.
+
+Figures not yet met, and every part of the specification not built yet, stand in
+signoff/pending, which CI prints.
 
 ## Layout
 
