@@ -28,13 +28,13 @@ rtl:
 	yosys -q -p "read_slang rtl/clema_sequencer.sv; synth -top clema_sequencer; check -assert"
 
 # COLUMN AT TYPICAL
-column: build
+column: build layout
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
 	@echo "row code stored_v"
 	@cat $(RUNS).column/spec/column/tt/frame.txt
 
 # TRIM AND DESIGN SWEEPS
-trim: build
+trim: build layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(PYTHON) scripts/trim.py $(RUNS).trim/spec/trim/tt/trim.txt spice/clema_trim.spice
 
@@ -42,7 +42,7 @@ dac:
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) dac_dc --schematic --corner $$corner --at temp=-20,85 || exit 1; done
 
-tailcap:
+tailcap: layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) tail_cap --corner $$corner --at temp=-20,85 || exit 1; done
 
 leakage:

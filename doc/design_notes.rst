@@ -244,8 +244,9 @@ Trim
 ``make trim`` runs benches/trim.sp at tt, which writes code 31 and then code 0 into the far
 cell for TRIM from 0 to 1.2 V in 0.1 V steps, and scripts/trim.py interpolates the written
 span to 0.93 V. With the repaired unit it wrote trim_v = 0.6006 V (0.5774 V in the first cut)
-into spice/clema_trim.spice, which every bench reads. The trim search ran on the schematic
-array.
+into spice/clema_trim.spice, which every bench reads. That search ran on the schematic
+array, before the array was drawn. ``make trim`` now simulates the extracted array and has not
+been run on it, and full_scale_tt holds with the committed value (0.929 V).
 
 Column at the corners
 ---------------------
