@@ -398,14 +398,14 @@ stays unmet and listed.
 Run time
 --------
 
-In the last ``.ci/run`` on a clean clone, the rows of signoff/clema.toml took 30 minutes on
-eight cores and its planted fault 4 s, signoff/clema_array.toml took 5.6 minutes, and the
-whole of CI 36 minutes. The extracted array holds 60 tiles (the 31 units, the spare and the 28
-dummies) and about 2,600 capacitors, and a column transient on it takes six to eight minutes
-when eight runs share the cores, about twice the first cut's time. The linearity and settle
-rows without a temperature list run once more at each corner's own temperature, which repeats
-8 of the 30 long runs at corners whose own temperature is -20 or 85 C. The whole of CI is
-above the 30 minutes the specification aims at.
+In the last two runs of ``.ci/run`` on a clean clone, on eight cores, the rows of
+signoff/clema.toml took 26 and 30 minutes and its planted fault 4 s, signoff/clema_array.toml
+took 5.6 and 5.9 minutes, and the whole of CI 32 and 36 minutes. The extracted array holds 60
+tiles (the 31 units, the spare and the 28 dummies) and about 2,600 capacitors, and a column
+transient on it takes six to eight minutes when eight runs share the cores, about twice the
+first cut's time. The linearity and settle rows without a temperature list run once more at
+each corner's own temperature, which repeats 8 of the 30 long runs at corners whose own
+temperature is -20 or 85 C. The whole of CI is above the 30 minutes the specification aims at.
 
 Mismatch
 --------
