@@ -3,7 +3,7 @@
 * always-on pass gate T stands in for the first inverter's delay on the WLB side.
 
 * FIRST STAGE
-* Four times the minimum load on WLE, which holds down the kit buffer's overshoot above VDD.
+* Wide, so that its gates load WLE and hold down the kit buffer's overshoot above VDD.
 XI1N n1 WLE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI1P n1 WLE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
