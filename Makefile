@@ -13,7 +13,7 @@ PEDESTAL_CORNERS := tt ss_cold ff_hot
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES ?= dac_dc tgres pedestal settle linearity column
 
-.PHONY: all column build test unit rtl signoff pending trim dac tailcap leakage tgres pedestal layout layout-png crossings clean
+.PHONY: all column build test unit rtl signoff pending trim dac tailcap leakage tgres pedestal layout layout-png crossings datasheet clean
 
 all: column
 
@@ -26,6 +26,7 @@ $(COSIM): rtl/clema_sequencer.sv benches/cosim/clema_column_source.sv
 
 rtl:
 	yosys -q -p "read_slang rtl/clema_sequencer.sv; synth -top clema_sequencer; check -assert"
+	yosys -q -p "read_slang -G COLUMNS=16 rtl/clema_sequencer.sv; synth -top clema_sequencer; check -assert"
 
 # COLUMN AT TYPICAL
 column: build layout
@@ -87,8 +88,13 @@ layout-png: $(LAYOUT)
 	@test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/clema_array.png --width 600
 
+# DATASHEET
+# Plots of the last `make signoff` into doc/, with the run folder and commit in each footnote
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/clema --output doc
+
 # CHECKS
-test: build unit rtl layout signoff
+test: build unit rtl layout signoff datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests

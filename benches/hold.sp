@@ -70,6 +70,7 @@ while level >= 0
   meas tran held find v(xbench.mir15) at=100.5u
   let code = 31*level
   echo "$&code $&written $&held" >> hold.txt
+  wrdata hold_wave_{$&code}.txt v(xbench.mir15)
   let level = level - 1
 end
 .endc

@@ -19,6 +19,8 @@
 *   stress_max_v       worst |Vgs|, |Vgd|, |Vds| of the cell and driver devices
 *                      over the run, edges included
 *   stress_hold_v      worst |Vgd| of the off PMOS while the row holds
+* pedestals.txt holds each column's bit-line and stored value at the end, for the
+* column model's pedestal fit.
 .include spice/clema_cell.spice
 .include spice/clema_wldrv.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -117,6 +119,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vm = v(mir$c)
   let vb = v(bl$c)
   let ped[k] = (vm[length(vm)-1] - vb[length(vb)-1])*1000
+  let bl_end = vb[length(vb)-1]
+  let stored_end = vm[length(vm)-1]
+  echo "$&bl_end $&stored_end" >> pedestals.txt
   let k = k + 1
 end
 let pedestal_0_mv = ped[14]

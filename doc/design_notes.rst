@@ -416,3 +416,65 @@ extracted array, gave a worst INL of 0.129 LSB (sample 23) and a worst DNL of 0.
 samples, mostly from mismatch between the reference and the units, which a per-column trim
 would remove. signoff/clema_array.toml holds its own row array_mismatch_inl on the same
 bench and array, and gave the same 0.129 LSB.
+
+Column model
+------------
+
+model/clema_column_model.sv holds one column in real numbers. A code steers M units of
+current Iu, each with output resistance Rout, into the load RL, so the bit line settles to
+M Iu (RL || Rout/M). Every cell relaxes toward the bit line, with the settling time constant
+while its word line is high and with C/G through its leakage while it is low. When the word
+line falls the cell takes a pedestal that is a line in its own voltage. The eight parameters
+come from block runs at the corner (scripts/model_bench.py, the command bench ``model``):
+
+==================  ====================================  ============================================
+Parameter           Block run                             Fit
+==================  ====================================  ============================================
+Iu, Rout            benches/mismatch.sp, no mismatch       M/V against M is a line, 1/(Iu RL) + M/(Iu Rout)
+RL                  benches/model_cell.sp                 current of clema_load at 0.465 V
+tau                 benches/settle.sp                     tail from 10 % to 1 % of the step, slower step
+pedestal            benches/pedestal.sp                   least-squares line of 16 levels, cell and driver
+G                   benches/leakage.sp                    mean of the two polarities at 1.1 V
+C                   benches/model_cell.sp                 stored-node current under a 1 V/ns ramp
+==================  ====================================  ============================================
+
+The same command runs benches/linearity.sp, the transistor column, and the model writing codes
+0 to 31 into the far cell in the same slots (model/clema_codes_bench.sv), and prints the worst
+difference as error_mv. The first runs on this tree, with the extracted array:
+
+=======  ========  ======  ========  ===========  =============
+corner   error_mv  tau ns  Iu uA     RL kOhm      pedestal at 0
+=======  ========  ======  ========  ===========  =============
+tt       1.22      2.30    10.04     3.001        +3.0 mV
+ff_hot   1.83      1.99    11.00     2.671        +3.5 mV
+ss_cold  0.71      2.43     9.29     3.312        +2.4 mV
+=======  ========  ======  ========  ===========  =============
+
+The error is almost a line in the code. The transistor column stores code 0 0.7 to 1.7 mV
+above the model, and its pedestal falls a little faster with the level. The pedestal bench
+drives each bit line through 3.3 kOhm and 30 fF, where the column's bit line also carries the
+tails of the on units and the other cells. We take that to be the cause, but no run has
+separated it. At 1.8 mV the error uses under a third of the 6 mV row, so the pedestal bench
+stays the block run.
+
+Planted circuit fault on the model
+----------------------------------
+
+The fault for the model rows was chosen from three slips, each run once with ``model@tt`` on
+a copy of the tree:
+
+=============================================  ========  ============  ======
+Slip                                           error_mv  frame errors  tau ns
+=============================================  ========  ============  ======
+none                                           1.22      0             2.30
+cell NMOS drawn 0.75/3.5 instead of 0.75/0.35  1.68      0             3.11
+other columns' PMOS gates lumped on WL         3.17      0             2.30
+load's dummy resistor on OUT, DUMMY open       7.86      144           6.05
+=============================================  ========  ============  ======
+
+The model follows the first two, because its block runs see the same change (the long NMOS
+moves the pedestal to -93 mV, which the pedestal fit takes in). With DUMMY open every unit that
+is steered off starves and has to recover when it is switched on, which is the failure that
+steered, never-off sources exist to avoid. Its settling tail grows to 6 ns and the 16 by 16
+frame misses 144 cells, so tests/faults/load_dummy_open.patch is the planted fault on
+model_frame.

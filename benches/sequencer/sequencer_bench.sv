@@ -1,0 +1,384 @@
+// Self-checking testbench of the write sequencer around one column model per lane.
+`timescale 1ns/1ps
+
+module sequencer_bench #(
+  parameter int COLUMNS = 1
+);
+
+  localparam realtime PERIOD = 5.0;
+  localparam int      SLOT_CLOCKS = 5;
+  localparam int      OPEN_CLOCKS = 4;
+  localparam int      ROWS = 16;
+  localparam realtime FRAME_NS = ROWS * SLOT_CLOCKS * PERIOD;
+
+  logic                  clk = 1'b0;
+  logic                  rst_n = 1'b0;
+  logic                  start = 1'b0;
+  logic [5*COLUMNS-1:0]  code;
+  logic                  code_ready;
+  logic [31*COLUMNS-1:0] th;
+  logic [15:0]           wle;
+  logic                  busy;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  clema_sequencer #(.COLUMNS(COLUMNS)) sequencer (
+    .clk, .rst_n, .start, .code, .code_ready, .th, .wle, .busy
+  );
+
+  // SCOREBOARD
+  int checks = 0;
+  int failures = 0;
+
+  function automatic void check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("%0.3f ns FAIL %s", $realtime, what);
+    end
+  endfunction
+
+  function automatic logic [31*COLUMNS-1:0] thermometer(input logic [5*COLUMNS-1:0] codes);
+    logic [31*COLUMNS-1:0] bits;
+    for (int c = 0; c < COLUMNS; c++)
+      bits[31*c +: 31] = ~({31{1'b1}} << codes[5*c +: 5]);
+    return bits;
+  endfunction
+
+  // FRAME CODES
+  logic [5*COLUMNS-1:0] frame_code [ROWS];  // row r, lane c at [5*c +: 5]
+  logic [31:0]          random_state = 32'h2545f491;
+
+  function automatic logic [4:0] next_random();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return random_state[4:0];
+  endfunction
+
+  function automatic void fill_constant(input logic [4:0] value);
+    for (int r = 0; r < ROWS; r++)
+      for (int c = 0; c < COLUMNS; c++)
+        frame_code[r][5*c +: 5] = value;
+  endfunction
+
+  // Neighbouring lanes start on opposite codes.
+  function automatic void fill_alternating(input logic [4:0] low, input logic [4:0] high);
+    for (int r = 0; r < ROWS; r++)
+      for (int c = 0; c < COLUMNS; c++)
+        frame_code[r][5*c +: 5] = ((r + c) % 2) ? high : low;
+  endfunction
+
+  function automatic void fill_random(input int lowest, input int highest);
+    for (int r = 0; r < ROWS; r++)
+      for (int c = 0; c < COLUMNS; c++)
+        frame_code[r][5*c +: 5] = 5'(lowest + next_random() % (highest - lowest + 1));
+  endfunction
+
+  // CODE SOURCE
+  // The frame code is on the bus only in the clock where code_ready is high.
+  // At every other time the bus carries its complement, so a capture on any
+  // other edge stores a wrong level.
+  logic [3:0] source_row;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      source_row <= '0;
+    else if (code_ready)
+      source_row <= source_row + 4'd1;
+
+  assign #0.5 code = code_ready ? frame_code[source_row] : ~frame_code[source_row];
+
+  // COLUMN MODELS
+  real cell_v [COLUMNS][ROWS];
+  real level_v [COLUMNS][32];
+  int  lanes_read;
+  event read_cells;
+
+  for (genvar c = 0; c < COLUMNS; c++) begin : lanes
+    clema_column_model column (
+      .th  (th[31*c +: 31]),
+      .wle (wle)
+    );
+
+    always @(read_cells) begin
+      for (int r = 0; r < ROWS; r++)
+        cell_v[c][r] = column.read_cell(r);
+      for (int k = 0; k < 32; k++)
+        level_v[c][k] = column.stored_level(k);
+      lanes_read++;
+    end
+  end
+
+  // OUTPUT MONITOR
+  // Samples every output in the middle of the clock.
+  bit                    monitor_on = 1'b0;
+  logic [15:0]           last_wle;
+  logic [31*COLUMNS-1:0] last_th, expected_th;
+  logic                  last_code_ready, last_busy;
+  int                    open_clocks, slot_clocks, slots, frames_started;
+  realtime               first_open_ns;
+  string                 message;
+
+  task automatic restart_monitor();
+    last_wle        = wle;
+    last_th         = th;
+    last_code_ready = code_ready;
+    last_busy       = busy;
+    open_clocks     = 0;
+    slot_clocks     = 0;
+    slots           = 0;
+    monitor_on      = 1'b1;
+  endtask
+
+  always @(negedge clk) if (monitor_on) begin
+    slot_clocks++;
+
+    check($countones(wle) <= 1 && !$isunknown(wle),
+          $sformatf("wle %b is unknown or has more than one bit set", wle));
+    check(!(code_ready && last_code_ready), "code_ready high for two clocks");
+    check(th == last_th || last_code_ready,
+          "th changed on an edge that was not announced by code_ready");
+
+    // frame start
+    if (busy && !last_busy) begin
+      frames_started++;
+      slots = 0;
+    end
+
+    // word line opens
+    if (wle != 0 && last_wle == 0) begin
+      check(last_code_ready, "word line opened without a code_ready clock before it");
+      check(wle == 16'd1 << slots,
+            $sformatf("slot %0d opened wle %b", slots, wle));
+      if (slots == 0)
+        first_open_ns = $realtime;
+      else
+        check(slot_clocks == SLOT_CLOCKS,
+              $sformatf("slot %0d began %0d clocks after the one before", slots, slot_clocks));
+      slots++;
+      slot_clocks = 0;
+      open_clocks = 0;
+    end
+
+    // word line open
+    if (wle != 0) begin
+      open_clocks++;
+      check(wle == last_wle || last_wle == 0, "word line moved to another row while open");
+      if (slots >= 1 && slots <= ROWS) begin
+        expected_th = thermometer(frame_code[slots-1]);
+        message = "";
+        if (th !== expected_th)
+          message = $sformatf("row %0d th %h, expected %h", slots - 1, th, expected_th);
+        check(th === expected_th, message);
+      end
+    end
+
+    // word line closes
+    if (wle == 0 && last_wle != 0) begin
+      check(open_clocks == OPEN_CLOCKS,
+            $sformatf("row %0d open for %0d clocks", slots - 1, open_clocks));
+      check(busy, "busy low while a word line was open");
+      if (slots < ROWS)
+        check(code_ready, $sformatf("no code request after row %0d", slots - 1));
+      else
+        check(!code_ready, "code requested after the last row");
+    end
+
+    // frame end
+    if (!busy && last_busy) begin
+      check(slots == ROWS, $sformatf("frame ended after %0d slots", slots));
+      check($realtime - first_open_ns > FRAME_NS - 0.01 && $realtime - first_open_ns < FRAME_NS + 0.01,
+            $sformatf("frame took %0.2f ns from the first word line", $realtime - first_open_ns));
+      check(wle == 0, "word line open after the frame");
+    end
+
+    if (!busy)
+      check(wle == 0 && !code_ready, "wle or code_ready high while idle");
+
+    last_wle        = wle;
+    last_th         = th;
+    last_code_ready = code_ready;
+    last_busy       = busy;
+  end
+
+  // STEPS
+  task automatic pulse_start();
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+  endtask
+
+  // Every wait is bounded by one frame, so a sequencer that never gets there
+  // counts as a failure instead of hanging the bench.
+  task automatic wait_word_line(input int row, input logic level, input string what);
+    fork
+      wait (wle[row] === level);
+      #(FRAME_NS);
+    join_any
+    disable fork;
+    check(wle[row] === level, $sformatf("%s: wle[%0d] never went to %b", what, row, level));
+  endtask
+
+  task automatic wait_request(input int row, input string what);
+    fork
+      wait (code_ready === 1'b1 && source_row == row);
+      #(FRAME_NS);
+    join_any
+    disable fork;
+    check(code_ready === 1'b1 && source_row == row,
+          $sformatf("%s: code for row %0d never requested", what, row));
+  endtask
+
+  task automatic wait_idle(input string frame_name);
+    int clocks;
+    clocks = 0;
+    while (busy !== 1'b0 && clocks < 2 * ROWS * SLOT_CLOCKS) begin
+      @(negedge clk);
+      clocks++;
+    end
+    check(busy === 1'b0, {frame_name, ": frame did not end"});
+  endtask
+
+  // Compares every cell with the settled level of its code.
+  task automatic check_cells(input string frame_name);
+    real lsb_v;
+    lanes_read = 0;
+    ->read_cells;
+    wait (lanes_read == COLUMNS);
+    for (int c = 0; c < COLUMNS; c++) begin
+      lsb_v = (level_v[c][31] - level_v[c][0]) / 31.0;
+      for (int r = 0; r < ROWS; r++) begin
+        automatic int  value = frame_code[r][5*c +: 5];
+        automatic real error_v = cell_v[c][r] - level_v[c][value];
+        check(error_v < lsb_v / 2 && error_v > -lsb_v / 2,
+              $sformatf("%s: row %0d column %0d code %0d stored %0.4f V, expected %0.4f V",
+                        frame_name, r, c, value, cell_v[c][r], level_v[c][value]));
+      end
+    end
+  endtask
+
+  task automatic write_frame(input string frame_name);
+    int started;
+    started = frames_started;
+    pulse_start();
+    check(code_ready === 1'b1 && busy === 1'b1,
+          {frame_name, ": code_ready not high in the clock after start"});
+    wait_idle(frame_name);
+    check(frames_started == started + 1,
+          $sformatf("%s: %0d frames started", frame_name, frames_started - started));
+    check_cells(frame_name);
+    repeat (3) @(negedge clk);
+  endtask
+
+  // Asserts rst_n between clock edges and checks the outputs before the next edge.
+  task automatic reset_now(input string frame_name);
+    monitor_on = 1'b0;
+    #1.2 rst_n = 1'b0;
+    #0.3;
+    check(th === '0 && wle === '0 && busy === 1'b0 && code_ready === 1'b0,
+          {frame_name, ": outputs not cleared at once by rst_n"});
+    repeat (3) begin
+      @(negedge clk);
+      check(th === '0 && wle === '0 && busy === 1'b0 && code_ready === 1'b0,
+            {frame_name, ": outputs not held clear in reset"});
+    end
+    rst_n = 1'b1;
+    restart_monitor();
+    repeat (2) @(negedge clk);
+  endtask
+
+  // WATCHDOG
+  initial begin
+    #(100 * FRAME_NS);
+    check(1'b0, "bench did not finish");
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // MAIN SEQUENCE
+  logic [5*COLUMNS-1:0] earlier_code [ROWS];
+
+  initial begin
+    frames_started = 0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    restart_monitor();
+    repeat (2) @(negedge clk);
+
+    // edge codes
+    fill_constant(5'd0);             write_frame("all 0");
+    fill_constant(5'd31);            write_frame("all 31");
+    fill_alternating(5'd0, 5'd31);   write_frame("0 and 31 alternating");
+    fill_alternating(5'd31, 5'd0);   write_frame("31 and 0 alternating");
+    fill_constant(5'd1);             write_frame("all 1");
+    fill_constant(5'd30);            write_frame("all 30");
+    fill_constant(5'd15);            write_frame("all 15");
+    fill_constant(5'd16);            write_frame("all 16");
+    fill_alternating(5'd15, 5'd16);  write_frame("15 and 16 alternating");
+    fill_alternating(5'd1, 5'd30);   write_frame("1 and 30 alternating");
+
+    // random codes
+    for (int f = 0; f < 8; f++) begin
+      fill_random(0, 31);
+      write_frame($sformatf("random %0d", f));
+    end
+
+    // start while busy
+    begin
+      int started;
+      fill_random(0, 31);
+      started = frames_started;
+      pulse_start();
+      wait_word_line(2, 1'b1, "start while busy");
+      pulse_start();
+      wait_word_line(8, 1'b1, "start while busy");
+      @(negedge clk) start = 1'b1;
+      repeat (12) @(negedge clk);
+      start = 1'b0;
+
+      // Start is also held over the last edge of the frame, where busy falls.
+      wait_word_line(15, 1'b1, "start while busy");
+      wait_word_line(15, 1'b0, "start while busy");
+      @(negedge clk) start = 1'b1;
+      @(negedge clk) start = 1'b0;
+      check(busy === 1'b0, "start while busy: frame did not end on time");
+      wait_idle("start while busy");
+      repeat (20) @(negedge clk);
+      check(frames_started == started + 1,
+            $sformatf("start while busy: %0d frames started", frames_started - started));
+      check_cells("start while busy");
+    end
+
+    // reset with a word line open
+    // Codes 1 to 30 after the reset differ from every level left in the cells
+    // by the 0 frame and the aborted 31 frame, so a row that is skipped shows.
+    fill_constant(5'd0);
+    write_frame("all 0 before reset");
+    fill_constant(5'd31);
+    pulse_start();
+    wait_word_line(7, 1'b1, "reset with wle[7] open");
+    @(posedge clk);
+    reset_now("reset with wle[7] open");
+    fill_random(1, 30);
+    write_frame("first frame after reset");
+
+    // reset in a code_ready clock
+    // The next frame moves every code by 15 within 1 to 30 to differ from the
+    // last one and from the aborted 0 frame.
+    for (int r = 0; r < ROWS; r++)
+      earlier_code[r] = frame_code[r];
+    fill_constant(5'd0);
+    pulse_start();
+    wait_request(4, "reset in the code_ready clock of row 4");
+    reset_now("reset in the code_ready clock of row 4");
+    for (int r = 0; r < ROWS; r++)
+      for (int c = 0; c < COLUMNS; c++)
+        frame_code[r][5*c +: 5] = 5'((earlier_code[r][5*c +: 5] + 14) % 30 + 1);
+    write_frame("second frame after reset");
+
+    $display("sequencer_bench COLUMNS %0d: %0d checks, %0d frames", COLUMNS, checks, frames_started);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

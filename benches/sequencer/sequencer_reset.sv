@@ -1,0 +1,107 @@
+// Reset test of the write sequencer: every output must be known from reset on.
+`timescale 1ns/1ps
+
+module sequencer_reset #(
+  parameter int COLUMNS = 1
+);
+
+  localparam realtime PERIOD = 5.0;
+  localparam int      OUTPUTS = 31 * COLUMNS + 18;
+
+  // Registers keep the simulator's unknown start value until rst_n is asserted.
+  logic                  clk = 1'b0;
+  logic                  rst_n = 1'b1;
+  logic                  start = 1'b0;
+  logic [5*COLUMNS-1:0]  code;
+  logic                  code_ready;
+  logic [31*COLUMNS-1:0] th;
+  logic [15:0]           wle;
+  logic                  busy;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  clema_sequencer #(.COLUMNS(COLUMNS)) sequencer (
+    .clk, .rst_n, .start, .code, .code_ready, .th, .wle, .busy
+  );
+
+  // CODE SOURCE
+  // The bus is unknown outside the code_ready clock.
+  logic [3:0] source_row;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      source_row <= '0;
+    else if (code_ready)
+      source_row <= source_row + 4'd1;
+
+  assign #0.5 code = code_ready === 1'b1 ? {COLUMNS{1'b0, source_row}} : 'x;
+
+  // UNKNOWN OUTPUT BITS
+  logic [OUTPUTS-1:0] outputs;
+  logic [OUTPUTS-1:0] ever_unknown = '0;
+  int                 samples = 0;
+  bit                 watching = 1'b0;
+
+  assign outputs = {busy, code_ready, wle, th};
+
+  function automatic void sample(input string when);
+    samples++;
+    for (int i = 0; i < OUTPUTS; i++)
+      if ((outputs[i] !== 1'b0 && outputs[i] !== 1'b1) && !ever_unknown[i]) begin
+        ever_unknown[i] = 1'b1;
+        $display("%0.3f ns output bit %0d is %b %s", $realtime, i, outputs[i], when);
+      end
+  endfunction
+
+  // Both clock edges are sampled once the outputs have settled.
+  always @(clk) if (watching) begin
+    #0.1;
+    sample("in a clock");
+  end
+
+  // STEPS
+  task automatic assert_reset(input string when);
+    @(posedge clk);
+    #1.2 rst_n = 1'b0;
+    #0.2 sample({"right after rst_n was asserted ", when});
+    watching = 1'b1;
+    repeat (4) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+  endtask
+
+  task automatic pulse_start();
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+  endtask
+
+  // MAIN SEQUENCE
+  initial begin
+    int unknown_at_start;
+    repeat (4) @(posedge clk);
+    #0.1;
+    unknown_at_start = 0;
+    for (int i = 0; i < OUTPUTS; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+        unknown_at_start++;
+    $display("sequencer_reset COLUMNS %0d: %0d of %0d output bits unknown before reset",
+             COLUMNS, unknown_at_start, OUTPUTS);
+
+    assert_reset("from power-up");
+    repeat (30) @(posedge clk);
+    pulse_start();
+    repeat (100) @(posedge clk);
+
+    // reset again in the middle of a frame
+    pulse_start();
+    repeat (37) @(posedge clk);
+    assert_reset("in a frame");
+    repeat (10) @(posedge clk);
+    pulse_start();
+    repeat (100) @(posedge clk);
+
+    $display("sequencer_reset COLUMNS %0d: %0d samples", COLUMNS, samples);
+    $display("unknown_outputs = %0d", $countones(ever_unknown));
+    $finish;
+  end
+
+endmodule

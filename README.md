@@ -41,6 +41,7 @@ transmission gate's channel and junctions, which the hold row bounds at 85 C.
 | clema_row | spice/clema_row.spice | VDD VSS WLE BL MIR |
 | clema_column | spice/clema_column.spice | VDD VSS IREF TRIM TH0..TH30 WLE0..WLE15 BL MIR0..MIR15 |
 | clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start code code_ready th wle busy |
+| clema_column_model | model/clema_column_model.sv | th wle (real-number model of one column) |
 
 IREF is a 10 uA current sunk from the pin. TRIM (0 to 1.2 V) sets the unit current, and
 spice/clema_trim.spice holds the value that `make trim` found at typical. One word-line
@@ -56,6 +57,27 @@ that edge. After start, code_ready is high for the next clock. The capturing edg
 th and raises wle[row], which stays high for four clocks (20 ns). The fifth clock
 requests the next code, so a cell never sees the following code. A frame of 16 cells
 takes 400 ns. rst_n clears th and wle at once, and start while busy is ignored.
+
+The sequencer's testbench (benches/sequencer/) drives one column model per lane and checks,
+for frames of random and edge codes at COLUMNS = 1 and 16, that every row stores its own code,
+that code is taken only on code_ready's capture edge, that start while busy is ignored and that
+rst_n in the middle of a frame clears the outputs at once. A reset test fails on any output
+bit that is unknown after reset, with every register starting unknown. The stock OpenROAD flow
+(flow/run_flow.sh) synthesizes, places and routes the sequencer with COLUMNS = 16 on sky130hd
+at 200 MHz, and times it at the slow and fast corners with a 5 % derate.
+
+## Column model
+
+model/clema_column_model.sv is the column in real numbers, for frames of many columns. A code
+steers M units of current Iu, each with output resistance Rout, into the load RL, so the bit
+line settles to M Iu (RL || Rout/M). A cell follows the bit line with one time constant while
+its word line is high, takes a pedestal that is a line in its voltage when the word line
+falls, and drifts toward the bit line through its leakage while it holds. The command bench
+`model` (scripts/model_bench.py) fits the eight parameters to block runs at each corner,
+writes codes 0 to 31 into the far cell in the model and in the transistor column, and prints
+the worst difference. It then writes a 16 by 16 frame, every code eight times, into sixteen
+column models on one set of word lines driven by the sequencer with COLUMNS = 16
+(model/clema_frame_bench.sv). The fits and first figures are in doc/design_notes.rst.
 
 ## Results
 
@@ -122,14 +144,17 @@ OPEN means every failing item is on the pending list.
 | `make crossings` | the shortest benches at the corners that cross the specification's ranges (benches/crossings.toml), outside CI |
 | `make dac`, `make tailcap` | the DAC's DC transfer and its tail capacitance at every corner |
 | `make leakage`, `make tgres`, `make pedestal` | the cell's design sweeps behind doc/design_notes.rst |
+| `make datasheet` | redraws the datasheet's plots in doc/ from the last `make signoff` (needs matplotlib) |
 
 The tools are ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with
 read_slang, Magic, Netgen and KLayout (used by `signoff` for DRC, LVS and extraction),
-Python 3 with pytest, and the sky130A kit under $PDK_ROOT. `.ci/run` checks for each of them
-and fails if one is missing.
+OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with pytest and matplotlib,
+and the sky130A kit under $PDK_ROOT. `.ci/run` installs pytest and matplotlib, checks for
+each of the others and fails if one is missing.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its plots made by `make datasheet`
 - doc/design_notes.rst: measured design decisions and the runs that made them
 - doc/design_review.rst: findings of the design reviews, with their fixes and covers
 - doc/failures.rst: design failures met, with cause and fix
