@@ -48,6 +48,7 @@ Xbench vdd 0 iref trim th0_b th1_b th2_b th3_b th4_b th5_b th6_b th7_b th8_b th9
 
 .control
 set num_threads=1
+option klu
 tran 50p 450n
 
 * FRAME READ

@@ -60,6 +60,7 @@ Xbench vdd 0 iref trim pattern pattern pattern pattern pattern pattern pattern p
 
 .control
 set num_threads=1
+option klu
 save v(xbench.mir15)
 let level = 1
 while level >= 0

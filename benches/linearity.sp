@@ -67,6 +67,7 @@ Xbench vdd 0 iref trim in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in
 
 .control
 set num_threads=1
+option klu
 save v(xbench.mir15)
 tran 100p 830n
 let code = 0

@@ -35,6 +35,7 @@ Xbench vdd 0 iref trim step step step step step step step step step step step st
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 save v(xbench.mir15) v(step) v(vdd)
 tran 20p 105n

@@ -407,6 +407,16 @@ first cut's time. The linearity and settle rows without a temperature list run o
 each corner's own temperature, which repeats 8 of the 30 long runs at corners whose own
 temperature is -20 or 85 C. The whole of CI is above the 30 minutes the specification aims at.
 
+With the column model, the sequencer and its flow added, a clean ``.ci/run`` of commit 35c5cb3
+took 62.6 minutes on eight cores: 41 minutes for the rows of signoff/clema.toml, 14 minutes
+for its three planted faults and 7 minutes for signoff/clema_array.toml. The model's planted
+fault reruns the model bench at every corner, two at a time, and each of those runs holds a
+whole column transient. The column transients now run with ngspice's KLU solver (``option
+klu`` in the column, linearity, settle and hold decks). On this tree ``column@tt`` took 3 min
+57 s with KLU against 5 min 27 s without, run side by side, and ``column@tt``,
+``linearity@tt`` (three temperatures), ``settle@tt`` (three temperatures) and ``hold@tt`` at
+85 C printed the same figures to every printed digit with and without it.
+
 Mismatch
 --------
 

@@ -111,3 +111,20 @@ schematic. In the kit's models two 7.5 um fingers do not carry the current of on
 at the same bias. Both sizes lie in the same model bin, and we did not trace the difference
 further. The source is drawn as one 15 um finger, and the two views then agree within
 0.3 mV.
+
+Sequencer routing stuck on edge pins
+------------------------------------
+
+With the flow's stock 1 um core margin, detailed routing of the sequencer (COLUMNS = 16) ended
+with 38 metal 3 spacing violations at the pins on the right edge, where their stubs met the
+via stack of the VSS stripe at the core's edge. A core margin of 4 um clears them, and the
+route ends with no violation.
+
+Reset removal at the slow corner
+--------------------------------
+
+The first routed sequencer missed removal on rst_n by 0.32 ns at the slow corner, and the
+flow's repair could not close it. The sky130_fd_sc_hd__dfrtp flop needs 0.62 ns of removal
+time at ss even with sharp edges, and more at the 0.73 ns slew that the reset tree gave. A
+0.5 ns slew limit in the SDC, a 10 % slew margin and a core utilization of 30 % give the
+reset tree sharper edges, and removal and hold now close with 0.12 ns to spare.

@@ -199,7 +199,13 @@ def where_text(where, temps):
 
 
 # Datasheet line: parameter, rows judged together (the first sets the limit), typical where, and
-# the view of benches that write no cells file
+# the view of benches that write no cells file; a few lines add where their figure comes from
+# and their own number of decimals
+LOGIC = "RTL, COLUMNS = 1 and 16"
+ROUTED = "slow and fast Liberty, 5 % derate"
+WHERE = {"sequencer_bench": LOGIC, "sequencer_reset": LOGIC, "sequencer_setup_slack": ROUTED,
+         "sequencer_hold_slack": ROUTED, "sequencer_route": "routed sequencer, COLUMNS = 16"}
+LINE_DIGITS = {"sequencer_setup_slack": 3, "sequencer_hold_slack": 3}
 LINES = [
     ("Frame errors, 16-code frame", ["function_tt", "function"], "tt", None),
     ("Written full scale at typical", ["full_scale_tt"], "tt", None),
@@ -223,8 +229,8 @@ LINES = [
 DIGITS = {"LSB": 3, "ns": 1, "V": 3, "mV": 1, "mW": 3, "uA": 1}
 
 
-def number(value, unit):
-    return "" if value is None else f"{value:.{DIGITS.get(unit, 0)}f}"
+def number(value, unit, digits=None):
+    return "" if value is None else f"{value:.{DIGITS.get(unit, 0) if digits is None else digits}f}"
 
 
 def table_rows(values, specs, run, temps):
@@ -252,8 +258,10 @@ def table_rows(values, specs, run, temps):
             status = "met, stretch missed"
         single = len(entries) == 1
         view = fixed_view or bench_view(run, spec["figure"].split(".")[0])
-        rows.append([parameter, "" if single else number(least, unit), number(typical, unit), "" if single else number(greatest, unit),
-                     limit, unit, where_text(worst_where, temps), view, status])
+        digits = LINE_DIGITS.get(names[0])
+        where = WHERE.get(names[0]) or where_text(worst_where, temps)
+        rows.append([parameter, "" if single else number(least, unit, digits), number(typical, unit, digits),
+                     "" if single else number(greatest, unit, digits), limit, unit, where, view, status])
 
         # The untrimmed span at every corner has no row, but a reader needs it beside the trimmed one.
         if names == ["full_scale_tt"]:

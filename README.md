@@ -104,14 +104,24 @@ rows come from one row of 16 cells and its driver, with no array.
 | pedestal_bend (own row) | 0.1 LSB | 0.032 LSB | fs_cold (worst of 5) |
 | pedestal_code0 (own row) | 0 mV or more | +2.0 mV | ss_cold (lowest of 5) |
 | array_mismatch_inl (clema_array) | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
-| model, model_frame | 6 mV, 0 cells | not built | |
-| sequencer_bench, sequencer_reset, flow rows | 0, 0, slack and routing | not built | |
+| model (model against the transistor column, every code) | 6 mV | 1.83 mV | ff_hot (worst of 5) |
+| model_frame (16 by 16 frame in the model) | 0 cells | 0 at every corner | all five corners |
+| sequencer_bench | 0 checks | 0 | RTL, COLUMNS = 1 and 16 |
+| sequencer_reset | 0 outputs | 0 | RTL, COLUMNS = 1 and 16 |
+| sequencer_setup_slack | 0 ns or more | 0.119 ns | routed, ss 100 C 1.60 V Liberty, 5 % derate |
+| sequencer_hold_slack | 0 ns or more | 0.123 ns | routed, ss 100 C 1.60 V Liberty, 5 % derate |
+| sequencer_route | 0 | 0 | routed, COLUMNS = 16 |
 
 The array configuration ends in SIGNOFF PASS, with no DRC error in KLayout or Magic and an
 LVS match of 480 devices and 37 ports. The column configuration ends in SIGNOFF OPEN: every
-failing item is on the pending list. The planted faults were caught: the cell's dummy PMOS
-gated on the wrong phase (tests/faults/cell_dummy_phase.patch) by pedestal_bend, and a missing
-via in the array (tests/faults/layout_tail_via.patch) by LVS. The settling_stretch row runs at
+failing item is on the pending list. The planted faults were caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/cell_dummy_phase.patch | the cell's dummy PMOS gated on the wrong phase | pedestal_bend, 0.21 to 0.61 LSB |
+| tests/faults/load_dummy_open.patch | the load's dummy resistor on OUT, DUMMY left open | model_frame, 128 to 160 cells |
+| tests/faults/sequencer_last_row.patch | the sequencer stops asking for codes one row early | sequencer_bench, 4244 checks |
+| tests/faults/layout_tail_via.patch | a missing via in the array | LVS | The settling_stretch row runs at
 each corner's own temperature, and settling at 85 C is also below 12 ns.
 
 Figures not yet met, and every part of the specification not built yet, stand in
