@@ -1,0 +1,309 @@
+Clema datasheet
+===============
+
+Clema is the column loader of a micromirror writer chip on SKY130. It turns a 5-bit code into
+one of 32 levels and stores that level on the addressed pixel cell of a 16-cell column. The code
+selects M of 31 PMOS cascode sources of 10 uA, which steer into a 3 kOhm res_high_po load, so
+the bit line settles to M x 30 mV. The cell samples the bit line on a 100 fF cap_mim_m3_1
+through a CMOS transmission gate and holds it under its mirror electrode until the next frame.
+One cell is written every 25 ns, which is 40 Mcell/s per column, and a write sequencer in
+SystemVerilog does the thermometer decode and the word-line timing.
+
+Block diagram
+-------------
+
+::
+
+                IREF  TRIM
+                 |     |
+             +---v-----v---+  PBIAS, PCASC   +---------------------+   BL
+             |  clema_bias |---------------->|  clema_array        |-------+----------- ... ----+
+             +-------------+                 |  31 x clema_unit    |       |         |            |
+                                             |  PMOS source,       |--+  clema_load clema_cell 0 ... clema_cell 15
+     th[30:0] from clema_sequencer --------->|  cascode, steering  |  |  3k to VSS  gate + 100 fF MIM (+20 fF mirror)
+                                             +---------------------+  |               ^  ^
+                                                           DUMMY -----+-- 3k to VSS   |  |  WL, WLB
+     wle[15:0] from clema_sequencer -------------------> 16 x clema_wldrv ------------+--+
+
+Every unit conducts all the time. TH high steers its current to the bit line, and TH low to a
+matched dummy load. One word-line driver serves a row across all 16 columns, so clema_column
+holds it once in each row, loaded with the gates of the other 15 columns.
+
+Key parameters
+--------------
+
+=======================  =====  ======  =====  ========  ==============================================
+Parameter                Min    Typ     Max    Unit      Note
+=======================  =====  ======  =====  ========  ==============================================
+Supply VDD               1.62   1.80    1.98   V         analog, drivers and logic on one rail
+Temperature              -20    27      85     C
+Reference IREF                  10             uA        sunk from the IREF pin
+TRIM                     0      0.6006  1.2    V         set once at tt, never re-trimmed at a corner
+Unit current                    10             uA        31 units
+Load                            3              kOhm      res_high_po, with a matched dummy load
+Full scale, written             0.93           V         span V(31) - V(0) of the far cell at tt
+LSB                             30             mV        full scale / 31
+Storage cell                    100            fF        cap_mim_m3_1, plus 20 fF mirror on the bench
+Cells per column                16
+Sequencer clock                 200            MHz       five clocks a cell
+Write rate                      40             Mcell/s   25 ns a cell, 400 ns a frame of 16 cells
+Array area (drawn)              16,525         um2       clema_array, 107.9 um x 153.9 um
+Sequencer area (routed)         76,264         um2       COLUMNS = 16, 276.2 um x 276.2 um die
+=======================  =====  ======  =====  ========  ==============================================
+
+The sign-off corners are:
+
+=========  =======  ======  ======  ==============
+Corner     Process  VDD V   Temp C  Res and cap
+=========  =======  ======  ======  ==============
+tt         tt       1.80    27      typical
+ss_cold    ss       1.62    -20     high
+ff_hot     ff       1.98    85      low
+sf_cold    sf       1.62    -20     typical
+fs_cold    fs       1.62    -20     typical
+=========  =======  ======  ======  ==============
+
+The INL and settling rows run at every corner at -20 C and at 85 C as well, and the hold row at
+85 C at every corner. No corner re-trims.
+
+Pins
+----
+
+clema_column (spice/clema_column.spice):
+
+=============  =========  ======  ===============  =================================================
+Pin            Direction  Domain  Range            Description
+=============  =========  ======  ===============  =================================================
+VDD            supply             1.62 to 1.98 V   analog supply of bias, array, drivers and cells
+VSS            supply             0 V              ground, cell NMOS body
+IREF           input      analog  10 uA            reference current, sunk from the pin
+TRIM           input      analog  0 to 1.2 V       sets the unit current, from spice/clema_trim.spice
+TH0..TH30      input      VDD     0 or VDD         thermometer lines, high steers unit i to BL
+WLE0..WLE15    input      VDD     0 or VDD         row enables, high opens the cells of row k
+BL             output     analog  0 to 1.07 V      bit line, the DAC output into the 3 kOhm load
+MIR0..MIR15    output     analog  0 to 1.07 V      stored node of cell k, top plate of its MIM cap
+=============  =========  ======  ===============  =================================================
+
+The BL and MIR range is the written span at the corners, 0.80 V at ff_hot and -20 C to 1.07 V at
+ss_cold and 85 C, because IREF is fixed and the span follows the load resistor.
+
+clema_sequencer (rtl/clema_sequencer.sv), with parameter COLUMNS (default 1), one thermometer
+lane per column on one row timing:
+
+==========================  =========  ============================================================
+Pin                         Direction  Description
+==========================  =========  ============================================================
+clk                         input      200 MHz clock, every output changes on its rising edge
+rst_n                       input      asynchronous reset, active low, clears th and wle at once
+start                       input      starts a frame of 16 cells, ignored while busy
+code[5*COLUMNS-1:0]         input      5-bit code of each column, captured when code_ready is high
+code_ready                  output     high for exactly the clock whose ending edge captures code
+th[31*COLUMNS-1:0]          output     thermometer code, th[i] of a lane is high when its code > i
+wle[15:0]                   output     row enable, one row high for four clocks (20 ns) a slot
+busy                        output     high from start until the last slot of the frame ends
+==========================  =========  ============================================================
+
+Every sequencer pin is a VDD-domain logic level. After start, code_ready is high for the next
+clock. The edge that captures code loads th and raises wle[row], and the fifth clock of the slot
+asks for the next code, so a cell never sees the following code.
+
+Results
+-------
+
+The figures below come from the sign-off run of commit 370df0a (``signoff run
+signoff/clema.toml``). Typical is tt at 27 C, and the hold row's typical is tt at 85 C. Min and
+max are taken over the five corners, and for INL and settling over both temperature ends as
+well. The view says which netlist the bench simulated. Every bench that holds the array
+simulates its extracted netlist (Magic, capacitance only), and every other block is on the
+schematic with kit models, junction areas and estimated wire loads. The pedestal rows come from
+one row of 16 cells and its driver, with no array. The model rows compare the model, fitted
+at each corner, with the transistor column at that corner. The sequencer rows come from its RTL
+in Icarus and from its routed layout. The table is printed by
+``python3 scripts/datasheet.py RUN --table``.
+
+=====================================  =====  =====  =====  ==========================  ==========  =================================  ==========================  ======================
+Parameter                              Min    Typ    Max    Limit                       Unit        Worst at                           View                        Status
+=====================================  =====  =====  =====  ==========================  ==========  =================================  ==========================  ======================
+Frame errors, 16-code frame            0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted array  met
+Written full scale at typical                 0.929         0.915 to 0.945              V           tt, 27 C                           schematic, extracted array  met
+Written span, every corner             0.799  0.929  1.070  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted array
+Written-cell INL                       0.015  0.016  0.027  at most 0.5 (stretch 0.25)  LSB         ff_hot, 85 C                       schematic, extracted array  met
+Full-scale settling to 0.5 LSB         5.9    8.3    11.4   at most 20 (stretch 12)     ns          ss_cold, 85 C                      schematic, extracted array  met
+Mismatch INL, untrimmed, 30 samples    0.032         0.129  at most 0.5                 LSB         tt sample 23                       schematic, extracted array  met
+Mismatch DNL, untrimmed, 30 samples    0.028         0.058  at most 0.5                 LSB         tt sample 17                       schematic, extracted array  met
+Hold drift at 85 C, 100 us             0.034  0.070  0.178  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted array  met
+Power at 40 Mcell/s                           0.719         at most 1.3                 mW          tt, 27 C                           schematic, extracted array  met
+Device voltage, driver and cell        1.681  1.844  2.016  at most 1.98                V           ff_hot, 85 C                       schematic, extracted array  missed at ff_hot, 85 C
+Pedestal bend                          0.018  0.021  0.032  at most 0.1                 LSB         fs_cold, -20 C                     schematic                   met
+Code 0 stored level                    2.0    2.5    3.0    at least 0                  mV          ss_cold, -20 C                     schematic                   met
+Model error, written cell              0.7    1.2    1.8    at most 6                   mV          ff_hot, 85 C                       model                       met
+Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                       met
+Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                         met
+Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                         met
+Sequencer setup slack                         0.119         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout               met
+Sequencer hold slack                          0.123         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout               met
+Sequencer routing violations                  0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout               met
+=====================================  =====  =====  =====  ==========================  ==========  =================================  ==========================  ======================
+
+Device voltage is the one row missed. At ff_hot the supply is 1.98 V, the limit itself, so any
+edge that takes a node past a rail fails it. The worst figure is 2.016 V, from the word-line
+driver's first stage 36 mV over VDD, WLE 23 mV over VDD and the bit line 25 mV below VSS at a
+full-scale step. Three recorded attempts brought it from 2.114 V in the first cut, and the row
+stays listed as unmet in signoff/pending. Every other corner stays at or below 1.844 V.
+
+The stretch rows (INL of 0.25 LSB, settling within 12 ns) are met at every corner and temperature
+end.
+
+Outside the sign-off corners, the shortest bench of each block was run once on the schematic at
+the crossings of the specification's ranges (ff at 1.62 V and 85 C with low res and cap, ss at
+1.62 V with low res and cap, ff at 1.98 V with high res and cap). Every row held there except
+device voltage at 1.98 V, as at ff_hot.
+
+Column model
+------------
+
+model/clema_column_model.sv is the column in real numbers, for chip-level frames. A code
+steers M units of current Iu, each with output resistance Rout, into the load RL, so the bit
+line settles to M Iu (RL || Rout/M). A cell follows the bit line with one time constant tau
+while its word line is high. When the word line falls it takes a pedestal that is a line in
+its voltage, and while it holds it drifts toward the bit line with the time constant C/G. The
+command bench ``model`` fits the eight parameters at each corner to block runs of the DAC (bias,
+array and load), the cell with its word-line driver, the bit line's settling, the cell's
+leakage and the load and cell values. It then writes codes 0 to 31 into the far cell in the
+model and in the transistor column, and prints the worst difference. The same run writes a
+16 by 16 frame, every code eight times, into sixteen column models on one set of word lines,
+driven by the sequencer RTL with COLUMNS = 16.
+
+The fitted parameters at each corner come from the same sign-off run
+(``python3 scripts/datasheet.py RUN --model-table``). The error is the worst difference over
+the 32 codes, and the frame errors count cells more than 0.5 LSB off the level that the
+parameters give.
+
+==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
+Corner          Iu (uA)  RL (kOhm)  Rout (MOhm)  tau (ns)  pedestal at 0 V (mV)  pedestal slope (mV/V)  G (pA/V)  C (fF)  error (mV)  frame errors
+==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
+ff_hot, 85 C    11       2.671      353.4        1.995     3.468                 -0.9814                4.502     117.7   1.829       0
+fs_cold, -20 C  9.361    2.944      312.4        2.23      2.503                 -2.259                 0.003389  130.9   1.306       0
+sf_cold, -20 C  9.96     2.944      587.6        2.075     2.879                 -1.914                 0.01104   127.3   1.063       0
+ss_cold, -20 C  9.29     3.312      486.2        2.428     2.394                 -1.898                 0.003748  142.5   0.7081      0
+tt, 27 C        10.04    3.001      422.4        2.299     3.012                 -1.907                 0.08224   129.8   1.217       0
+==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
+
+The error stays under 2 mV, against the 6 mV row. It is nearly a line in the code: the column
+stores code 0 0.7 to 1.7 mV above the model and code 31 up to 1.8 mV below it. The
+fitted time constant of 2.0 to 2.4 ns leaves a full-scale step 8 to 10 time constants to settle
+within the 20 ns that the word line is open, so no frame cell is off. The leakage conductance is
+largest at ff_hot (85 C), where it gives a hold time constant C/G of about 26 ms.
+
+.. figure:: datasheet_model.png
+
+   Model minus transistor column, written level of the far cell at every code and corner.
+
+Sequencer
+---------
+
+The sequencer (rtl/clema_sequencer.sv) is verified in Icarus at COLUMNS = 1 and 16. Its
+testbench (benches/sequencer/) drives one column model per lane and checks that every row
+stores its own code, for frames of edge codes and of fixed-seed random codes. Between its
+capture clocks the testbench drives the complement of the code, so a capture on any other edge
+stores a wrong level. It also checks the first code after start, that start while busy is
+ignored, that rst_n in the middle of a frame clears th, wle, busy and code_ready before the
+next clock edge, and that the next start writes a whole frame. The reset test starts every
+register unknown and fails on any output bit that is unknown from reset on.
+
+The stock OpenROAD flow (flow/run_flow.sh) takes the sequencer with COLUMNS = 16 through
+synthesis, placement, clock tree and routing on sky130hd at 200 MHz, repairing at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed design is then
+timed at each corner alone with its extracted parasitics and a 5 % derate on cell and net
+delays. Inputs and outputs take 2.0 ns of the 5.0 ns period outside the block. rst_n is taken
+to be released by the chip's reset synchronizer on clk, so its release is timed by recovery
+and removal checks.
+
+====================================  ==============================
+Flow result (COLUMNS = 16)            Value
+====================================  ==============================
+Cells (no taps or fill)               3,019, of which 521 flip-flops
+Die, core                             276.2 x 276.2 um, 71,363 um2 core
+Cell area, utilization                29,337 um2, 41 %
+Worst setup slack                     0.119 ns (slow, code to th)
+Worst hold slack                      0.123 ns (slow, rst_n removal)
+Routing violations                    0
+====================================  ==============================
+
+Mismatch
+--------
+
+The mismatch rows take the DC transfer of bias, array and load, untrimmed, at tt under 30
+fixed-seed samples, with the extracted array. In the same sign-off run the worst INL is 0.129
+LSB (sample 23) and the worst DNL 0.058 LSB (sample 17), against 0.5 LSB. The DC full scale
+spreads from 0.877 to 0.966 V over the samples, mostly from mismatch between the reference and
+the units, which a per-column trim would remove. The array's own configuration
+(``signoff run signoff/clema_array.toml``) holds the same bench as array_mismatch_inl and gave
+the same 0.129 LSB, with no DRC error and an LVS match of 480 devices and 37 ports.
+
+Curves
+------
+
+Each plot is made by ``make datasheet`` (scripts/datasheet.py) from the sign-off run named in
+its footnote, which also gives the view. All four come from the schematic with the extracted
+array.
+
+.. figure:: datasheet_levels.png
+
+   Written level of the far cell against code, and its INL against the endpoint line, at every
+   corner and temperature end.
+
+.. figure:: datasheet_settle.png
+
+   Full-scale step up and down on the far cell with its word line open, at tt and at the corner
+   that settles slowest, against the 0.5 LSB band around the value 40 ns after each step.
+
+.. figure:: datasheet_hold.png
+
+   Drift of a stored cell at 85 C, both polarities at every corner. The cell is written at full
+   scale (code 31) or zero (code 0), 15 alternating full-scale writes follow on its bit line,
+   and the bit line then rests at the opposite full scale to 100.5 us.
+
+.. figure:: datasheet_mismatch.png
+
+   INL and DNL of the untrimmed DC transfer under the 30 mismatch samples at tt. The worst
+   sample is drawn in red.
+
+Array layout
+------------
+
+The 31 units and a spare sit in a 4 by 8 common-centroid grid inside a ring of dummy units, at
+a unit pitch of 7.81 um by 23.31 um. The block measures 107.9 um by 153.9 um (16,525 um2). The
+other blocks are not drawn yet.
+
+.. figure:: clema_array.png
+
+   clema_array as drawn by layout/clema_array.tcl (``make layout``), rendered by
+   scripts/layout_png.py.
+
+Steered sources and the MIM cell
+--------------------------------
+
+Switched-source DACs turn a unit off when its bit is low, and gate-capacitor cells store the
+level on a MOS gate. Clema does neither, for these reasons:
+
+- Every source conducts all the time and only steers between the bit line and a matched dummy
+  load, so the supply current does not depend on the code and the supply sees no code-dependent
+  step.
+- No source restarts between writes. A source that turns off loses accuracy while its gate and
+  cascode nodes recover. Here only the tail node moves, and the steering switches overlap so
+  that the tail never loses its path.
+- The cell stores on a MIM capacitor, whose value is linear in voltage, where a gate's
+  capacitance changes with the stored level.
+- The MIM capacitor lies above the active area, between metal 3 and metal 4, so the cell's
+  devices can be placed under it.
+- The stored node leaks only through the transmission gate's channel and junctions. The budget
+  is 18 pA at 85 C, and the worst total of the leakage sweep is 7.96 pA (sf). The hold row
+  bounds the result at 85 C, where the worst drift is 0.178 LSB at sf_cold.
+
+Not built yet
+-------------
+
+- Layout of every block but clema_array. The chip's array of columns is simulated in the model
+  only (sixteen column models on one set of word lines). The transistor column is one column,
+  with the lumped gates of the other fifteen on each word line.
