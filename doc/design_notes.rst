@@ -417,9 +417,10 @@ klu`` in the column, linearity, settle and hold decks). On this tree ``column@tt
 ``linearity@tt`` (three temperatures), ``settle@tt`` (three temperatures) and ``hold@tt`` at
 85 C printed the same figures to every printed digit with and without it. The clean
 ``.ci/run`` of commit 370df0a, with KLU, took 50.0 minutes: 34 minutes for the rows, 10 minutes
-for the faults and 6 minutes for the array, and every figure of its two tables matched the
-run of 35c5cb3. CI is still above the 30 minutes the specification aims at. The model's fault
-alone costs 10 minutes because each of its runs repeats a whole column transient.
+for the faults and 6 minutes for the array. The datasheet's results and model tables, as
+printed, are the same as from the run of 35c5cb3. CI is still above the 30 minutes the
+specification aims at. The model's fault alone costs 10 minutes, because each of its runs
+repeats a whole column transient.
 
 Mismatch
 --------
