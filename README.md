@@ -147,7 +147,9 @@ OPEN means every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | runs the column bench at typical and prints the stored frame |
-| `make test` | everything CI runs: builds the co-simulation and the array layout, the unit tests, a Yosys check of the RTL and `signoff run` on both configurations |
+| `make test` | everything CI runs: builds the co-simulation and the array layout, the unit tests, a Yosys check of the RTL at COLUMNS = 1 and 16, `signoff run` on both configurations and the datasheet's plots |
+| `signoff sim signoff/clema.toml model --corner tt` | fits the column model at one corner and compares it with the transistor column |
+| `signoff sim signoff/clema.toml sequencer`, `... flow` | the sequencer's testbench and reset test, and its routed flow |
 | `make layout` | draws the array in Magic into build/layout/clema_array.gds |
 | `make layout-png` | renders doc/clema_array.png from the built layout (needs `PYTHON_EXE` with the klayout module) |
 | `make trim` | searches TRIM at typical and rewrites spice/clema_trim.spice |
