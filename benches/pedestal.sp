@@ -118,9 +118,9 @@ let k = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vm = v(mir$c)
   let vb = v(bl$c)
-  let ped[k] = (vm[length(vm)-1] - vb[length(vb)-1])*1000
   let bl_end = vb[length(vb)-1]
   let stored_end = vm[length(vm)-1]
+  let ped[k] = (stored_end - bl_end)*1000
   echo "$&bl_end $&stored_end" >> pedestals.txt
   let k = k + 1
 end

@@ -133,11 +133,10 @@ def settle_after(time, signal, start, stop, final, tolerance):
     return last_out - start
 
 
-def settling(time, cell, drive, level, window, limit=0.5):
-    """Worst settling time of the cell after the drive's rising and falling full-scale steps.
+def full_scale_steps(time, cell, drive, level, window):
+    """The drive's first rising and first falling edge, as (moment, +1 or -1, final value).
 
-    Each step is judged from its drive edge for window seconds, against the cell's value at the
-    end of that window. The LSB is the settled span of the two steps divided by 31.
+    The final value is the cell's, window seconds after the edge.
     """
     found = edges(time, drive, level)
     rising = [moment for moment, way in found if way > 0]
@@ -147,9 +146,19 @@ def settling(time, cell, drive, level, window, limit=0.5):
     steps = [(rising[0], 1), (falling[0], -1)]
     if any(moment + window > time[-1] for moment, _ in steps):
         raise BadData("a settling window runs past the end of the trace")
-    finals = {way: _value_at(time, cell, moment + window) for moment, way in steps}
+    return [(moment, way, _value_at(time, cell, moment + window)) for moment, way in steps]
+
+
+def settling(time, cell, drive, level, window, limit=0.5):
+    """Worst settling time of the cell after the drive's rising and falling full-scale steps.
+
+    Each step is judged from its drive edge for window seconds, against the cell's value at the
+    end of that window. The LSB is the settled span of the two steps divided by 31.
+    """
+    steps = full_scale_steps(time, cell, drive, level, window)
+    finals = {way: final for _, way, final in steps}
     step = lsb_of_span(finals[-1], finals[1])
-    times = {way: settle_after(time, cell, moment, moment + window, finals[way], limit * step) for moment, way in steps}
+    times = {way: settle_after(time, cell, moment, moment + window, final, limit * step) for moment, way, final in steps}
     return max(times.values()), times[1], times[-1], step
 
 

@@ -1,6 +1,6 @@
 import math
 
-from . import CODES, BadData, _rows, _value_at, edges, settle_after
+from . import CODES, BadData, _rows, full_scale_steps, settle_after
 
 
 def _line(xs, ys):
@@ -55,25 +55,18 @@ def tail_tau(time, cell, drive, level, window):
     Each step's tail runs from 10 % to 1 % of the step left, so tau = (t1 - t10) / ln 10;
     the slower of the rising and falling steps is returned.
     """
-    found = edges(time, drive, level)
-    steps = [next((moment for moment, way in found if way == direction), None) for direction in (1, -1)]
-    if None in steps:
-        raise BadData("the drive needs a rising and a falling step")
-    if any(moment + window > time[-1] for moment in steps):
-        raise BadData("a settling window runs past the end of the trace")
-    finals = [_value_at(time, cell, moment + window) for moment in steps]
-    span = abs(finals[0] - finals[1])
+    steps = full_scale_steps(time, cell, drive, level, window)
+    span = abs(steps[0][2] - steps[1][2])
     if span <= 0:
         raise BadData("the steps have no span")
     taus = []
-    for moment, final in zip(steps, finals):
+    for moment, _, final in steps:
         ten = settle_after(time, cell, moment, moment + window, final, 0.1 * span)
         one = settle_after(time, cell, moment, moment + window, final, 0.01 * span)
         if one <= ten:
             raise BadData("the tail does not pass 10 % before 1 %")
         taus.append((one - ten) / math.log(10))
     return max(taus)
-
 
 
 # AGREEMENT

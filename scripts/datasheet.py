@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import CODES, STEPS, BadData, _rows, _value_at, edges, endpoint_errors, lsb_of_span, read_levels, read_trace, settling  # noqa: E402
+from measure import (CODES, STEPS, BadData, _rows, _value_at, endpoint_errors, full_scale_steps, lsb_of_span,  # noqa: E402
+                     read_levels, read_trace, settling)
 
 LIMIT_FILES = [ROOT / "signoff/clema.limits.toml", ROOT / "signoff/clema.toml"]
 
@@ -122,8 +123,7 @@ def hold_drift(time, volts, written, held, step):
     start = next((index for index, moment in enumerate(time) if moment >= HOLD_WRITTEN_AT), None)
     if start is None or start == 0:
         raise BadData(f"the trace does not span the written instant {HOLD_WRITTEN_AT:g} s")
-    share = (HOLD_WRITTEN_AT - time[start - 1]) / (time[start] - time[start - 1])
-    at_written = volts[start - 1] + share * (volts[start] - volts[start - 1])
+    at_written = _value_at(time, volts, HOLD_WRITTEN_AT)
     if abs(at_written - written) > HOLD_MATCH_V or abs(volts[-1] - held) > HOLD_MATCH_V:
         raise BadData(f"the trace ({at_written:.6g} V written, {volts[-1]:.6g} V held) does not match hold.txt ({written:.6g}, {held:.6g})")
     moments = [HOLD_WRITTEN_AT] + list(time[start:])
@@ -352,13 +352,11 @@ def load_settle(run, temps):
     for key in shown:
         time, cell, drive = traces[key]
         _, up, down, step = times[key]
-        crossings = edges(time, drive, SETTLE_LEVEL)
+        settle_times = {1: up, -1: down}
         steps = []
-        for way, settle_time in [(1, up), (-1, down)]:
-            edge = next(moment for moment, direction in crossings if direction == way)
-            final = _value_at(time, cell, edge + SETTLE_WINDOW)
+        for edge, way, final in full_scale_steps(time, cell, drive, SETTLE_LEVEL, SETTLE_WINDOW):
             after = [(moment - edge, (value - final) / step) for moment, value in zip(time, cell) if edge <= moment <= edge + SETTLE_WINDOW]
-            steps.append((way, settle_time, after))
+            steps.append((way, settle_times[way], after))
         curves[key] = (time, cell, steps)
     return curves, view_of(runs[worst])
 

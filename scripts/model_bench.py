@@ -130,7 +130,9 @@ def icarus(folder, sources, output):
 # FIT
 
 def fit(work):
+    run(DAC_DECK, work / "dac")
     levels = read_levels(work / "dac" / "levels.txt")
+    run(SETTLE_DECK, work / "settle")
     cell_log = run(CELL_DECK, work / "cell")
     load_ohm = printed(cell_log, "load_ohm")
     unit_current, unit_rout = fit_dac(levels, load_ohm)
@@ -163,8 +165,6 @@ def main():
     try:
         # the transistor column is the longest run, so it starts first, beside the block runs
         column = start(COLUMN_DECK, work / "column")
-        run(DAC_DECK, work / "dac")
-        run(SETTLE_DECK, work / "settle")
         parameters = fit(work)
         overrides = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
         (work / "clema_model_params.svh").write_text(f"`define CLEMA_MODEL_FIT #({overrides})\n")
