@@ -112,9 +112,10 @@ Second review of the plan
        COLUMNS parameter: one thermometer lane per column, all loaded on the same edge, and
        one set of word lines. clema_column holds the row drivers once, loaded with the gates
        of the other 15 columns. The model's 16 by 16 frame must share the word lines.
-     - column bench (one column with the shared drivers). No two-column run was made, since
-       the array of columns is not built yet. It and the model frame are listed in
-       signoff/pending.
+     - column bench (one column with the shared drivers); row model_frame (sixteen column
+       models on one set of word lines, driven by the sequencer with COLUMNS = 16, every cell
+       read back); row sequencer_bench at COLUMNS = 16. No two-column run on transistors was
+       made.
    * - A2
      - code_ready had no direction or capture edge, so a registered source could store every
        code one row late.
@@ -123,8 +124,9 @@ Second review of the plan
        The source holds code valid at that edge and advances after it. After start,
        code_ready is high for the next clock, and that edge captures row 0.
      - column bench: a registered source in benches/cosim feeds the RTL, and every row of the
-       16-code frame holds its own code at every corner. The sequencer's own bench is not
-       built yet and is listed.
+       16-code frame holds its own code at every corner. Row sequencer_bench: its source drives
+       the complement of each code outside the code_ready clock, so a capture on any other edge
+       stores a wrong level.
    * - A3
      - The hold row was budgeted against a 30 mV LSB where the column's real step at ff_hot
        is about 26 mV.
