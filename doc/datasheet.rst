@@ -110,7 +110,7 @@ asks for the next code, so a cell never sees the following code.
 Results
 -------
 
-The figures below come from the sign-off run of commit 370df0a (``signoff run
+The figures below come from the sign-off run of commit d7685c7 (``signoff run
 signoff/clema.toml``). Typical is tt at 27 C, and the hold row's typical is tt at 85 C. Min and
 max are taken over the five corners, and for INL and settling over both temperature ends as
 well. The view says which netlist the bench simulated. Every bench that holds the array

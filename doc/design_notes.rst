@@ -420,7 +420,8 @@ klu`` in the column, linearity, settle and hold decks). On this tree ``column@tt
 for the faults and 6 minutes for the array. The datasheet's results and model tables, as
 printed, are the same as from the run of 35c5cb3. CI is still above the 30 minutes the
 specification aims at. The model's fault alone costs 10 minutes, because each of its runs
-repeats a whole column transient.
+repeats a whole column transient. The last clean run, of commit d7685c7, took 44.9 minutes
+(30 for the rows, 9 for the faults, 5 for the array), with the same two tables as printed.
 
 Mismatch
 --------

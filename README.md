@@ -81,8 +81,8 @@ column models on one set of word lines driven by the sequencer with COLUMNS = 16
 
 ## Results
 
-From the `signoff run` of both configurations in one `.ci/run` of commit 370df0a on a clean
-clone (8 cores, 50 minutes). Every bench that holds the array simulates its extracted netlist, and every other
+From the `signoff run` of both configurations in one `.ci/run` of commit d7685c7 on a clean
+clone (8 cores, 45 minutes). Every bench that holds the array simulates its extracted netlist, and every other
 block is on the schematic (kit models, junction areas, estimated wire loads). The pedestal
 rows come from one row of 16 cells and its driver, with no array.
 
