@@ -3,17 +3,18 @@ PYTHON ?= python3
 CONFIG := signoff/clema.toml
 RUNS := build/signoff/clema.sim
 COSIM := build/cosim/clema_column_source.vvp
-ARRAY_CONFIG := signoff/clema_array.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/clema_array.gds
+LAYOUTS := $(LAYOUT) build/layout/clema_cell.gds build/layout/clema_load.gds
 CORNERS := tt ss_cold ff_hot sf_cold fs_cold
 PEDESTAL_CORNERS := tt ss_cold ff_hot
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES ?= dac_dc tgres pedestal settle linearity column
 
-.PHONY: all column build test unit rtl signoff pending trim dac tailcap leakage tgres pedestal layout layout-png crossings datasheet clean
+.PHONY: all column build test unit rtl signoff pending trim dac tailcap leakage tgres pedestal layout layout-png crossings datasheet datasheet-check clean
 
 all: column
 
@@ -39,9 +40,9 @@ trim: build layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(PYTHON) scripts/trim.py $(RUNS).trim/spec/trim/tt/trim.txt spice/clema_trim.spice
 
-dac:
-	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) dac_dc --schematic --corner $$corner --at temp=-20,85 || exit 1; done
+dac: layout
+	$(SIGNOFF) sim $(CONFIG) dac_dc --corner $$(echo $(CORNERS) | tr ' ' ,) --at temp=-20,85
+	$(SIGNOFF) sim $(CONFIG) dac_margin --schematic --corner $$(echo $(CORNERS) | tr ' ' ,) --at temp=-20,85
 
 tailcap: layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) tail_cap --corner $$corner --at temp=-20,85 || exit 1; done
@@ -57,16 +58,18 @@ pedestal:
 	for corner in $(PEDESTAL_CORNERS); do $(SIGNOFF) sim $(CONFIG) pedestal --corner $$corner || exit 1; done
 
 # CROSSINGS
-# Shortest benches of each block, on the schematic, at the corners that cross the
-# specification's ranges. Benches run side by side; the corners of one bench run in turn,
-# because each bench has one run folder. A missed row (exit 1) is a result and the sweep
-# goes on; anything worse stops it.
-crossings: build
-	pids=; for bench in $(CROSSING_BENCHES) hold; do \
+# Shortest benches of each block, with the drawn blocks extracted, at the corners that cross
+# the specification's ranges. The margins of dac_margin need device probes, so that bench
+# runs on the schematic. Benches run side by side, each corner in a run folder of its own. A
+# missed row (exit 1) is a result and the sweep goes on; anything worse stops it.
+crossings: build layout
+	pids=; for bench in $(CROSSING_BENCHES) dac_margin hold; do \
 	  ( if [ $$bench = hold ]; then temps=85; else temps=-20,85; fi; \
+	    if [ $$bench = dac_margin ]; then view=--schematic; else view=; fi; \
 	    for corner in ff_low_hot ss_rc_low ff_rc_high; do \
 	      if [ $$corner = ff_low_hot ]; then at=85; else at=$$temps; fi; \
-	      $(SIGNOFF) sim $(CROSSINGS) $$bench --schematic --corner $$corner --at temp=$$at; \
+	      $(SIGNOFF) sim $(CROSSINGS) $$bench $$view --corner $$corner --at temp=$$at \
+	        --out build/signoff/crossings.$$bench.$$corner; \
 	      [ $$? -le 1 ] || exit 1; \
 	    done \
 	  ) > build/crossings.$$bench.log 2>&1 & pids="$$pids $$!"; \
@@ -74,34 +77,49 @@ crossings: build
 	cat build/crossings.*.log; exit $$status
 
 # LAYOUT
-# After an error in the script Magic reads stdin and still exits 0, so stdin is closed and
-# the GDS, which the script writes last, is what shows success.
-layout: $(LAYOUT)
+# After an error in a script Magic reads stdin and still exits 0, so stdin is closed and
+# the GDS, which each script writes last, is what shows success.
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/clema_array.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
-	@test -s $@ || { tail -20 $(dir $@)magic.log; echo "layout: $@ was not written"; exit 1; }
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.$*.log 2>&1
+	@test -s $@ || { tail -20 $(dir $@)magic.$*.log; echo "layout: $@ was not written"; exit 1; }
 
-layout-png: $(LAYOUT)
+layout-png: $(LAYOUTS)
 	@test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/clema_array.png --width 600
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/clema_patch.gds doc/clema_patch.png --width 400
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/clema_load.gds doc/clema_load.png --width 160
 
 # DATASHEET
-# Plots of the last `make signoff` into doc/, with the run folder and commit in each footnote
+# Plots of the last `make signoff` into doc/, with the run folder and commit in each footnote.
+# The checks draw the same plots under build/, so a test run leaves doc/ as committed.
 datasheet:
 	$(PYTHON) scripts/datasheet.py build/signoff/clema --output doc
 
+datasheet-check:
+	mkdir -p build/datasheet
+	$(PYTHON) scripts/datasheet.py build/signoff/clema --output build/datasheet
+
 # CHECKS
-test: build unit rtl layout signoff datasheet
+test: build unit rtl layout signoff datasheet-check
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ runs whole, side by side, and a failed one does not stop the
+# others. The column's configuration holds the longest path, so the drawn blocks' runs take two
+# cores each at a lower priority, which also bounds the memory of all the runs at once (about
+# 0.8 GB a column run). Each log is printed once all have ended.
 signoff: build layout
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(ARRAY_CONFIG)
+	mkdir -p build/logs
+	status=0; pids=; for config in $(CONFIGS); do \
+	  if [ $$config = $(CONFIG) ]; then side=; cores=; else side="nice -n 10"; cores="-j 2"; fi; \
+	  $$side $(SIGNOFF) run $$cores $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -114,12 +114,9 @@ let dnl_lsb = vecmax(abs((levels[1,31] - levels[0,30]) / lsb - 1))
 print full_scale_v inl_lsb dnl_lsb
 
 * FULL SCALE OPERATING POINT
-* Every unit carries the same current here, so unit 0 stands for all.
 op
-let margin_source_mv = 1e3 * (v(vdd) - v(xarray.xunit0.source) - @m.xarray.xunit0.xmsource.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_cascode_mv = 1e3 * (v(xarray.xunit0.source) - v(xarray.xunit0.tail) - @m.xarray.xunit0.xmcascode.msky130_fd_pr__pfet_01v8[vdsat])
 let bias_ua = -1e6 * i(vdd_bias)
-print margin_source_mv margin_cascode_mv bias_ua
+print bias_ua
 
 * Output resistance of one unit, from the whole array at 1 Hz
 alter vsense ac = 1

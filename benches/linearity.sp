@@ -9,39 +9,45 @@ Iref iref 0 10u
 Vtrim trim 0 {trim_v}
 
 * CODE RAMP
-* Code k is on the bit line during slot k, so thermometer line i rises at the start of slot i + 1.
+* Codes start_code to start_code + code_count - 1 are written, code k on the bit line during
+* slot k - start_code, so thermometer line i rises at the start of slot i + 1 - start_code.
+* Lines below the first code rise at the start of the run.
 .param slot=25n first=20n
-Vin0 in0 0 pulse(0 {vdd} {first + 1*slot} 100p 100p 1 2)
-Vin1 in1 0 pulse(0 {vdd} {first + 2*slot} 100p 100p 1 2)
-Vin2 in2 0 pulse(0 {vdd} {first + 3*slot} 100p 100p 1 2)
-Vin3 in3 0 pulse(0 {vdd} {first + 4*slot} 100p 100p 1 2)
-Vin4 in4 0 pulse(0 {vdd} {first + 5*slot} 100p 100p 1 2)
-Vin5 in5 0 pulse(0 {vdd} {first + 6*slot} 100p 100p 1 2)
-Vin6 in6 0 pulse(0 {vdd} {first + 7*slot} 100p 100p 1 2)
-Vin7 in7 0 pulse(0 {vdd} {first + 8*slot} 100p 100p 1 2)
-Vin8 in8 0 pulse(0 {vdd} {first + 9*slot} 100p 100p 1 2)
-Vin9 in9 0 pulse(0 {vdd} {first + 10*slot} 100p 100p 1 2)
-Vin10 in10 0 pulse(0 {vdd} {first + 11*slot} 100p 100p 1 2)
-Vin11 in11 0 pulse(0 {vdd} {first + 12*slot} 100p 100p 1 2)
-Vin12 in12 0 pulse(0 {vdd} {first + 13*slot} 100p 100p 1 2)
-Vin13 in13 0 pulse(0 {vdd} {first + 14*slot} 100p 100p 1 2)
-Vin14 in14 0 pulse(0 {vdd} {first + 15*slot} 100p 100p 1 2)
-Vin15 in15 0 pulse(0 {vdd} {first + 16*slot} 100p 100p 1 2)
-Vin16 in16 0 pulse(0 {vdd} {first + 17*slot} 100p 100p 1 2)
-Vin17 in17 0 pulse(0 {vdd} {first + 18*slot} 100p 100p 1 2)
-Vin18 in18 0 pulse(0 {vdd} {first + 19*slot} 100p 100p 1 2)
-Vin19 in19 0 pulse(0 {vdd} {first + 20*slot} 100p 100p 1 2)
-Vin20 in20 0 pulse(0 {vdd} {first + 21*slot} 100p 100p 1 2)
-Vin21 in21 0 pulse(0 {vdd} {first + 22*slot} 100p 100p 1 2)
-Vin22 in22 0 pulse(0 {vdd} {first + 23*slot} 100p 100p 1 2)
-Vin23 in23 0 pulse(0 {vdd} {first + 24*slot} 100p 100p 1 2)
-Vin24 in24 0 pulse(0 {vdd} {first + 25*slot} 100p 100p 1 2)
-Vin25 in25 0 pulse(0 {vdd} {first + 26*slot} 100p 100p 1 2)
-Vin26 in26 0 pulse(0 {vdd} {first + 27*slot} 100p 100p 1 2)
-Vin27 in27 0 pulse(0 {vdd} {first + 28*slot} 100p 100p 1 2)
-Vin28 in28 0 pulse(0 {vdd} {first + 29*slot} 100p 100p 1 2)
-Vin29 in29 0 pulse(0 {vdd} {first + 30*slot} 100p 100p 1 2)
-Vin30 in30 0 pulse(0 {vdd} {first + 31*slot} 100p 100p 1 2)
+.param start_code=0 code_count=32
+.csparam start_code={start_code}
+.csparam code_count={code_count}
+.csparam stop_time={first + code_count*slot + 10n}
+Vin0 in0 0 pulse(0 {vdd} {max(0, first + (1 - start_code)*slot)} 100p 100p 1 2)
+Vin1 in1 0 pulse(0 {vdd} {max(0, first + (2 - start_code)*slot)} 100p 100p 1 2)
+Vin2 in2 0 pulse(0 {vdd} {max(0, first + (3 - start_code)*slot)} 100p 100p 1 2)
+Vin3 in3 0 pulse(0 {vdd} {max(0, first + (4 - start_code)*slot)} 100p 100p 1 2)
+Vin4 in4 0 pulse(0 {vdd} {max(0, first + (5 - start_code)*slot)} 100p 100p 1 2)
+Vin5 in5 0 pulse(0 {vdd} {max(0, first + (6 - start_code)*slot)} 100p 100p 1 2)
+Vin6 in6 0 pulse(0 {vdd} {max(0, first + (7 - start_code)*slot)} 100p 100p 1 2)
+Vin7 in7 0 pulse(0 {vdd} {max(0, first + (8 - start_code)*slot)} 100p 100p 1 2)
+Vin8 in8 0 pulse(0 {vdd} {max(0, first + (9 - start_code)*slot)} 100p 100p 1 2)
+Vin9 in9 0 pulse(0 {vdd} {max(0, first + (10 - start_code)*slot)} 100p 100p 1 2)
+Vin10 in10 0 pulse(0 {vdd} {max(0, first + (11 - start_code)*slot)} 100p 100p 1 2)
+Vin11 in11 0 pulse(0 {vdd} {max(0, first + (12 - start_code)*slot)} 100p 100p 1 2)
+Vin12 in12 0 pulse(0 {vdd} {max(0, first + (13 - start_code)*slot)} 100p 100p 1 2)
+Vin13 in13 0 pulse(0 {vdd} {max(0, first + (14 - start_code)*slot)} 100p 100p 1 2)
+Vin14 in14 0 pulse(0 {vdd} {max(0, first + (15 - start_code)*slot)} 100p 100p 1 2)
+Vin15 in15 0 pulse(0 {vdd} {max(0, first + (16 - start_code)*slot)} 100p 100p 1 2)
+Vin16 in16 0 pulse(0 {vdd} {max(0, first + (17 - start_code)*slot)} 100p 100p 1 2)
+Vin17 in17 0 pulse(0 {vdd} {max(0, first + (18 - start_code)*slot)} 100p 100p 1 2)
+Vin18 in18 0 pulse(0 {vdd} {max(0, first + (19 - start_code)*slot)} 100p 100p 1 2)
+Vin19 in19 0 pulse(0 {vdd} {max(0, first + (20 - start_code)*slot)} 100p 100p 1 2)
+Vin20 in20 0 pulse(0 {vdd} {max(0, first + (21 - start_code)*slot)} 100p 100p 1 2)
+Vin21 in21 0 pulse(0 {vdd} {max(0, first + (22 - start_code)*slot)} 100p 100p 1 2)
+Vin22 in22 0 pulse(0 {vdd} {max(0, first + (23 - start_code)*slot)} 100p 100p 1 2)
+Vin23 in23 0 pulse(0 {vdd} {max(0, first + (24 - start_code)*slot)} 100p 100p 1 2)
+Vin24 in24 0 pulse(0 {vdd} {max(0, first + (25 - start_code)*slot)} 100p 100p 1 2)
+Vin25 in25 0 pulse(0 {vdd} {max(0, first + (26 - start_code)*slot)} 100p 100p 1 2)
+Vin26 in26 0 pulse(0 {vdd} {max(0, first + (27 - start_code)*slot)} 100p 100p 1 2)
+Vin27 in27 0 pulse(0 {vdd} {max(0, first + (28 - start_code)*slot)} 100p 100p 1 2)
+Vin28 in28 0 pulse(0 {vdd} {max(0, first + (29 - start_code)*slot)} 100p 100p 1 2)
+Vin29 in29 0 pulse(0 {vdd} {max(0, first + (30 - start_code)*slot)} 100p 100p 1 2)
+Vin30 in30 0 pulse(0 {vdd} {max(0, first + (31 - start_code)*slot)} 100p 100p 1 2)
 
 * FAR CELL OPEN FOR 20 NS OF EVERY SLOT
 Vwin15 win15 0 pulse(0 {vdd} {first} 100p 100p 19.9n {slot})
@@ -69,10 +75,10 @@ Xbench vdd 0 iref trim in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in
 set num_threads=1
 option klu
 save v(xbench.mir15)
-tran 100p 830n
-let code = 0
-while code < 32
-  let moment = 20e-9 + code*25e-9 + 24e-9
+tran 100p $&stop_time
+let code = start_code
+while code < start_code + code_count
+  let moment = 20e-9 + (code - start_code)*25e-9 + 24e-9
   meas tran stored find v(xbench.mir15) at=$&moment
   echo "$&code $&stored" >> levels.txt
   let code = code + 1

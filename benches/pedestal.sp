@@ -1,9 +1,10 @@
 * clema_wldrv + clema_cell: sampling pedestal and word-line crossing skew
 * One row of 16 columns. Each column has its own bit line, driven through
-* 3.3 kOhm from a fixed level and loaded by 30 fF of wire; each cell carries
-* the 20 fF mirror electrode on MIR. WL and WLB run across the row as four RC
-* sections (35 Ohm, 7.5 fF each, about 30 fF in all), four cells on each tap,
-* so the measured cells (14 at 0 V, 15 at 0.93 V) sit at the far end.
+* 3 kOhm from a fixed level and loaded by 0.8 pF, as the column's bit line is
+* (the load, the tails of 31 on units at about 20 fF each, 16 cells and the
+* wire); each cell carries the 20 fF mirror electrode on MIR. WL and WLB run
+* across the row in four sections of four drawn tiles, four cells on each
+* tap, so the measured cells (14 at 0 V, 15 at 0.93 V) sit at the far end.
 * Columns 0 to 13 hold the levels between (k+1)/15 of 0.93 V, which gives
 * the pedestal at 16 levels for its bow.
 * WLE comes from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2 on
@@ -31,28 +32,21 @@ Vwle wlei 0 pwl(0 0 2n 0 2.1n {vdd} 22n {vdd} 22.1n 0)
 Xbuf wlei 0 0 vdd vdd wle sky130_fd_sc_hd__buf_2
 Xd vdd 0 wle wl0 wlb0 clema_wldrv
 
-* word-line wires
-Rwl1 wl0 wl1 35
-Cwl1 wl1 0 7.5f
-Rwl2 wl1 wl2 35
-Cwl2 wl2 0 7.5f
-Rwl3 wl2 wl3 35
-Cwl3 wl3 0 7.5f
-Rwl4 wl3 wl4 35
-Cwl4 wl4 0 7.5f
-Rwlb1 wlb0 wlb1 35
-Cwlb1 wlb1 0 7.5f
-Rwlb2 wlb1 wlb2 35
-Cwlb2 wlb2 0 7.5f
-Rwlb3 wlb2 wlb3 35
-Cwlb3 wlb3 0 7.5f
-Rwlb4 wlb3 wlb4 35
-Cwlb4 wlb4 0 7.5f
+* word-line wires: four drawn tiles a section, 43.2 um of metal 1 at 0.14 um; each tile holds
+* its own capacitance
+Rwl1 wl0 wl1 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
+Rwl2 wl1 wl2 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
+Rwl3 wl2 wl3 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
+Rwl4 wl3 wl4 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
+Rwlb1 wlb0 wlb1 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
+Rwlb2 wlb1 wlb2 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
+Rwlb3 wlb2 wlb3 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
+Rwlb4 wlb3 wlb4 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
 
-* columns: source, 3.3 kOhm, 30 fF bit line, cell, 20 fF mirror
+* columns: source, 3 kOhm, 0.8 pF bit line, cell, 20 fF mirror
 .subckt col s bl wl wlb mir vdd
-Rs s bl 3.3k
-Cbl bl 0 30f
+Rs s bl 3k
+Cbl bl 0 0.8p
 Xc bl wl wlb mir vdd 0 clema_cell
 Cm mir 0 20f
 .ends col

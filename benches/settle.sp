@@ -9,7 +9,8 @@ Iref iref 0 10u
 Vtrim trim 0 {trim_v}
 
 * FULL-SCALE STEP ON EVERY THERMOMETER LINE
-Vstep step 0 pulse(0 {vdd} 10n 100p 100p 50n 1)
+* The DC value serves the operating points that give the true final levels.
+Vstep step 0 dc 0 pulse(0 {vdd} 10n 100p 100p 50n 1)
 
 * FAR CELL HELD OPEN
 Vwin15 win15 0 {vdd}
@@ -40,5 +41,18 @@ set wr_singlescale
 save v(xbench.mir15) v(step) v(vdd)
 tran 20p 105n
 wrdata settle.txt v(xbench.mir15) v(step)/v(vdd)
+
+* FINAL LEVELS
+* Codes 0 and 31 at DC with the word line open, so a slow bias tail cannot hide in the
+* value that each step is judged against.
+let supply = v(vdd)[0]
+set drive = "$&supply"
+op
+let low = v(xbench.mir15)
+set low_level = "$&low"
+alter vstep dc = $drive
+op
+let high = v(xbench.mir15)
+echo "$low_level $&high" > settle_final.txt
 .endc
 .end

@@ -196,3 +196,65 @@ and is covered as shown.
        apart from the analog ones.
      - row settling on the extracted array
 
+
+Review of the drawn column
+--------------------------
+
+The plan's next step (the pixel cell and the load drawn, then a per-column gain trim) was read
+against the design as built. The findings below use the plan's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - A trim search on the transistor column costs about 26 minutes of CI for 30 samples.
+     - serious
+     - The gain trim will search on the DC transfer of bias, array and load. It is not built
+       yet.
+     - not built, see the README's open items
+   * - 13
+     - A coarse TRIM searched at each corner is a re-trim.
+     - serious
+     - TRIM is found once at tt on the drawn column (``make trim``, 0.6010 V) and no bench
+       re-trims.
+     - row full_scale_tt, rows inl at every corner with the tt value
+   * - 14
+     - A one-sided fine trim in the bias would move the bias row and redraw the bias.
+     - serious
+     - The fine trim goes inside clema_bias with no net current at mid code, and the bias is
+       drawn once, with it. Not built yet; the bias stays on its schematic.
+     - not built
+   * - 15
+     - A row on the drawn word-line driver alone could not fail on a layout that passes LVS.
+     - serious
+     - The driver stays on its schematic and carries no row of its own.
+     - README, Blocks
+   * - 16
+     - 1 fF from BL into MIR moves a held cell by 7.6 mV, and one cell or one column cannot see
+       a neighbour's bit line.
+     - serious
+     - Drawn tile with the MIR riser half a pitch from both bit lines, between VDD and VSS
+       straps, under a VSS metal 3 plate. Coupling 0.19 to 0.20 fF in sum.
+     - own rows patch_coupling and patch_hold on the extracted 3 x 3 patch,
+       signoff/clema_cell.toml
+   * - 17
+     - Settling was judged against the cell's value 40 ns after the step, so a slow bias tail
+       could pass.
+     - moderate
+     - settle.sp writes the DC levels of codes 0 and 31 with the word line open, and the
+       settling measure and the model's tau fit judge against them.
+     - rows settling and settling_stretch, model, tests/test_measure.py
+   * - 18
+     - The crossings, ``make dac`` and the trim ran on the schematic array, and the pedestal
+       bench's bit line carried 30 fF behind 3.3 kOhm.
+     - moderate
+     - All rerun on the drawn blocks (dac_margin alone needs the schematic's device probes).
+       The pedestal bench's bit lines carry 0.8 pF behind 3 kOhm.
+     - ``make crossings``, ``make dac``, ``make trim`` in the design notes, rows pedestal_bend
+       and pedestal_code0, model

@@ -128,3 +128,58 @@ flow's repair could not close it. The sky130_fd_sc_hd__dfrtp flop needs 0.62 ns 
 time at ss even with sharp edges, and more at the 0.73 ns slew that the reset tree gave. A
 0.5 ns slew limit in the SDC, a 10 % slew margin and a core utilization of 30 % give the
 reset tree sharper edges, and removal and hold now close with 0.12 ns to spare.
+
+Bit line coupled into MIR in the first drawn cell
+-------------------------------------------------
+
+The first extraction of the pixel tile coupled its own bit line into MIR by 0.71 fF, against
+the 0.4 fF budget. The device generator puts metal 1 on both contact columns of the 4 um
+PMOS, so BL and MIR faced each other along 4 um, and Magic counts sidewall coupling out to
+about 8 um. The contact columns now carry no metal 1, MIR runs on local interconnect to its
+riser half a pitch from the bit lines, the PMOS is contacted over the middle half of its
+width, and metal 2 straps at VDD and VSS flank the riser. Own BL then extracts at 0.18 fF and
+the sum over three bit lines at 0.19 to 0.20 fF.
+
+Narrow metal 3 strip at the tile's edge
+---------------------------------------
+
+The hole for the MIR riser in the VSS metal 3 plate, placed midway between the capacitors,
+left a 0.29 um strip of metal 3 at the tile's top edge (met3.1). The landing now sits 1.54 um
+above its own capacitor, which still keeps the 1.34 um of capm.11 to the capacitor above.
+
+Load length found on the wrong model set
+----------------------------------------
+
+The first length of the 2.85 um load (25.26 um) was found with the kit's
+libs.tech/ngspice model set, where the signed-off runs read libs.tech/combined. There it read
+3020 Ohm, 0.7 % high. The length was searched again on the sign-off's own model includes and
+is 25.08 um for 2999.8 Ohm. The kit's Magic generator draws res_high_po only at its fixed
+widths and extracts the 2.85 um strip as sky130_fd_pr__res_high_po_2p85, so the schematic
+names that model too.
+
+Planted faults out of sight of the drawn blocks
+-----------------------------------------------
+
+Once the cell and the load were drawn, every bench simulated their extracted netlists, so the
+two planted circuit faults, which patched their schematics, no longer reached a simulation.
+The cell's fault now patches the layout script (the dummy PMOS's gate contact on WLB), which
+the column configuration extracts and simulates without an LVS gate, and the load's fault
+became the same slip one level up, in the column netlist (the load's DUMMY pin on the bit
+line).
+
+Model bench killed for memory
+-----------------------------
+
+The first model bench that ran its eight transistor runs side by side was killed by the
+kernel at three of the five corners in the sign-off run. Each column run holds about 0.8 GB,
+and signoff starts the bench at all five corners at once, so 40 runs wanted about 32 GB on a
+24 GB machine. The bench now runs at most three at a time, and the drawn blocks'
+configurations run on two cores each beside the column's.
+
+Flow on one thread under the sign-off
+-------------------------------------
+
+With NUM_CORES taken from nproc, the routed flow still ran on one thread inside ``signoff
+run``, because the sign-off sets OMP_NUM_THREADS=1 for every bench and both nproc and
+OpenROAD honour it. Detailed routing took 4.4 minutes on the critical path. flow/run_flow.sh
+now clears the variable for the flow alone.

@@ -38,5 +38,6 @@ export SLEW_MARGIN            = 10
 export TNS_END_PERCENT        = 100
 
 # RUN
-export NUM_CORES = 2
+# Placement and routing take every core (see run_flow.sh)
+export NUM_CORES ?= $(shell nproc)
 export OR_SEED   = 1

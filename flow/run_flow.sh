@@ -15,6 +15,10 @@ logs=$work/logs/sky130hd/clema_sequencer/base
 # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb.
 export TMPDIR=/tmp
 
+# The sign-off runs every bench with OMP_NUM_THREADS=1, which nproc and OpenROAD honour. The
+# flow starts after the column's simulations, so it is given every core.
+unset OMP_NUM_THREADS
+
 fail() { echo "run_flow: $*" >&2; exit 1; }
 flow() { make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" "$@"; }
 cd "$work"

@@ -133,10 +133,22 @@ def settle_after(time, signal, start, stop, final, tolerance):
     return last_out - start
 
 
-def full_scale_steps(time, cell, drive, level, window):
+def read_finals(path):
+    """Final cell levels (low, high) of the two full-scale steps, from one line 'low high'."""
+    rows = _rows(path, 2)
+    if len(rows) != 1:
+        raise BadData(f"{path}: needs exactly one line 'low high'")
+    low, high = rows[0]
+    if high <= low:
+        raise BadData(f"{path}: the high final level {high:.4g} V is not above the low one {low:.4g} V")
+    return low, high
+
+
+def full_scale_steps(time, cell, drive, level, window, finals):
     """The drive's first rising and first falling edge, as (moment, +1 or -1, final value).
 
-    The final value is the cell's, window seconds after the edge.
+    finals is (low, high), the cell's true final levels: high after the rising edge, low after
+    the falling one.
     """
     found = edges(time, drive, level)
     rising = [moment for moment, way in found if way > 0]
@@ -146,18 +158,18 @@ def full_scale_steps(time, cell, drive, level, window):
     steps = [(rising[0], 1), (falling[0], -1)]
     if any(moment + window > time[-1] for moment, _ in steps):
         raise BadData("a settling window runs past the end of the trace")
-    return [(moment, way, _value_at(time, cell, moment + window)) for moment, way in steps]
+    low, high = finals
+    return [(moment, way, high if way > 0 else low) for moment, way in steps]
 
 
-def settling(time, cell, drive, level, window, limit=0.5):
+def settling(time, cell, drive, level, window, finals, limit=0.5):
     """Worst settling time of the cell after the drive's rising and falling full-scale steps.
 
-    Each step is judged from its drive edge for window seconds, against the cell's value at the
-    end of that window. The LSB is the settled span of the two steps divided by 31.
+    Each step is judged from its drive edge for window seconds, against the cell's true final
+    level. The LSB is the span of the two final levels divided by 31.
     """
-    steps = full_scale_steps(time, cell, drive, level, window)
-    finals = {way: final for _, way, final in steps}
-    step = lsb_of_span(finals[-1], finals[1])
+    steps = full_scale_steps(time, cell, drive, level, window, finals)
+    step = lsb_of_span(*finals)
     times = {way: settle_after(time, cell, moment, moment + window, final, limit * step) for moment, way, final in steps}
     return max(times.values()), times[1], times[-1], step
 

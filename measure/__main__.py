@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import BadData, _rows, droop, frame_errors, linearity, read_levels, read_trace, settling
+from . import BadData, _rows, droop, frame_errors, linearity, read_finals, read_levels, read_trace, settling
 
 
 def main(argv=None):
@@ -16,6 +16,7 @@ def main(argv=None):
     settle.add_argument("file")
     settle.add_argument("--level", type=float, required=True, help="drive threshold in V")
     settle.add_argument("--window", type=float, required=True, help="seconds judged after each drive edge")
+    settle.add_argument("--finals", required=True, help="file of one line 'low high', the cell's final levels")
     args = parser.parse_args(argv)
 
     try:
@@ -33,7 +34,8 @@ def main(argv=None):
             print(f"droop_lsb = {worst:.6g}\nhold_lsb_mv = {step * 1e3:.6g}")
         else:
             time, cell, drive = read_trace(args.file)
-            worst, up, down, step = settling(time, cell, drive, args.level, args.window)
+            finals = read_finals(args.finals)
+            worst, up, down, step = settling(time, cell, drive, args.level, args.window, finals)
             print(f"settle_ns = {worst * 1e9:.6g}\nsettle_up_ns = {up * 1e9:.6g}\nsettle_down_ns = {down * 1e9:.6g}\nsettle_lsb_mv = {step * 1e3:.6g}")
     except BadData as error:
         print(f"error: {error}", file=sys.stderr)

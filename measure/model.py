@@ -1,6 +1,6 @@
 import math
 
-from . import CODES, BadData, _rows, full_scale_steps, settle_after
+from . import CODES, BadData, _rows, _value_at, full_scale_steps, settle_after
 
 
 def _line(xs, ys):
@@ -49,23 +49,29 @@ def fit_pedestal(bit_line, stored):
 
 # SETTLING
 
-def tail_tau(time, cell, drive, level, window):
+def tail_tau(time, cell, drive, level, window, finals):
     """Slowest time constant of the cell's tail after the drive's full-scale steps.
 
-    Each step's tail runs from 10 % to 1 % of the step left, so tau = (t1 - t10) / ln 10;
-    the slower of the rising and falling steps is returned.
+    Each step's tail runs from 10 % to 1 % of the step left, against the true final levels
+    (low, high), so tau = (t1 - t10) / ln 10. A tail still above 1 % at the end of the window
+    gives the one-pole time constant of what is left there, window / ln(span / left). The
+    slower of the rising and falling steps is returned.
     """
-    steps = full_scale_steps(time, cell, drive, level, window)
-    span = abs(steps[0][2] - steps[1][2])
+    steps = full_scale_steps(time, cell, drive, level, window, finals)
+    span = finals[1] - finals[0]
     if span <= 0:
         raise BadData("the steps have no span")
     taus = []
     for moment, _, final in steps:
         ten = settle_after(time, cell, moment, moment + window, final, 0.1 * span)
         one = settle_after(time, cell, moment, moment + window, final, 0.01 * span)
-        if one <= ten:
-            raise BadData("the tail does not pass 10 % before 1 %")
-        taus.append((one - ten) / math.log(10))
+        if one < window and one > ten:
+            taus.append((one - ten) / math.log(10))
+            continue
+        left = abs(_value_at(time, cell, moment + window) - final)
+        if not 0 < left < span:
+            raise BadData("the cell does not move toward its final level")
+        taus.append(window / math.log(span / left))
     return max(taus)
 
 

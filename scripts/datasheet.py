@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import (CODES, STEPS, BadData, _rows, _value_at, endpoint_errors, full_scale_steps, lsb_of_span,  # noqa: E402
-                     read_levels, read_trace, settling)
+                     read_finals, read_levels, read_trace, settling)
 
 LIMIT_FILES = [ROOT / "signoff/clema.limits.toml", ROOT / "signoff/clema.toml"]
 
@@ -341,7 +341,8 @@ def load_levels(run, temps):
 def load_settle(run, temps):
     runs = bench_runs(run, "settle", temps)
     traces = {key: read_trace(folder / "settle.txt") for key, folder in runs.items()}
-    times = {key: settling(*trace, SETTLE_LEVEL, SETTLE_WINDOW) for key, trace in traces.items()}
+    finals = {key: read_finals(folder / "settle_final.txt") for key, folder in runs.items()}
+    times = {key: settling(*trace, SETTLE_LEVEL, SETTLE_WINDOW, finals[key]) for key, trace in traces.items()}
     worst = worst_of({key: result[0] for key, result in times.items()})
     typical = ("tt", temps["tt"])
     if typical not in traces:
@@ -354,7 +355,7 @@ def load_settle(run, temps):
         _, up, down, step = times[key]
         settle_times = {1: up, -1: down}
         steps = []
-        for edge, way, final in full_scale_steps(time, cell, drive, SETTLE_LEVEL, SETTLE_WINDOW):
+        for edge, way, final in full_scale_steps(time, cell, drive, SETTLE_LEVEL, SETTLE_WINDOW, finals[key]):
             after = [(moment - edge, (value - final) / step) for moment, value in zip(time, cell) if edge <= moment <= edge + SETTLE_WINDOW]
             steps.append((way, settle_times[way], after))
         curves[key] = (time, cell, steps)

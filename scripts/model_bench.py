@@ -2,11 +2,12 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import BadData, _rows, read_levels, read_trace  # noqa: E402
+from measure import CODES, BadData, _rows, read_finals, read_levels, read_trace  # noqa: E402
 from measure.model import (fit_dac, fit_pedestal, model_error, model_frame_errors,  # noqa: E402
                            read_frame, tail_tau)
 
@@ -19,9 +20,17 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 DAC_DECK = "benches/mismatch.sp"        # static levels of bias, array and load
 PEDESTAL_DECK = "benches/pedestal.sp"   # cell and word-line driver, 16 bit-line levels
 SETTLE_DECK = "benches/settle.sp"       # full-scale steps on the far cell, word line open
-LEAKAGE_DECK = "benches/leakage.sp"     # shut cell, 1.1 V across it
-CELL_DECK = "benches/model_cell.sp"     # load resistance and cell capacitance
+CELL_DECK = "benches/model_cell.sp"     # load resistance, cell capacitance and hold leakage
 COLUMN_DECK = "benches/linearity.sp"    # transistor column, codes 0 to 31 into the far cell
+COLUMN_RUNS = 4                         # the column's codes are written in this many runs
+# Each run holds about 0.8 GB and signoff runs the bench at five corners at once, so at most
+# this many of its runs go side by side.
+RUNS_AT_ONCE = 3
+CODE_RANGE = re.compile(r"^\.param start_code=0 code_count=32$", re.MULTILINE)
+
+# A failed measure keeps its old value, and a failed operating point silently becomes a
+# transient one, so a log holding either voids the run.
+FAULTS = re.compile(r"^\s*error\b|failed!\s*$|^\s*transient op started", re.IGNORECASE | re.MULTILINE)
 
 
 class RunFailed(RuntimeError):
@@ -87,25 +96,54 @@ def assemble(deck, header, netlist):
 
 # RUNS
 
-def start(deck, folder):
+def codes_of(text, start_code, count):
+    """The column deck's text set to write count codes from start_code."""
+    text, found = CODE_RANGE.subn(f".param start_code={start_code} code_count={count}", text)
+    if found != 1:
+        raise RunFailed(f"the column deck holds {found} code ranges to set, not one")
+    return text
+
+
+def start(deck, folder, codes=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = assemble(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    if codes is not None:
+        text = codes_of(text, *codes)
     (folder / "run.sp").write_text(text)
     log = open(folder / "run.log", "w")
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish(process, folder):
-    code = process.wait()
-    log = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if code != 0 or errors:
-        raise RunFailed(f"ngspice in {folder} ended with status {code}: {(errors or ['see run.log'])[0]}")
+def check_log(log, code, folder):
+    fault = FAULTS.search(log)
+    if code != 0 or fault:
+        found = fault.group(0).strip() if fault else "see run.log"
+        raise RunFailed(f"ngspice in {folder} ended with status {code}: {found}")
     return log
 
 
-def run(deck, folder):
-    return finish(start(deck, folder), folder)
+def finish(process, folder):
+    code = process.wait()
+    return check_log((folder / "run.log").read_text(errors="replace"), code, folder)
+
+
+def run_all(runs, work, limit=RUNS_AT_ONCE):
+    """Run (name, deck, codes) in the order given, limit at a time, and return the logs by name."""
+    waiting, running, logs = list(runs), {}, {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < limit:
+                name, deck, codes = waiting.pop(0)
+                running[name] = start(deck, work / name, codes)
+            for name, process in list(running.items()):
+                if process.poll() is not None:
+                    logs[name] = finish(running.pop(name), work / name)
+            time.sleep(0.2)
+        return logs
+    finally:
+        for process in running.values():
+            if process.poll() is None:
+                process.kill()
 
 
 def printed(log, name):
@@ -129,23 +167,18 @@ def icarus(folder, sources, output):
 
 # FIT
 
-def fit(work):
-    run(DAC_DECK, work / "dac")
-    levels = read_levels(work / "dac" / "levels.txt")
-    run(SETTLE_DECK, work / "settle")
-    cell_log = run(CELL_DECK, work / "cell")
+def fit(work, logs):
+    cell_log = logs["cell"]
     load_ohm = printed(cell_log, "load_ohm")
-    unit_current, unit_rout = fit_dac(levels, load_ohm)
+    unit_current, unit_rout = fit_dac(read_levels(work / "dac" / "levels.txt"), load_ohm)
 
-    run(PEDESTAL_DECK, work / "pedestal")
     line, stored = zip(*_rows(work / "pedestal" / "pedestals.txt", 2))
     offset, slope = fit_pedestal(line, stored)
 
-    time, cell, drive = read_trace(work / "settle" / "settle.txt")
-    tau = tail_tau(time, cell, drive, 0.9, 40e-9)
+    moments, cell, drive = read_trace(work / "settle" / "settle.txt")
+    tau = tail_tau(moments, cell, drive, 0.9, 40e-9, read_finals(work / "settle" / "settle_final.txt"))
 
-    leakage_log = run(LEAKAGE_DECK, work / "leakage")
-    leakage = (printed(leakage_log, "leak_total0_pa") + printed(leakage_log, "leak_total1_pa")) / 2 * 1e-12
+    leakage = (printed(cell_log, "leak_total0_pa") + printed(cell_log, "leak_total1_pa")) / 2 * 1e-12
     return {
         "UNIT_CURRENT_A": unit_current,
         "LOAD_OHM": load_ohm,
@@ -161,18 +194,21 @@ def fit(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
     work.mkdir(parents=True, exist_ok=True)
-    column = None
+    count = CODES // COLUMN_RUNS
+    # the transistor column is the longest part, so its runs start first
+    columns = [(f"column{index}", COLUMN_DECK, (index * count, count)) for index in range(COLUMN_RUNS)]
+    blocks = [(name, deck, None) for name, deck in
+              (("settle", SETTLE_DECK), ("dac", DAC_DECK), ("pedestal", PEDESTAL_DECK), ("cell", CELL_DECK))]
     try:
-        # the transistor column is the longest run, so it starts first, beside the block runs
-        column = start(COLUMN_DECK, work / "column")
-        parameters = fit(work)
+        logs = run_all(columns + blocks, work)
+        parameters = fit(work, logs)
         overrides = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
         (work / "clema_model_params.svh").write_text(f"`define CLEMA_MODEL_FIT #({overrides})\n")
 
         icarus(work, ["model/clema_column_model.sv", "model/clema_codes_bench.sv"], "codes")
-        finish(column, work / "column")
-        column = None
-        error, code = model_error(read_levels(work / "model_levels.txt"), read_levels(work / "column" / "levels.txt"))
+        levels = "".join((work / name / "levels.txt").read_text() for name, _, _ in columns)
+        (work / "column_levels.txt").write_text(levels)
+        error, code = model_error(read_levels(work / "model_levels.txt"), read_levels(work / "column_levels.txt"))
 
         icarus(work, ["rtl/clema_sequencer.sv", "model/clema_column_model.sv", "model/clema_frame_bench.sv"], "frame")
         lsb, cells = read_frame(work / "frame.txt")
@@ -180,9 +216,6 @@ def main():
     except (BadData, RunFailed, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    finally:
-        if column is not None:
-            column.kill()
 
     print(f"error_mv = {error * 1e3:.6g}")
     print(f"error_code = {code}")

@@ -12,15 +12,16 @@ Xarray VDD VSS PBIAS PCASC TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH1
 Xload BL DUMMY VSS clema_load
 
 * BIT LINE
-* 160 um of met2 at 0.14 um, about 150 Ohm and 30 fF, in four sections of four cells each
-Rbl1 BL bl1 sky130_fd_pr__res_generic_m2 w=0.14 l=40
-Cbl1 bl1 VSS 7.5f
-Rbl2 bl1 bl2 sky130_fd_pr__res_generic_m2 w=0.14 l=40
-Cbl2 bl2 VSS 7.5f
-Rbl3 bl2 bl3 sky130_fd_pr__res_generic_m2 w=0.14 l=40
-Cbl3 bl3 VSS 7.5f
-Rbl4 bl3 bl4 sky130_fd_pr__res_generic_m2 w=0.14 l=40
-Cbl4 bl4 VSS 7.5f
+* From the array to the first cell the line is as long as the loader is wide: 108 um of metal 2
+* at 0.14 um, with the 2.45 fF that a drawn tile holds on its 10.8 um of the line. Along the
+* cells the tiles hold the capacitance, and their resistance (C-only extraction) stays here,
+* four tiles a section.
+Rbl0 BL bl0 sky130_fd_pr__res_generic_m2 w=0.14 l=108
+Cbl0 bl0 VSS 24.5f
+Rbl1 bl0 bl1 sky130_fd_pr__res_generic_m2 w=0.14 l=43.2
+Rbl2 bl1 bl2 sky130_fd_pr__res_generic_m2 w=0.14 l=43.2
+Rbl3 bl2 bl3 sky130_fd_pr__res_generic_m2 w=0.14 l=43.2
+Rbl4 bl3 bl4 sky130_fd_pr__res_generic_m2 w=0.14 l=43.2
 
 * ROWS
 Xrow0 VDD VSS WLE0 bl1 MIR0 clema_row

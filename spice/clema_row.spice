@@ -2,19 +2,20 @@
 .include clema_cell.spice
 
 .subckt clema_row VDD VSS WLE BL MIR
-* One driver serves the row across all 16 columns. Its wire is split in two halves, with the
-* gates of the other 15 columns lumped at the middle and this column's cell at the far end.
+* One driver serves the row across all 16 columns. The other 15 columns' wire is split in two
+* halves, with their gates lumped at the middle and this column's drawn cell at the far end.
 Xdrv VDD VSS WLE wl wlb clema_wldrv
 
 * WORD-LINE WIRES
-Rwl_near wl wl_mid sky130_fd_pr__res_generic_m1 w=0.14 l=80
-Rwl_far wl_mid wl_far sky130_fd_pr__res_generic_m1 w=0.14 l=80
-Rwlb_near wlb wlb_mid sky130_fd_pr__res_generic_m1 w=0.14 l=80
-Rwlb_far wlb_mid wlb_far sky130_fd_pr__res_generic_m1 w=0.14 l=80
-Cwl_mid wl_mid VSS 15f
-Cwl_far wl_far VSS 15f
-Cwlb_mid wlb_mid VSS 15f
-Cwlb_far wlb_far VSS 15f
+* Fifteen drawn tiles: 162 um of metal 1 at 0.14 um, and 2.35 fF of WL (2.33 fF of WLB) a tile
+Rwl_near wl wl_mid sky130_fd_pr__res_generic_m1 w=0.14 l=81
+Rwl_far wl_mid wl_far sky130_fd_pr__res_generic_m1 w=0.14 l=81
+Rwlb_near wlb wlb_mid sky130_fd_pr__res_generic_m1 w=0.14 l=81
+Rwlb_far wlb_mid wlb_far sky130_fd_pr__res_generic_m1 w=0.14 l=81
+Cwl_mid wl_mid VSS 17.6f
+Cwl_far wl_far VSS 17.6f
+Cwlb_mid wlb_mid VSS 17.5f
+Cwlb_far wlb_far VSS 17.5f
 
 * OTHER 15 COLUMNS
 * Change these with clema_cell, because they stand for the gates of 15 cells on each line.

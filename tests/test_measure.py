@@ -102,6 +102,9 @@ def test_frame_without_full_scale_fails():
 
 # SETTLING
 
+FINALS = (0.0, 0.93)
+
+
 def exponential_steps(tau_up, tau_down, delay=0.0, up_at=20e-9, down_at=100e-9, top=0.93):
     time = [index * 1e-11 for index in range(20001)]
     drive = [1.8 if up_at <= moment < down_at else 0.0 for moment in time]
@@ -119,7 +122,7 @@ def exponential_steps(tau_up, tau_down, delay=0.0, up_at=20e-9, down_at=100e-9, 
 
 @pytest.mark.parametrize("tau_up, tau_down", [(2e-9, 3e-9), (3e-9, 2e-9)])
 def test_settling_of_both_steps(tau_up, tau_down):
-    worst, up, down, step = measure.settling(*exponential_steps(tau_up, tau_down), level=0.9, window=60e-9)
+    worst, up, down, step = measure.settling(*exponential_steps(tau_up, tau_down), level=0.9, window=60e-9, finals=FINALS)
     assert step == pytest.approx(0.93 / 31, rel=1e-3)
     assert up == pytest.approx(tau_up * math.log(62), rel=2e-3)
     assert down == pytest.approx(tau_down * math.log(62), rel=2e-3)
@@ -127,19 +130,48 @@ def test_settling_of_both_steps(tau_up, tau_down):
 
 
 def test_settling_counts_from_the_drive_edge():
-    _, up, _, _ = measure.settling(*exponential_steps(2e-9, 2e-9, delay=1e-9), level=0.9, window=60e-9)
+    _, up, _, _ = measure.settling(*exponential_steps(2e-9, 2e-9, delay=1e-9), level=0.9, window=60e-9, finals=FINALS)
     assert up == pytest.approx(1e-9 + 2e-9 * math.log(62), rel=2e-3)
+
+
+def test_settling_is_judged_against_the_true_final_level():
+    # a 1 LSB tail of 35 ns under a 2 ns step: 0.56 LSB left at 20 ns, so it settles at 35 ln 2,
+    # where a final taken 40 ns after the edge would pass it near 8 ns
+    time, cell, drive = exponential_steps(2e-9, 2e-9)
+    tail = [0.03 * math.exp(-(moment - 20e-9) / 35e-9) if 20e-9 <= moment < 100e-9 else 0.0 for moment in time]
+    cell = [value - extra for value, extra in zip(cell, tail)]
+    _, up, _, _ = measure.settling(time, cell, drive, level=0.9, window=60e-9, finals=FINALS)
+    assert up == pytest.approx(35e-9 * math.log(2), rel=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "0.0\n", "0.0 0.93\n0.0 0.93\n", "low high\n", "0.93 0.0\n"])
+def test_finals_missing_short_garbled_or_reversed_fail(tmp_path, text):
+    path = tmp_path / "settle_final.txt"
+    path.write_text(text)
+    with pytest.raises(BadData):
+        measure.read_finals(path)
+
+
+def test_finals_are_read_low_then_high(tmp_path):
+    path = tmp_path / "settle_final.txt"
+    path.write_text("-0.002 0.931\n")
+    assert measure.read_finals(path) == (-0.002, 0.931)
+
+
+def test_finals_file_that_is_missing_fails(tmp_path):
+    with pytest.raises(BadData):
+        measure.read_finals(tmp_path / "none.txt")
 
 
 def test_settling_window_past_the_trace_fails():
     with pytest.raises(BadData):
-        measure.settling(*exponential_steps(2e-9, 2e-9), level=0.9, window=150e-9)
+        measure.settling(*exponential_steps(2e-9, 2e-9), level=0.9, window=150e-9, finals=FINALS)
 
 
 def test_settling_needs_both_steps():
     time, cell, drive = exponential_steps(2e-9, 2e-9, down_at=1.0)
     with pytest.raises(BadData):
-        measure.settling(time, cell, drive, level=0.9, window=60e-9)
+        measure.settling(time, cell, drive, level=0.9, window=60e-9, finals=FINALS)
 
 
 def test_trace_with_time_going_back_fails(tmp_path):

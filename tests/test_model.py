@@ -71,13 +71,26 @@ def step_trace(rise_tau, fall_tau, span=0.9):
 
 @pytest.mark.parametrize("rise, fall", [(2e-9, 3e-9), (3e-9, 2e-9)])
 def test_tail_tau_takes_the_slower_step(rise, fall):
-    assert tail_tau(*step_trace(rise, fall), 0.9, 35e-9) == pytest.approx(3e-9, rel=0.01)
+    assert tail_tau(*step_trace(rise, fall), 0.9, 35e-9, (0.0, 0.9)) == pytest.approx(3e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-9, 2e-9), (2e-9, 30e-9)])
+def test_tail_tau_of_a_tail_longer_than_the_window(rise, fall):
+    # 1 % left only after 138 ns, so the time constant comes from what is left at 35 ns
+    assert tail_tau(*step_trace(rise, fall), 0.9, 35e-9, (0.0, 0.9)) == pytest.approx(30e-9, rel=0.02)
+
+
+def test_tail_tau_of_a_cell_moving_away_fails():
+    time, cell, drive = step_trace(2e-9, 2e-9)
+    cell = [-volts for volts in cell]
+    with pytest.raises(BadData):
+        tail_tau(time, cell, drive, 0.9, 35e-9, (0.0, 0.9))
 
 
 def test_tail_tau_needs_both_steps():
     time, cell, drive = step_trace(2e-9, 2e-9)
     with pytest.raises(BadData):
-        tail_tau(time[:5000], cell[:5000], drive[:5000], 0.9, 35e-9)
+        tail_tau(time[:5000], cell[:5000], drive[:5000], 0.9, 35e-9, (0.0, 0.9))
 
 
 # AGREEMENT

@@ -1,0 +1,32 @@
+* Clema DAC source and cascode margins at full scale
+.include spice/clema_bias.spice
+.include spice/clema_array.spice
+.include spice/clema_load.spice
+
+* SUPPLIES AND REFERENCE
+Vdd vdd 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Iref iref 0 10u
+Vtrim trim 0 0.6
+
+* DAC AT FULL SCALE
+Xbias vdd_bias 0 iref trim pbias pcasc clema_bias
+Xarray vdd 0 pbias pcasc
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ out dummy clema_array
+Xload out dummy 0 clema_load
+
+.control
+set num_threads=1
+
+* MARGINS OF UNIT 0
+* Runs with --schematic only, since extraction renames these devices and nodes.
+* Every unit carries the same current here, so unit 0 stands for all.
+op
+let margin_source_mv = 1e3 * (v(vdd) - v(xarray.xunit0.source) - @m.xarray.xunit0.xmsource.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_cascode_mv = 1e3 * (v(xarray.xunit0.source) - v(xarray.xunit0.tail) - @m.xarray.xunit0.xmcascode.msky130_fd_pr__pfet_01v8[vdsat])
+print margin_source_mv margin_cascode_mv
+.endc
+
+.end
