@@ -146,23 +146,24 @@ reference scaled by 1.296, and TRIM adds current through a degenerated low-Vt NM
 PCASC are decoupled to VDD by 2 pF each. With no amplifier and no loop, no stability or
 start-up row applies.
 
-DC transfer of bias, array and load at each corner (``make dac``, benches/dac_dc.sp on the
-schematic, TRIM at 0.6 V):
+DC transfer of bias, array and load at each corner, TRIM at 0.6 V (``make dac``:
+benches/dac_dc.sp on the extracted array and load, and benches/dac_margin.sp for the margins,
+which need the schematic's device probes):
 
 ============  ============  ========  ==================  ================
 corner, temp  full scale V  INL LSB   Rout per unit MOhm  margin mV
                                                           source / cascode
 ============  ============  ========  ==================  ================
-tt -20        0.883         0.0029    136                 112 / 502
-tt 85         0.997         0.0046    108                 147 / 312
-ss -20        0.952         0.0041    98                  104 / 262
-ss 85         1.073         0.0087    35                  138 / 69
-ff -20        0.803         0.0022    170                 119 / 747
-ff 85         0.910         0.0032    149                 154 / 564
-sf -20        0.908         0.0028    114                 104 / 271
-sf 85         1.024         0.0066    48                  139 / 97
-fs -20        0.853         0.0045    105                 108 / 378
-fs 85         0.966         0.0061    78                  142 / 181
+tt -20        0.881         0.0028    140                 112 / 503
+tt 85         0.999         0.0046    109                 147 / 311
+ss -20        0.959         0.0041    98                  104 / 258
+ss 85         1.083         0.0092    29                  137 / 60
+ff -20        0.794         0.0021    178                 119 / 753
+ff 85         0.904         0.0030    152                 154 / 569
+sf -20        0.907         0.0027    117                 104 / 272
+sf 85         1.026         0.0066    47                  139 / 96
+fs -20        0.852         0.0044    109                 108 / 380
+fs 85         0.968         0.0060    78                  142 / 180
 ============  ============  ========  ==================  ================
 
 The source device keeps 104 to 154 mV of margin at every corner and temperature end. The
@@ -170,83 +171,21 @@ bias draws 30.6 to 37.0 uA. Iu rises with TRIM at every 50 mV step, but at -20 C
 smallest rise is below 0.003 nA, so part of the range is nearly flat there. TRIM = 0 still
 gives -15.8 % at ss and -20 C, the smallest downward range.
 
-Tail node and settling
-----------------------
-
-Through the on switch each unit's tail node follows the bit line, so a full-scale step must
-charge 31 tails through RL. In the first cut the settle bench at ss_cold and 85 C showed the
-bit line at 0.80 V 1 ns after the step and then a creep to 1.05 V with a time constant of 5.7
-ns (fitted from 10 % to 1 % of the step on the stored node), and PCASC, coupled to the 31
-cascode drains, swung by 56 mV and recovered over about 10 ns. ``tail_cap``
-(benches/tail_cap.sp) gives the capacitance that the 31 on units add to the DAC output at 10
-MHz, divided by 31.
-
-We ran ``settle`` at ss_cold and 85 C and ``dac_dc`` at ss and 85 C on copies of the tree
-with only the unit changed (first cut cell, TRIM 0.5774 V):
-
-=================================  ==========  ================  ==========
-cascode, switch, decoupling        settle ns   source / cascode  Rout MOhm
-                                               margin mV
-=================================  ==========  ================  ==========
-60/1, 2 um (first cut)             14.4        127 / 115         86
-60/1 in 6 fingers, 2 um            12.8        127 / 115         86
-30/1 in 4 fingers, 2 um            10.4        87 / 136          64
-20/1 in 2 fingers, 2 um            9.5         62 / 149          44
-30/0.5 in 4 fingers, 2 um          10.8        161 / 75          44
-15/0.5 in 2 fingers, 2 um          9.5         121 / 94          39
-20/0.5 in 2 fingers, 2 um          10.0        138 / 86          43
-20/0.5, 1.5 um, no decoupling      9.6         138 / 69          35
-20/0.5, 1.5 um, 2 pF (drawn)       9.2         138 / 69          35
-=================================  ==========  ================  ==========
-
-The drain and gate overlap of the cascode set the tail, and a shorter cascode keeps its
-overdrive with a narrower device. A narrower cascode at L = 1 takes its overdrive out of the
-source's margin instead, and moving PCASC to give it back (a 3 or 4 um PCASC diode) cut the
-source margin to 87 and 53 mV. We keep 20/0.5, which holds the source's margin at 138 mV. Its
-output resistance falls to 35 MOhm at the worst corner, below the 50 MOhm of the plan, but
-the DC INL that it costs is 0.009 LSB there (``dac_dc`` at ss and 85 C). The 2 pF
-decoupling cut the PCASC swing from 56 to 16 mV.
-
-With the drawn unit, ``tail_cap`` at ss_cold and 85 C gives 17.7 fF a tail against 48.5 fF in
-the first cut, so the 31 tails add 0.55 pF to the bit line instead of 1.50 pF. The bit line
-itself, with the open cell, is about 0.2 pF, so the budget of twice the bit line is still
-missed. The time constant of the creep fell from 5.7 to 2.5 ns, and settling to 9.2 ns in
-this sweep (9.4 ns on the schematic with the new cell and trim).
-
-Bit-line kick
--------------
-
-When a unit turns on, its output switch's gate falls from VDD, and before the switch conducts
-its gate overlap pulls the bit line down. In the first cut the gate fell in about 50 ps and 31
-switches together pulled the bit line 80 mV below VSS in the settle bench at ff_hot and 85 C
-(0.11 V in the column bench). The pull-down of the output switch's inverter sets that edge,
-so we lengthened it (settle bench at ff_hot and 85 C, settling at ss_cold and 85 C, 15/0.5
-cascode and 2 um switch unless stated):
-
-===============================  =============  ===================
-output switch pull-down          bit line min   settle ns, ss_cold
-===============================  =============  ===================
-0.84/0.15, 20/0.5 cascode        -79 mV         10.0
-0.42/0.3                         -48 mV         9.5
-0.42/0.6                         -34 mV         9.6
-0.42/1                           -23 mV         9.8
-0.84/0.15, 1.5 um switch         -65 mV         8.9
-0.42/1, 1.5 um switch (drawn)    -21 mV         9.6
-===============================  =============  ===================
-
-A gate that falls over about 1 ns, longer than the bit line's own time constant, lets RL
-carry most of the coupled charge away. Only the output switch's turn-on is slowed. Its
-turn-off, and the dummy switch's edges, keep their timing, so the tail is never cut off.
+The same deck on the schematic array gave 1.073 V, 35 MOhm and a 69 mV cascode margin at ss
+and 85 C. A cross-check on the schematic with the new load gives nearly the drawn figures, so
+the move comes from the load's model (res_high_po_2p85 at 25.08 um in place of the generic
+device at 1 um), whose corners spread 6 to 10 mV wider at full scale. Extraction of the array
+adds 1 to 4 MOhm of Rout and 0.3 mV of full scale. The INL at ss and 85 C is 0.0092 LSB.
 
 Trim
 ----
 
 ``make trim`` runs benches/trim.sp at tt, which writes code 31 and then code 0 into the far
 cell for TRIM from 0 to 1.2 V in 0.1 V steps, and scripts/trim.py interpolates the written
-span to 0.93 V. With the repaired unit it wrote trim_v = 0.6006 V (0.5774 V in the first cut)
-into spice/clema_trim.spice, which every bench reads. That search ran on the schematic
-array, before the array was drawn. ``make trim`` now simulates the extracted array and has not
-been run on it, and full_scale_tt holds with the committed value (0.929 V).
+span to 0.93 V. It wrote 0.5774 V in the first cut and 0.6006 V with the repaired unit, both
+on the schematic. On the drawn column (extracted array, load and cells) it writes 0.6012 V,
+which spice/clema_trim.spice holds and every bench reads. The 0.1 % move changes the written
+full scale at tt by well under 1 mV.
 
 Column at the corners
 ---------------------
