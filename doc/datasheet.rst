@@ -38,7 +38,7 @@ Parameter                Min    Typ     Max    Unit      Note
 Supply VDD               1.62   1.80    1.98   V         analog, drivers and logic on one rail
 Temperature              -20    27      85     C
 Reference IREF                  10             uA        sunk from the IREF pin
-TRIM                     0      0.6006  1.2    V         set once at tt, never re-trimmed at a corner
+TRIM                     0      0.6012  1.2    V         set once at tt, never re-trimmed at a corner
 Unit current                    10             uA        31 units
 Load                            3              kOhm      res_high_po, with a matched dummy load
 Full scale, written             0.93           V         span V(31) - V(0) of the far cell at tt
@@ -47,7 +47,11 @@ Storage cell                    100            fF        cap_mim_m3_1, plus 20 f
 Cells per column                16
 Sequencer clock                 200            MHz       five clocks a cell
 Write rate                      40             Mcell/s   25 ns a cell, 400 ns a frame of 16 cells
+Pixel pitch                     10.8           um        clema_cell tile, both ways
 Array area (drawn)              16,525         um2       clema_array, 107.9 um x 153.9 um
+Load area (drawn)               452.5          um2       clema_load, 14.4 um x 31.4 um
+Cell area (drawn)               116.6          um2       clema_cell, 10.8 um x 10.8 um
+Column area (drawn part)        18,844         um2       array, load and 16 cells
 Sequencer area (routed)         76,264         um2       COLUMNS = 16, 276.2 um x 276.2 um die
 =======================  =====  ======  =====  ========  ==============================================
 
@@ -110,54 +114,73 @@ asks for the next code, so a cell never sees the following code.
 Results
 -------
 
-The figures below come from the sign-off run of commit d7685c7 (``signoff run
-signoff/clema.toml``). Typical is tt at 27 C, and the hold row's typical is tt at 85 C. Min and
-max are taken over the five corners, and for INL and settling over both temperature ends as
-well. The view says which netlist the bench simulated. Every bench that holds the array
-simulates its extracted netlist (Magic, capacitance only), and every other block is on the
-schematic with kit models, junction areas and estimated wire loads. The pedestal rows come from
-one row of 16 cells and its driver, with no array. The model rows compare the model, fitted
-at each corner, with the transistor column at that corner. The sequencer rows come from its RTL
-in Icarus and from its routed layout. The table is printed by
-``python3 scripts/datasheet.py RUN --table``.
+The figures below come from the sign-off run in one ``.ci/run`` of commit 2ab8165 on a clean
+clone (``signoff run`` on every configuration in signoff/). Typical is tt at 27 C, and the hold
+row's typical is tt at 85 C. The settling rows run only at the temperature ends, so settling
+has no typical. Min and max are taken over the five corners, and for INL and settling over
+both temperature ends as well. The view says which netlist the bench simulated. The array,
+the load and the pixel cell are drawn and extracted (Magic, capacitance only), and the bias,
+the word-line driver and the kit buffers are on the schematic with kit models, junction areas
+and the wire loads that no tile holds. The pedestal rows come from one row of 16 cells and its
+driver, with no array. The model rows compare the model, fitted at each corner, with the
+transistor column at that corner. The sequencer rows come from its RTL in Icarus and from its
+routed layout. The table is printed by ``python3 scripts/datasheet.py RUN --table``.
 
-=====================================  =====  =====  =====  ==========================  ==========  =================================  ==========================  ======================
-Parameter                              Min    Typ    Max    Limit                       Unit        Worst at                           View                        Status
-=====================================  =====  =====  =====  ==========================  ==========  =================================  ==========================  ======================
-Frame errors, 16-code frame            0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted array  met
-Written full scale at typical                 0.929         0.915 to 0.945              V           tt, 27 C                           schematic, extracted array  met
-Written span, every corner             0.799  0.929  1.070  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted array
-Written-cell INL                       0.015  0.016  0.027  at most 0.5 (stretch 0.25)  LSB         ff_hot, 85 C                       schematic, extracted array  met
-Full-scale settling to 0.5 LSB         5.9    8.3    11.4   at most 20 (stretch 12)     ns          ss_cold, 85 C                      schematic, extracted array  met
-Mismatch INL, untrimmed, 30 samples    0.032         0.129  at most 0.5                 LSB         tt sample 23                       schematic, extracted array  met
-Mismatch DNL, untrimmed, 30 samples    0.028         0.058  at most 0.5                 LSB         tt sample 17                       schematic, extracted array  met
-Hold drift at 85 C, 100 us             0.034  0.070  0.178  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted array  met
-Power at 40 Mcell/s                           0.719         at most 1.3                 mW          tt, 27 C                           schematic, extracted array  met
-Device voltage, driver and cell        1.681  1.844  2.016  at most 1.98                V           ff_hot, 85 C                       schematic, extracted array  missed at ff_hot, 85 C
-Pedestal bend                          0.018  0.021  0.032  at most 0.1                 LSB         fs_cold, -20 C                     schematic                   met
-Code 0 stored level                    2.0    2.5    3.0    at least 0                  mV          ss_cold, -20 C                     schematic                   met
-Model error, written cell              0.7    1.2    1.8    at most 6                   mV          ff_hot, 85 C                       model                       met
-Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                       met
-Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                         met
-Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                         met
-Sequencer setup slack                         0.119         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout               met
-Sequencer hold slack                          0.123         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout               met
-Sequencer routing violations                  0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout               met
-=====================================  =====  =====  =====  ==========================  ==========  =================================  ==========================  ======================
+=====================================  =====  =====  =====  ==========================  ==========  =================================  =========================================  ======================
+Parameter                              Min    Typ    Max    Limit                       Unit        Worst at                           View                                       Status
+=====================================  =====  =====  =====  ==========================  ==========  =================================  =========================================  ======================
+Frame errors, 16-code frame            0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted array, load and cell  met
+Written full scale at typical                 0.930         0.915 to 0.945              V           tt, 27 C                           schematic, extracted array, load and cell  met
+Written span, every corner             0.792  0.930  1.081  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted array, load and cell
+Written-cell INL                       0.011  0.011  0.022  at most 0.5 (stretch 0.25)  LSB         ff_hot, 85 C                       schematic, extracted array, load and cell  met
+Full-scale settling to 0.5 LSB         6.4           12.6   at most 20 (stretch 12)     ns          ss_cold, 85 C                      schematic, extracted array, load and cell  met, stretch missed
+Mismatch INL, untrimmed, 30 samples    0.032         0.129  at most 0.5                 LSB         tt sample 23                       schematic, extracted array and load        met
+Mismatch DNL, untrimmed, 30 samples    0.028         0.058  at most 0.5                 LSB         tt sample 17                       schematic, extracted array and load        met
+Hold drift at 85 C, 100 us             0.078  0.113  0.214  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted array, load and cell  met
+Power at 40 Mcell/s                           0.721         at most 1.3                 mW          tt, 27 C                           schematic, extracted array, load and cell  met
+Device voltage, driver and cell        1.681  1.844  2.016  at most 1.98                V           ff_hot, 85 C                       schematic, extracted array, load and cell  missed at ff_hot, 85 C
+Pedestal bend                          0.014  0.018  0.026  at most 0.1                 LSB         ff_hot, 85 C                       schematic, extracted cell                  met
+Code 0 stored level                    2.7    3.3    3.9    at least 0                  mV          ss_cold, -20 C                     schematic, extracted cell                  met
+Model error, written cell              0.4    0.6    0.7    at most 6                   mV          ff_hot, 85 C                       model                                      met
+Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                                      met
+Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                                        met
+Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                                        met
+Sequencer setup slack                         0.119         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                              met
+Sequencer hold slack                          0.123         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                              met
+Sequencer routing violations                  0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout                              met
+=====================================  =====  =====  =====  ==========================  ==========  =================================  =========================================  ======================
 
 Device voltage is the one row missed. At ff_hot the supply is 1.98 V, the limit itself, so any
-edge that takes a node past a rail fails it. The worst figure is 2.016 V, from the word-line
-driver's first stage 36 mV over VDD, WLE 23 mV over VDD and the bit line 25 mV below VSS at a
-full-scale step. Three recorded attempts brought it from 2.114 V in the first cut, and the row
+edge that takes a node past a rail fails it. The worst figure is 2.016 V with the drawn blocks,
+as before they were drawn. Read on the schematic cell, it came from the word-line driver's first
+stage 36 mV over VDD, WLE 23 mV over VDD and the bit line 25 mV below VSS at a full-scale
+step. Three recorded attempts brought it from 2.114 V in the first cut, and the row
 stays listed as unmet in signoff/pending. Every other corner stays at or below 1.844 V.
 
-The stretch rows (INL of 0.25 LSB, settling within 12 ns) are met at every corner and temperature
-end.
+The stretch row on INL (0.25 LSB) is met at every corner and temperature end. The stretch row
+on settling (12 ns) is missed at ss_cold and 85 C by 0.6 ns (12.6 ns), and met everywhere
+else. It was met at 11.4 ns before the cell and the load were drawn. The drawn cell's stored
+node and the drawn bit line carry more capacitance than their schematics and estimates did
+(see the design notes), and the rising step charges the cell through the transmission gate's
+high-resistance zone. A stretch row gates nothing, and this one stays printed as missed.
 
-Outside the sign-off corners, the shortest bench of each block was run once on the schematic at
-the crossings of the specification's ranges (ff at 1.62 V and 85 C with low res and cap, ss at
-1.62 V with low res and cap, ff at 1.98 V with high res and cap). Every row held there except
-device voltage at 1.98 V, as at ff_hot.
+The drawn blocks' own configurations end in SIGNOFF PASS in the same run:
+
+==================  ===========================================  ======  ==========================
+Row (block)         Figure                                       Limit   Worst
+==================  ===========================================  ======  ==========================
+array_mismatch_inl  INL of the extracted array, 30 samples       0.5     0.129 LSB (tt, sample 23)
+cell_hold           one extracted cell, 85 C                     0.5     0.226 LSB (sf_cold)
+patch_hold          centre cell of the patch, three bit lines    0.5     0.228 LSB (sf_cold)
+patch_coupling      three bit lines into the centre cell's MIR   0.4     0.186 fF (sf_cold, 85 C)
+load_full_scale     31 x 10 uA into the extracted load           0.915   0.930 V (tt)
+                                                                 -0.945
+==================  ===========================================  ======  ==========================
+
+Outside the sign-off corners, the shortest bench of each block was run once with the drawn
+blocks extracted at the crossings of the specification's ranges (ff at 1.62 V and 85 C with low
+res and cap, ss at 1.62 V with low res and cap, ff at 1.98 V with high res and cap). Every row
+held there except device voltage at 1.98 V (2.020 V at -20 C), as at ff_hot.
 
 Column model
 ------------
@@ -182,18 +205,18 @@ parameters give.
 ==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
 Corner          Iu (uA)  RL (kOhm)  Rout (MOhm)  tau (ns)  pedestal at 0 V (mV)  pedestal slope (mV/V)  G (pA/V)  C (fF)  error (mV)  frame errors
 ==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
-ff_hot, 85 C    11       2.671      353.4        1.995     3.468                 -0.9814                4.502     117.7   1.829       0
-fs_cold, -20 C  9.361    2.944      312.4        2.23      2.503                 -2.259                 0.003389  130.9   1.306       0
-sf_cold, -20 C  9.96     2.944      587.6        2.075     2.879                 -1.914                 0.01104   127.3   1.063       0
-ss_cold, -20 C  9.29     3.312      486.2        2.428     2.394                 -1.898                 0.003748  142.5   0.7081      0
-tt, 27 C        10.04    3.001      422.4        2.299     3.012                 -1.907                 0.08224   129.8   1.217       0
+ff_hot, 85 C    11.01    2.652      358.4        2.147     4.481                 -5.773                 4.944     124.5   0.7466      0
+fs_cold, -20 C  9.367    2.939      313          2.423     3.064                 -5.382                 0.003388  137.9   0.6786      0
+sf_cold, -20 C  9.967    2.939      584.3        2.268     3.349                 -3.998                 0.01104   134.4   0.4279      0
+ss_cold, -20 C  9.296    3.331      476          2.686     2.729                 -3.634                 0.00375   149.7   0.5551      0
+tt, 27 C        10.04    3          424.5        2.501     3.662                 -4.641                 0.08324   136.9   0.5535      0
 ==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
 
-The error stays under 2 mV, against the 6 mV row. It is nearly a line in the code: the column
-stores code 0 0.7 to 1.7 mV above the model and code 31 up to 1.8 mV below it. The
-fitted time constant of 2.0 to 2.4 ns leaves a full-scale step 8 to 10 time constants to settle
-within the 20 ns that the word line is open, so no frame cell is off. The leakage conductance is
-largest at ff_hot (85 C), where it gives a hold time constant C/G of about 26 ms.
+The error stays under 0.8 mV, against the 6 mV row, where it was up to 1.8 mV before the
+pedestal bench's bit lines were loaded as the column's are. The fitted time constant of 2.1 to
+2.7 ns leaves a full-scale step 7 to 9 time constants to settle within the 20 ns that the word
+line is open, so no frame cell is off. The leakage conductance is largest at ff_hot (85 C),
+where it gives a hold time constant C/G of about 25 ms.
 
 .. figure:: datasheet_model.png
 
@@ -239,14 +262,16 @@ LSB (sample 23) and the worst DNL 0.058 LSB (sample 17), against 0.5 LSB. The DC
 spreads from 0.877 to 0.966 V over the samples, mostly from mismatch between the reference and
 the units, which a per-column trim would remove. The array's own configuration
 (``signoff run signoff/clema_array.toml``) holds the same bench as array_mismatch_inl and gave
-the same 0.129 LSB, with no DRC error and an LVS match of 480 devices and 37 ports.
+the same 0.129 LSB, with no DRC error and an LVS match of 480 devices and 37 ports. The
+transfer is taken in one DC sweep of the code, and each sample gave the same levels as 32
+separate operating points.
 
 Curves
 ------
 
 Each plot is made by ``make datasheet`` (scripts/datasheet.py) from the sign-off run named in
-its footnote, which also gives the view. All four come from the schematic with the extracted
-array.
+its footnote, which also gives the view. They come from the run of commit 2ab8165, with the
+array, the load and the cells extracted.
 
 .. figure:: datasheet_levels.png
 
@@ -255,8 +280,9 @@ array.
 
 .. figure:: datasheet_settle.png
 
-   Full-scale step up and down on the far cell with its word line open, at tt and at the corner
-   that settles slowest, against the 0.5 LSB band around the value 40 ns after each step.
+   Full-scale step up and down on the far cell with its word line open, at tt and 85 C and at
+   the corner that settles slowest, against the 0.5 LSB band around the true final level (the
+   DC level of codes 0 and 31 with the word line open).
 
 .. figure:: datasheet_hold.png
 
@@ -269,17 +295,67 @@ array.
    INL and DNL of the untrimmed DC transfer under the 30 mismatch samples at tt. The worst
    sample is drawn in red.
 
-Array layout
-------------
+Layout
+------
 
-The 31 units and a spare sit in a 4 by 8 common-centroid grid inside a ring of dummy units, at
-a unit pitch of 7.81 um by 23.31 um. The block measures 107.9 um by 153.9 um (16,525 um2). The
-other blocks are not drawn yet.
+The source array, the load and the pixel cell are drawn in Magic from the kit's device
+generators, each by one script in layout/ (``make layout``). Every bench of the column
+simulates them extracted (capacitance only). The bias and the word-line driver stay on their
+schematics. The bias is drawn later, together with its fine trim, and the driver once rows on
+its closing edge are written.
+
+=============  ===============  =========  ============================  ==========================
+Block          Size (um)        Area um2   DRC, KLayout and Magic        LVS
+=============  ===============  =========  ============================  ==========================
+clema_array    107.9 x 153.9    16,525     no error                      match, 480 devices
+clema_load     14.4 x 31.4      452.5      no error                      match, 2 devices
+clema_cell     10.8 x 10.8      116.6      no error                      match, 5 devices
+clema_patch    32.4 x 32.4      1,049.8    no error                      match, 45 devices
+=============  ===============  =========  ============================  ==========================
+
+The figures come from the ``signoff run`` of each block's configuration named under Results.
+The drawn part of one column (array, load and 16 cells) covers 18,844 um2. The pixel pitch is
+10.8 um both ways, so the 16 cells of a column stand 172.8 um tall.
+
+- The array holds the 31 units and a spare in a 4 by 8 common-centroid grid inside a ring of
+  dummy units, at a unit pitch of 7.81 um by 23.31 um.
+- The load holds OUT and DUMMY as 2.85 um res_high_po strips side by side, between two dummy
+  strips, inside a p+ guard ring.
+- The cell is a tile that abuts on all four sides. BL runs vertically on metal 2, WL and WLB
+  horizontally on metal 1, and VDD and VSS along its edges. The gate and its dummies lie under
+  the MIM capacitor, whose metal 3 bottom plate is a VSS sheet across the tile that screens
+  MIR from the bit lines. MIR rises half a pitch from the bit lines, between two supply
+  straps. The coupling into a cell's MIR from its own and both neighbouring bit lines is
+  0.185 fF in sum (budget 0.4 fF), from the extracted 3 x 3 patch.
 
 .. figure:: clema_array.png
 
-   clema_array as drawn by layout/clema_array.tcl (``make layout``), rendered by
-   scripts/layout_png.py.
+   clema_array as drawn by layout/clema_array.tcl.
+
+.. figure:: clema_patch.png
+
+   Three by three pixel tiles (clema_patch) as drawn by layout/clema_cell.tcl. Pictures are
+   rendered by scripts/layout_png.py (``make layout-png``).
+
+Fitting the loader to a pixel array
+-----------------------------------
+
+The loader is 107.9 um wide, ten pixel pitches, so a loader at the foot of every column would
+set the mirror pitch. One loader writes the 16 cells of a column in 400 ns, and the array is
+reloaded once between flashes 100 us apart, so a loader has time for up to 250 columns. Two
+ways fit it to the array:
+
+- A column select. One loader serves the ten columns that it spans, through a switch at the
+  foot of each bit line, and writes them in turn in 4 us. The switch's resistance adds to the
+  3 kOhm load's time constant, so it must stay well below it, and every switch's junction and
+  the selected line's wire add to the bit line's 0.8 pF, which the 20 ns settling budget must
+  carry. A deselected bit line floats at its last level, and only its neighbours' full-scale
+  swings couple into the cells that it holds, which the patch bounds at 0.185 fF.
+- Loaders on both sides. Alternate columns leave the array at the top and at the bottom, so a
+  loader may be two pixel pitches (21.6 um) wide once its source array is folded into a
+  narrower, taller block. Each bit line then has its own loader and no switch, but the wire
+  from the folded array's output to the first cell grows with the block's height, and its
+  capacitance adds to the settling budget as the 108 um estimate does here.
 
 Steered sources and the MIM cell
 --------------------------------
@@ -299,11 +375,13 @@ level on a MOS gate. Clema does neither, for these reasons:
   devices can be placed under it.
 - The stored node leaks only through the transmission gate's channel and junctions. The budget
   is 18 pA at 85 C, and the worst total of the leakage sweep is 7.96 pA (sf). The hold row
-  bounds the result at 85 C, where the worst drift is 0.178 LSB at sf_cold.
+  bounds the result at 85 C, where the worst drift is 0.214 LSB at sf_cold with the drawn
+  cell.
 
 Not built yet
 -------------
 
-- Layout of every block but clema_array. The chip's array of columns is simulated in the model
-  only (sixteen column models on one set of word lines). The transistor column is one column,
-  with the lumped gates of the other fifteen on each word line.
+- Layout of the bias and of the word-line driver, which are simulated on their schematics.
+- A per-column gain trim. The chip's array of columns is simulated in the model only (sixteen
+  column models on one set of word lines). The transistor column is one column, with the
+  lumped gates of the other fifteen on each word line.

@@ -116,6 +116,13 @@ whose leakage was chosen above, and take a 0.5/0.35 dummy, the smallest in the t
 stores code 0 above VSS. The dummies add the gates of 15 more cells to each word line, so the
 row's lumped load carries them too (spice/clema_row.spice).
 
+The tables in this section came from a pedestal bench whose bit lines carried 30 fF behind
+3.3 kOhm. The column's bit line carries about 0.8 pF behind 3 kOhm (the load, the tails of the
+on units, 16 cells and the wire), and the bench now does too. With the schematic cell,
+``pedestal@tt`` went from +2.5 to +4.6 mV at code 0 and from 0.021 to 0.018 LSB of bend. With
+the drawn cell, in the run of 2ab8165, code 0 is stored at +2.7 (ss_cold) to +3.9 mV (ff_hot)
+and the bend is at most 0.026 LSB (ff_hot).
+
 Word-line driver
 ----------------
 
@@ -190,38 +197,69 @@ full scale at tt by well under 1 mV.
 Column at the corners
 ---------------------
 
-From the ``signoff run signoff/clema.toml`` of the last ``.ci/run`` of this tree on a clean
-clone, with the extracted array and every
-other block on the schematic. The linearity bench writes the 32 codes into the far cell in
-turn, with the trim found at typical, and judges INL against the line through the written
-codes 0 and 31. The settle bench steps all 31 lines together with the far cell's word line
-open, and judges each step against the cell's value 40 ns later, with the LSB taken from that
-settled span.
+From the ``signoff run signoff/clema.toml`` in the ``.ci/run`` of commit 2ab8165 on a clean
+clone, with the array, the load and the cells drawn and extracted and the bias, the word-line
+drivers and the kit buffers on the schematic. The linearity bench writes the 32 codes into the
+far cell in turn, with the trim found at typical, and judges INL against the line through the
+written codes 0 and 31. The settle bench steps all 31 lines together with the far cell's word
+line open, and judges each step against the DC level of codes 0 and 31 with the word line
+open, with the LSB taken from that span.
 
 ==========  ======  ========  ========  ==============  ==========
 corner      temp C  INL LSB   span V    settle ns       droop LSB
                                         (up / down)
 ==========  ======  ========  ========  ==============  ==========
-tt          27      0.016     0.929     8.3 / 5.3
-tt          -20     0.018     0.880     7.7 / 5.0
-tt          85      0.018     0.994     9.0 / 5.7       0.070
-ss_cold     -20     0.015     0.950     10.1 / 6.6
-ss_cold     85      0.021     1.070     11.4 / 7.5      0.037
-ff_hot      -20     0.025     0.799     5.9 / 3.9
-ff_hot      85      0.027     0.906     7.1 / 4.4       0.135
-sf_cold     -20     0.015     0.905     8.8 / 5.4
-sf_cold     85      0.022     1.021     9.6 / 6.1       0.178
-fs_cold     -20     0.021     0.850     8.4 / 5.4
-fs_cold     85      0.023     0.961     9.3 / 6.1       0.034
+tt          27      0.011     0.930
+tt          -20     0.014     0.879     8.4 / 5.6
+tt          85      0.013     0.996     9.8 / 6.5       0.113
+ss_cold     -20     0.012     0.957     11.1 / 7.4
+ss_cold     85      0.017     1.081     12.6 / 8.4      0.078
+ff_hot      -20     0.019     0.792     6.4 / 4.4
+ff_hot      85      0.022     0.901     7.7 / 5.0       0.181
+sf_cold     -20     0.012     0.905     9.5 / 6.0
+sf_cold     85      0.017     1.023     10.4 / 6.8      0.214
+fs_cold     -20     0.015     0.849     9.1 / 6.0
+fs_cold     85      0.015     0.964     10.1 / 6.8      0.082
 ==========  ======  ========  ========  ==============  ==========
 
 The rising step is always the slow one, because the cell charges through the gate's
-high-resistance zone near mid-scale. With the pedestal cancelled, INL is at most 0.027 LSB
-(0.287 LSB in the first cut). The extracted array settles about 2 ns slower than the
-schematic (9.4 ns at ss_cold and 85 C), mostly from its wiring on OUT and the tails. The
-column bench wrote its 16-code frame with no error at every corner and drew 0.719 mW at tt
-(0.878 mW at ff_hot). The larger word-line driver input stage and the extracted array added
-about 0.06 mW to the first cut's 0.661 mW.
+high-resistance zone near mid-scale. With the pedestal cancelled, INL is at most 0.022 LSB
+(0.287 LSB in the first cut). The column bench wrote its 16-code frame with no error at every
+corner and drew 0.721 mW at tt (0.881 mW at ff_hot).
+
+Against the run of d7685c7, which had only the array drawn, settling is 1.2 ns slower at
+ss_cold and 85 C (12.6 ns against 11.4 ns) and now misses the 12 ns stretch row there. The
+drawn cell's stored node carries its wiring (about 4 fF more than the schematic's junctions),
+and the drawn bit line carries 41 fF along the cells and 24.5 fF from the array to the first
+cell, against the 30 fF estimate. Only about 0.1 ns of the 1.2 ns comes from judging against
+the true final level (see below). The hold drift grew from 0.178 to 0.214 LSB at sf_cold,
+because Magic gives each dummy the whole of MIR's diffusion area as well as its own, 4.93 um2
+of junction on MIR against 2.83 um2 drawn, which overstates the junction leakage. INL fell from
+0.027 to 0.022 LSB with the pedestal bench's new load and the drawn cell.
+
+Settling against the true final level
+--------------------------------------
+
+The settle bench used to judge each step against the cell's value 40 ns after the edge. A slow
+tail of the bias lines would then have moved that reference with it. settle.sp now ends with
+two operating points, codes 0 and 31 with the word line open, and writes their levels to
+settle_final.txt, which the settling measure and the model's tau fit read. From the same
+waveforms of the run above, judged both ways:
+
+==========  ======  ====================  ==============  ===================
+corner      temp C  final minus 40 ns     settle ns,      settle ns,
+                    value, code 31 (mV)   40 ns value     true final
+==========  ======  ====================  ==============  ===================
+tt          85      0.45                  9.74            9.82
+ss_cold     85      0.62                  12.50           12.63
+ff_hot      85      0.37                  7.64            7.70
+sf_cold     85      0.45                  10.36           10.44
+fs_cold     85      0.44                  10.06           10.13
+==========  ======  ====================  ==============  ===================
+
+The rising step is still 0.3 to 0.6 mV (about 0.02 LSB) short of its final level 40 ns after
+the edge, and judged against the true level it settles 0.06 to 0.13 ns later, about 1 %. The
+falling step's levels agree to 0.01 mV. No bias tail worth 0.5 LSB is left at 20 ns.
 
 Array layout
 ------------
@@ -279,34 +317,108 @@ against the 0.05 LSB allowed. Fed from one side only, the VDD buses would add a 
 up to about 60 uV across the array, which the common centroid cancels to first order. PBIAS
 carries only gate leakage, so it has no static drop.
 
+Pixel cell layout
+-----------------
+
+layout/clema_cell.tcl draws the cell as a tile of 10.8 um by 10.8 um (116.6 um2) that abuts on
+all four sides. BL runs vertically on metal 2 (0.14 um), WL and WLB horizontally on metal 1
+(0.14 um), and VSS and VDD on 0.5 um metal 1 rails along the bottom and top edges, over their
+taps. The two NMOS sit above the VSS rail and the two low-Vt PMOS in an nwell band below the
+VDD rail, all under the capacitor. The pass devices share the bit line's column, and each
+dummy reaches its far word line on a local-interconnect jumper. The MIM capacitor's bottom
+plate is one VSS sheet of metal 3 over the whole tile, which carries on into the neighbours
+and screens MIR from the bit lines below it. MIR leaves the devices on local interconnect and
+rises on metal 2 at x = 6.4 um, half a pitch from its own bit line and from the next column's,
+between a VDD and a VSS strap on metal 2, to a landing in a hole of the metal 3 plate. The
+pitch is set by capm.11, which keeps that landing 1.34 um from the capacitors above and below.
+
+Magic keeps capm on a plane above every metal, so it counted the metal 4 that covered the
+whole capacitor as 5.5 fF to the bottom plate, though the top plate lies between them. Metal 4
+now covers only a row of three contacts under the riser and one contact under the MIR port at
+the capacitor's centre. The extracted wiring capacitance of MIR to VSS fell from 8.15 to
+2.83 fF, and the neighbouring cells' MIR to MIR coupling from 0.14 to below 0.01 fF.
+
+Extracted wiring capacitance of one tile (``signoff extract signoff/clema_cell.toml``):
+
+=====  =======  ==============================================
+net    total    largest parts
+=====  =======  ==============================================
+BL     2.45 fF  VSS 1.65, VDD 0.42, MIR 0.18, WLB 0.11, WL 0.09
+WL     2.35 fF  VSS 1.03, WLB 0.75, MIR 0.26, VDD 0.22, BL 0.09
+WLB    2.33 fF  WL 0.75, VDD 0.66, VSS 0.63, MIR 0.18, BL 0.11
+=====  =======  ==============================================
+
+The patch of 3 x 3 drawn tiles (clema_patch, 1049.8 um2) passes DRC in KLayout and Magic and
+matches its schematic of nine cells, so the tile abuts on every side. Its bench holds MIR11,
+the centre cell, at mid-scale with every word line shut and drives each bit line in turn
+with 1 V of AC. The coupling into MIR11 is 0.178 fF from its own bit line, 0.007 fF from the
+column to the right and none from the left, 0.185 fF in sum against the budget of 0.4 fF
+(3 mV at a full-scale swing on about 123 fF). The first drawing coupled 0.71 fF from its own
+bit line (see failures).
+
+Load layout
+-----------
+
+The kit's generator draws res_high_po only at fixed widths, so the 1 um load became a 2.85 um
+strip (res_high_po_2p85), which halves the body mismatch and the share of the heads (5 %)
+against a 1.41 um strip. 25.08 um gives 2999.8 Ohm at tt with heads and contacts, on both OUT
+and DUMMY, in the schematic and the extraction. layout/clema_load.tcl places four strips in
+one generated cell with its p+ guard ring: a dummy, OUT, DUMMY and a dummy, with the outer
+dummies shorted to VSS. The block measures 14.4 um by 31.4 um (452.5 um2), and OUT and DUMMY
+each carry 1.5 fF to VSS and 0.44 fF to each other.
+
+Wire loads after drawing
+------------------------
+
+A drawn tile holds the capacitance of the wires that cross it, so the column keeps only the
+wires that no tile holds, and their numbers come from the drawn tiles:
+
+- The bit line from the array to the first cell is as long as the loader is wide, 108 um of
+  metal 2 at 0.14 um, with 24.5 fF (the tile's 2.45 fF over 10.8 um).
+- Along the 16 cells the tiles hold the bit line's capacitance (41 fF in all). Extraction is
+  capacitance only, so the line's resistance stays in the deck, four tiles of metal 2 (43.2 um)
+  a section, about 155 Ohm in all.
+- The word lines across the other 15 columns are 162 um of metal 1 at 0.14 um with 35 fF of WL
+  and WLB wire each, fifteen of the tile's segments, in two halves with the other columns'
+  gates at the middle.
+- The pedestal bench's row keeps the resistance of four tiles a section, and each of its
+  drawn cells holds its own segment's capacitance.
+
+The estimates they replace were 160 um of bit line with 30 fF and 150 Ohm, and 30 fF of word
+line a row. The drawn wire is 37 % heavier on the bit line and 17 % on each word line.
+
 Crossings
 ---------
 
-Before the corners were closed, ``make crossings`` ran each block's shortest bench once on the
-schematic at the corners that cross the specification's ranges (benches/crossings.toml):
-fast devices at 1.62 V and 85 C with low res and cap (ff_low_hot), slow devices at 1.62 V with
-low res and cap (ss_rc_low), and fast devices at 1.98 V with high res and cap (ff_rc_high),
-the last two at -20 C and 85 C. Slow and cold (ss, 1.62 V, -20 C) is the signed-off ss_cold
-corner. The benches were dac_dc for bias, array and load, tgres and pedestal for the cell and
-the word-line driver, and settle, linearity, hold and column for the column.
+``make crossings`` runs each block's shortest bench once at the corners that cross the
+specification's ranges (benches/crossings.toml): fast devices at 1.62 V and 85 C with low res
+and cap (ff_low_hot), slow devices at 1.62 V with low res and cap (ss_rc_low), and fast
+devices at 1.98 V with high res and cap (ff_rc_high), the last two at -20 C and 85 C. Slow and
+cold (ss, 1.62 V, -20 C) is the signed-off ss_cold corner. The benches are dac_dc for bias,
+array and load, tgres and pedestal for the cell and the word-line driver, and settle,
+linearity, hold and column for the column. The figures below come from its last run, on this
+tree with the array, the load and the cells drawn and extracted; dac_margin reads device
+probes and ran on the schematic.
 
 ===========  ======  ======  ========  =========  =========  ======  ========  ===========
 corner       temp C  span V  INL LSB   settle ns  droop LSB  frame   stress V  TG peak kOhm
 ===========  ======  ======  ========  =========  =========  ======  ========  ===========
-ff_low_hot   85      0.901   0.028     6.1        0.136      0       1.657     4.0
-ss_rc_low    -20     0.741   0.010     7.7                   0       1.687     16.3
-ss_rc_low    85      0.848   0.019     6.5        0.055      0       1.661     7.7
-ff_rc_high   -20     1.016   0.026     7.1                   0       2.021     2.4
-ff_rc_high   85      1.136   0.024     8.0        0.094      0       2.016     2.8
+ff_low_hot   85      0.896   0.015     8.4        0.181      0       1.657     4.0
+ss_rc_low    -20     0.744   0.005     9.5                   0       1.685     16.3
+ss_rc_low    85      0.854   0.010     8.7        0.104      0       1.661     7.7
+ff_rc_high   -20     1.008   0.012     10.0                  0       2.020     2.4
+ff_rc_high   85      1.131   0.013     11.1       0.131      0       2.016     2.8
 ===========  ======  ======  ========  =========  =========  ======  ========  ===========
 
 Every row holds at the crossings except device_stress at ff_rc_high, whose supply is 1.98 V
-as at ff_hot (see below). The pedestal bench stored code 0 between +2.0 and +3.0 mV with a
-bend of at most 0.029 LSB at every crossing. The source device keeps at least 106 mV of
-margin. Cold, the smallest rise of Iu over a 50 mV TRIM step is 0.0004 nA (ss_rc_low)
-and 0.002 nA (ff_rc_high), as at every signed-off corner at -20 C (see DAC core). Iu stays
-monotonic, and TRIM = 0 still gives -19 % at both corners. No block needed mending,
-so no crossing was added as a row.
+as at ff_hot (see below); at -20 C it reads 2.020 V, 4 mV above the signed-off corners' worst.
+The pedestal bench stored code 0 between +3.2 and +3.5 mV with a bend of at most 0.024 LSB at
+every crossing. The source device keeps at least 106 mV of margin. Cold, the smallest rise of
+Iu over a 50 mV TRIM step is 0.0004 nA (ss_rc_low) and 0.002 nA (ff_rc_high), as at every
+signed-off corner at -20 C (see DAC core). Iu stays monotonic, and TRIM = 0 still gives -19 %
+at both corners. No block needed mending, so no crossing was added as a row. The run before
+the cell and the load were drawn, on the schematic, gave the same verdicts, with spans within
+8 mV, settling 1.8 to 3.1 ns faster and stress within 2 mV.
 
 Device voltage
 --------------
@@ -337,30 +449,81 @@ stays unmet and listed.
 Run time
 --------
 
-In the last two runs of ``.ci/run`` on a clean clone, on eight cores, the rows of
-signoff/clema.toml took 26 and 30 minutes and its planted fault 4 s, signoff/clema_array.toml
-took 5.6 and 5.9 minutes, and the whole of CI 32 and 36 minutes. The extracted array holds 60
-tiles (the 31 units, the spare and the 28 dummies) and about 2,600 capacitors, and a column
-transient on it takes six to eight minutes when eight runs share the cores, about twice the
-first cut's time. The linearity and settle rows without a temperature list run once more at
-each corner's own temperature, which repeats 8 of the 30 long runs at corners whose own
-temperature is -20 or 85 C. The whole of CI is above the 30 minutes the specification aims at.
+CI runs ``signoff run`` on every configuration in signoff/. The clean ``.ci/run`` of commit
+d7685c7, on the machine of its session, took 44.9 minutes (30 for the rows of
+signoff/clema.toml, 9 for its faults and 5 for the array). To see where the time went, the
+same tree (a3fbc83) was run again on this machine, ``signoff run`` on the two configurations
+one after the other, while other work shared the cores. Each row below gives a bench's runs,
+the minutes from the start at which the first began and the last ended (from each run
+folder's run.sp or command.log.cmd and its run.log or command.log), and the longest run.
 
-With the column model, the sequencer and its flow added, a clean ``.ci/run`` of commit 35c5cb3
-took 62.6 minutes on eight cores: 41 minutes for the rows of signoff/clema.toml, 14 minutes
-for its three planted faults and 7 minutes for signoff/clema_array.toml. The model's planted
-fault reruns the model bench at every corner, two at a time, and each of those runs holds a
-whole column transient. The column transients now run with ngspice's KLU solver (``option
-klu`` in the column, linearity, settle and hold decks). On this tree ``column@tt`` took 3 min
-57 s with KLU against 5 min 27 s without, run side by side, and ``column@tt``,
-``linearity@tt`` (three temperatures), ``settle@tt`` (three temperatures) and ``hold@tt`` at
-85 C printed the same figures to every printed digit with and without it. The clean
-``.ci/run`` of commit 370df0a, with KLU, took 50.0 minutes: 34 minutes for the rows, 10 minutes
-for the faults and 6 minutes for the array. The datasheet's results and model tables, as
-printed, are the same as from the run of 35c5cb3. CI is still above the 30 minutes the
-specification aims at. The model's fault alone costs 10 minutes, because each of its runs
-repeats a whole column transient. The last clean run, of commit d7685c7, took 44.9 minutes
-(30 for the rows, 9 for the faults, 5 for the array), with the same two tables as printed.
+=========================  ====  =====  =====  =======
+before (a3fbc83)           runs  start  end    longest
+=========================  ====  =====  =====  =======
+column                     5     0.1    2.9    2.8
+linearity                  15    0.1    7.1    2.8
+settle                     15    5.2    8.2    1.1
+mismatch                   30    7.6    10.0   0.6
+hold                       5     9.5    10.8   1.0
+model                      5     9.8    13.1   3.0
+sequencer, pedestal        6     10.6   11.0   0.1
+flow                       1     10.6   16.0   5.4
+faults (model, 5 corners)  1     16.0   21.3   5.2
+array configuration        31    21.3   23.9   0.8
+=========================  ====  =====  =====  =======
+
+The path that finished last ran through the flow, which started only after every simulation
+row had been dispatched and routed on two threads, then through the model's planted fault,
+which reran the model bench at five corners two at a time, each run holding a whole column
+transient, and then the array's configuration, which waited for the column's. The waste, and
+what was done about it:
+
+- The stretch rows ran again at each corner's own temperature (4 linearity and 5 settle
+  runs). They now run at both temperature ends, as their binding rows do, and share those
+  runs.
+- Each mismatch sample solved 32 operating points from scratch. It now sweeps the code in one
+  DC analysis (see Mismatch).
+- The model bench ran its block decks one after another beside one 830 ns column run. It now
+  writes the column's codes in four runs of eight and runs all eight at most three at a time
+  (56 s against 170 s alone at tt), and its planted fault shrinks with it.
+- The flow ran on two threads. It now takes every core, because the sign-off sets
+  OMP_NUM_THREADS=1 for every bench and the flow starts after the column's simulations.
+- The configurations ran one after another. ``make signoff`` now runs them side by side,
+  the drawn blocks' on two cores each at a lower priority.
+
+No row, corner, sample or fault was dropped. The array's dummy ring (about 250 transistors)
+was left as it is.
+
+The clean ``.ci/run`` of commit 2ab8165, in a fresh clone with an empty HOME, the system's
+Python first on PATH (``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d)
+PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow CI=true bash .ci/run``), on eight cores, with the
+cell, the patch and the load drawn and their configurations added:
+
+=========================  ====  =====  =====  =======
+after (2ab8165)            runs  start  end    longest
+=========================  ====  =====  =====  =======
+column                     5     0.4    3.0    2.6
+linearity                  11    0.4    5.3    2.5
+settle                     10    4.8    6.5    1.0
+mismatch                   30    5.9    7.5    0.5
+hold                       5     7.1    8.1    0.9
+model                      5     7.3    11.3   3.7
+sequencer, pedestal        6     8.0    8.3    0.1
+flow                       1     8.0    13.4   5.4
+faults (model, 5 corners)  1     13.5   18.0   4.6
+array configuration        31    0.4    16.1   6.2
+cell configuration         10    0.3    0.4    0.0
+load configuration         1     0.3    0.3    0.0
+=========================  ====  =====  =====  =======
+
+The whole of ``.ci/run`` took 18.0 minutes (1083 s), against 44.9 minutes before on its own
+machine and about 24 minutes of sign-off alone in the rerun above. The path that finishes last
+still runs through the flow and the model's fault. The flow's detailed route took 1.2 minutes
+on eight threads, but its placement and routing shared the cores with the model benches. That
+run failed at its last step, the datasheet plots, which still looked for a settling run at tt
+and 27 C and for the model's column levels under their old name (see failures). Every
+configuration's sign-off in it had ended: SIGNOFF OPEN for the column, with device_stress
+alone open, and SIGNOFF PASS for the array, the cell and the load.
 
 Mismatch
 --------
@@ -371,6 +534,14 @@ extracted array, gave a worst INL of 0.129 LSB (sample 23) and a worst DNL of 0.
 samples, mostly from mismatch between the reference and the units, which a per-column trim
 would remove. signoff/clema_array.toml holds its own row array_mismatch_inl on the same
 bench and array, and gave the same 0.129 LSB.
+
+The bench first took the 32 codes as 32 operating points, each solved from scratch. It now
+sweeps the code in one DC analysis, so each code starts from the last one's solution, and a
+behavioural source per thermometer line drives the kit buffer as the fixed sources did. At
+nominal the two gave the same 32 levels to every printed digit, and the 30 samples of the
+run of 2ab8165 gave the same worst INL and DNL as before (0.12859 and 0.05785 LSB). Most of a
+sample's time is ngspice expanding the kit's model parameters for every device (about 7 s),
+so a sample went from about 35 s to about 20 s when run alone.
 
 Column model
 ------------
@@ -387,36 +558,46 @@ Parameter           Block run                             Fit
 ==================  ====================================  ============================================
 Iu, Rout            benches/mismatch.sp, no mismatch       M/V against M is a line, 1/(Iu RL) + M/(Iu Rout)
 RL                  benches/model_cell.sp                 current of clema_load at 0.465 V
-tau                 benches/settle.sp                     tail from 10 % to 1 % of the step, slower step
+tau                 benches/settle.sp                     tail from 10 % to 1 % of the step to its DC level
 pedestal            benches/pedestal.sp                   least-squares line of 16 levels, cell and driver
-G                   benches/leakage.sp                    mean of the two polarities at 1.1 V
+G                   benches/model_cell.sp                 mean of the two polarities at 1.1 V
 C                   benches/model_cell.sp                 stored-node current under a 1 V/ns ramp
 ==================  ====================================  ============================================
 
 The same command runs benches/linearity.sp, the transistor column, and the model writing codes
 0 to 31 into the far cell in the same slots (model/clema_codes_bench.sv), and prints the worst
-difference as error_mv. The first runs on this tree, with the extracted array:
+difference as error_mv. The first runs, with only the array drawn, gave an error of 0.71 to
+1.83 mV, almost a line in the code: the column stored code 0 up to 1.7 mV above the model, and
+its pedestal fell a little faster with the level. The pedestal bench drove each bit line
+through 3.3 kOhm and 30 fF, where the column's bit line carries about 0.8 pF behind 3 kOhm.
+The bench's bit lines now carry 0.8 pF behind 3 kOhm. ``model@tt`` and ``model@ff_hot`` with
+every block drawn, run with each load:
 
-=======  ========  ======  ========  ===========  =============
-corner   error_mv  tau ns  Iu uA     RL kOhm      pedestal at 0
-=======  ========  ======  ========  ===========  =============
-tt       1.22      2.30    10.04     3.001        +3.0 mV
-ff_hot   1.83      1.99    11.00     2.671        +3.5 mV
-ss_cold  0.71      2.43     9.29     3.312        +2.4 mV
-=======  ========  ======  ========  ===========  =============
+==============================  ========  ========  =====================  =====================
+pedestal bench's bit line       tt error  ff_hot    pedestal at 0 V, tt    slope, tt (mV/V)
+                                (mV)      error     (mV)
+==============================  ========  ========  =====================  =====================
+3.3 kOhm, 30 fF                 1.33      1.89      1.78                   -1.70
+3 kOhm, 0.8 pF (now)            0.55      0.75      3.66                   -4.64
+==============================  ========  ========  =====================  =====================
 
-The error is almost a line in the code. The transistor column stores code 0 0.7 to 1.7 mV
-above the model, and its pedestal falls a little faster with the level. The pedestal bench
-drives each bit line through 3.3 kOhm and 30 fF, where the column's bit line also carries the
-tails of the on units and the other cells. We take that to be the cause, but no run has
-separated it. At 1.8 mV the error uses under a third of the 6 mV row, so the pedestal bench
-stays the block run.
+The pedestal that the cell takes depends on the bit line's load while the word line closes,
+and with the column's load the fitted pedestal matches what the column stores. The model's
+error shrank to 0.43 to 0.75 mV over the five corners (run of 2ab8165), an eighth of the row.
+
+The bench now writes the column's 32 codes in four runs of eight codes, each with the
+thermometer lines below its first code raised at the start, and runs its eight transistor
+runs at most three at a time. At tt the four runs gave the same error_mv as one run of 32 codes
+(0.58608 mV, every digit), and the bench took 56 s alone against 170 s. The cell's leakage for
+G comes from benches/model_cell.sp, which now also holds two shut cells with 1.1 V across them,
+as benches/leakage.sp does; leakage.sp reads device currents that the extracted cell does not
+name, so it stays the schematic sweep of ``make leakage``.
 
 Planted circuit fault on the model
 ----------------------------------
 
 The fault for the model rows was chosen from three slips, each run once with ``model@tt`` on
-a copy of the tree:
+a copy of the tree with the array drawn and the rest on the schematic:
 
 =============================================  ========  ============  ======
 Slip                                           error_mv  frame errors  tau ns
@@ -430,6 +611,14 @@ load's dummy resistor on OUT, DUMMY open       7.86      144           6.05
 The model follows the first two, because its block runs see the same change (the long NMOS
 moves the pedestal to -93 mV, which the pedestal fit takes in). With DUMMY open every unit that
 is steered off starves and has to recover when it is switched on, which is the failure that
-steered, never-off sources exist to avoid. Its settling tail grows to 6 ns and the 16 by 16
-frame misses 144 cells, so tests/faults/load_dummy_open.patch is the planted fault on
-model_frame.
+steered, never-off sources exist to avoid.
+
+Once the load was drawn its schematic was no longer simulated, so the same slip moved one
+level up: tests/faults/load_dummy_open.patch ties the load's DUMMY pin to the bit line in
+spice/clema_column.spice, which leaves the array's DUMMY node open and puts both resistors on
+the bit line. ``model@tt`` on a copy with the patch, and every block drawn, gave an error of
+442.8 mV, 240 frame errors and a tail of 18.8 ns. The DAC fit does not see this slip, because
+its deck instantiates bias, array and load without the column, so the model's error row
+fails as well as its frame. With the true final level the settling tail no longer reaches 1 %
+within the 40 ns window, and the tau fit then takes the one-pole time constant of what is left
+at the window's end.

@@ -183,3 +183,12 @@ With NUM_CORES taken from nproc, the routed flow still ran on one thread inside 
 run``, because the sign-off sets OMP_NUM_THREADS=1 for every bench and both nproc and
 OpenROAD honour it. Detailed routing took 4.4 minutes on the critical path. flow/run_flow.sh
 now clears the variable for the flow alone.
+
+Datasheet plots on the new run layout
+-------------------------------------
+
+The first clean ``.ci/run`` with the drawn cell ended in its last step, the datasheet plots,
+after every sign-off had finished. With the stretch rows at the temperature ends the settle
+bench has no run at tt and 27 C, which the settle plot took as its typical curve, and the model
+bench now writes the column's levels in column_levels.txt. The plot shows tt at 85 C where
+there is no run at 27 C, and reads the new file.

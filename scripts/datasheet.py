@@ -70,6 +70,9 @@ def bench_runs(run, bench, temps):
     return found
 
 
+DRAWN = ["clema_array", "clema_load", "clema_cell"]
+
+
 def view_of(folder):
     """The netlist a bench simulated, from the cells file the run wrote."""
     cells = Path(folder) / "cells.spice"
@@ -77,7 +80,12 @@ def view_of(folder):
         text = cells.read_text()
     except OSError as error:
         raise BadData(f"{cells}: {error.strerror}") from None
-    return "schematic, extracted array" if "extracted by Magic" in text else "schematic"
+    drawn = [name for name in DRAWN if f"* {name}, extracted by Magic" in text]
+    if not drawn:
+        return "schematic"
+    names = [name.removeprefix("clema_") for name in drawn]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"schematic, extracted {listed}"
 
 
 def bench_view(run, bench):
@@ -344,9 +352,14 @@ def load_settle(run, temps):
     finals = {key: read_finals(folder / "settle_final.txt") for key, folder in runs.items()}
     times = {key: settling(*trace, SETTLE_LEVEL, SETTLE_WINDOW, finals[key]) for key, trace in traces.items()}
     worst = worst_of({key: result[0] for key, result in times.items()})
+    # The settling rows run at the ends of the temperature range, so tt is shown hot where it
+    # has no run at its own temperature.
     typical = ("tt", temps["tt"])
     if typical not in traces:
-        raise BadData(f"{Path(run) / 'spec' / 'settle'}: holds no run at tt")
+        hot = sorted(temp for corner, temp in traces if corner == "tt")
+        if not hot:
+            raise BadData(f"{Path(run) / 'spec' / 'settle'}: holds no run at tt")
+        typical = ("tt", hot[-1])
     shown = [typical] if worst == typical else [typical, worst]
 
     curves = {}
@@ -416,7 +429,7 @@ def load_model(run, temps):
     found = {}
     for key, folder in runs.items():
         model = read_levels(folder / "model_levels.txt")
-        circuit = read_levels(folder / "column" / "levels.txt")
+        circuit = read_levels(folder / "column_levels.txt")
         figures = read_figures(folder / "command.log")
         missing = [name for name, _ in MODEL_FIGURES if name not in figures]
         if missing:

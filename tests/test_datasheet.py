@@ -97,6 +97,11 @@ def test_view_follows_the_cells_file(tmp_path):
     assert datasheet.view_of(tmp_path) == "schematic, extracted array"
     (tmp_path / "cells.spice").write_text("* The cells of bench pedestal\n* sky130_fd_sc_hd__buf_2\n")
     assert datasheet.view_of(tmp_path) == "schematic"
+    (tmp_path / "cells.spice").write_text("* clema_cell, extracted by Magic\n* clema_wldrv\n")
+    assert datasheet.view_of(tmp_path) == "schematic, extracted cell"
+    (tmp_path / "cells.spice").write_text(
+        "* clema_cell, extracted by Magic\n* clema_array, extracted by Magic\n* clema_load, extracted by Magic\n")
+    assert datasheet.view_of(tmp_path) == "schematic, extracted array, load and cell"
     with pytest.raises(BadData):
         datasheet.view_of(tmp_path / "missing")
 

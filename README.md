@@ -42,6 +42,7 @@ transmission gate's channel and junctions, which the hold row bounds at 85 C.
 | clema_column | spice/clema_column.spice | VDD VSS IREF TRIM TH0..TH30 WLE0..WLE15 BL MIR0..MIR15 |
 | clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start code code_ready th wle busy |
 | clema_column_model | model/clema_column_model.sv | th wle (real-number model of one column) |
+| clema_patch | spice/clema_patch.spice | BL0..BL2 WL0..WL2 WLB0..WLB2 MIR00..MIR22 VDD VSS (3 x 3 drawn cells, for abutment and coupling) |
 
 IREF is a 10 uA current sunk from the pin. TRIM (0 to 1.2 V) sets the unit current, and
 spice/clema_trim.spice holds the value that `make trim` found at typical. One word-line
@@ -81,62 +82,81 @@ column models on one set of word lines driven by the sequencer with COLUMNS = 16
 
 ## Results
 
-From the `signoff run` of both configurations in one `.ci/run` of commit d7685c7 on a clean
-clone (8 cores, 45 minutes). Every bench that holds the array simulates its extracted netlist, and every other
-block is on the schematic (kit models, junction areas, estimated wire loads). The pedestal
-rows come from one row of 16 cells and its driver, with no array.
+From the `signoff run` of every configuration in one `.ci/run` of commit 2ab8165 on a clean
+clone with an empty HOME (8 cores, 18.0 minutes; its last step, the datasheet plots, failed
+and is fixed since, see doc/failures.rst). The array, the load and the pixel cell are drawn,
+and every bench simulates them extracted (capacitance only). The bias, the word-line drivers
+and the kit buffers are on their schematics (kit models, junction areas, and the wire loads
+that no tile holds, taken from the drawn tiles). The pedestal rows come from one row of 16
+cells and its driver, with no array.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_tt (cells off the frame's endpoint line by more than 0.5 LSB) | 0 | 0 | tt |
 | function | 0 | 0 at every corner | all five corners |
-| full_scale_tt (written span V(31) - V(0)) | 0.915 to 0.945 V | 0.929 V | tt |
-| inl_tt | 0.5 LSB | 0.016 LSB | tt |
-| inl | 0.5 LSB | 0.027 LSB | ff_hot, 85 C (worst of 10) |
-| inl_stretch | 0.25 LSB | 0.027 LSB, met | ff_hot |
-| settling | 20 ns | 11.4 ns | ss_cold, 85 C (worst of 10) |
-| settling_stretch | 12 ns | 10.1 ns, met | ss_cold |
+| full_scale_tt (written span V(31) - V(0)) | 0.915 to 0.945 V | 0.930 V | tt |
+| inl_tt | 0.5 LSB | 0.011 LSB | tt |
+| inl | 0.5 LSB | 0.022 LSB | ff_hot, 85 C (worst of 10) |
+| inl_stretch | 0.25 LSB | 0.022 LSB, met | ff_hot, 85 C |
+| settling | 20 ns | 12.6 ns | ss_cold, 85 C (worst of 10) |
+| settling_stretch | 12 ns | 12.6 ns, missed (gates nothing) | ss_cold, 85 C; met at the other 9 |
 | mismatch_inl | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
 | mismatch_dnl | 0.5 LSB | 0.058 LSB | tt, worst of 30 samples |
-| hold | 0.5 LSB | 0.178 LSB | sf_cold, 85 C (worst of 5) |
-| power | 1.3 mW | 0.719 mW | tt |
+| hold | 0.5 LSB | 0.214 LSB | sf_cold, 85 C (worst of 5) |
+| power | 1.3 mW | 0.721 mW | tt |
 | device_stress (own row) | 1.98 V | 2.016 V, missed | ff_hot |
-| pedestal_bend (own row) | 0.1 LSB | 0.032 LSB | fs_cold (worst of 5) |
-| pedestal_code0 (own row) | 0 mV or more | +2.0 mV | ss_cold (lowest of 5) |
-| array_mismatch_inl (clema_array) | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
-| model (model against the transistor column, every code) | 6 mV | 1.83 mV | ff_hot (worst of 5) |
+| pedestal_bend (own row) | 0.1 LSB | 0.026 LSB | ff_hot (worst of 5) |
+| pedestal_code0 (own row) | 0 mV or more | +2.7 mV | ss_cold (lowest of 5) |
+| model (model against the transistor column, every code) | 6 mV | 0.75 mV | ff_hot (worst of 5) |
 | model_frame (16 by 16 frame in the model) | 0 cells | 0 at every corner | all five corners |
 | sequencer_bench | 0 checks | 0 | RTL, COLUMNS = 1 and 16 |
 | sequencer_reset | 0 outputs | 0 | RTL, COLUMNS = 1 and 16 |
 | sequencer_setup_slack | 0 ns or more | 0.119 ns | routed, ss 100 C 1.60 V Liberty, 5 % derate |
 | sequencer_hold_slack | 0 ns or more | 0.123 ns | routed, ss 100 C 1.60 V Liberty, 5 % derate |
 | sequencer_route | 0 | 0 | routed, COLUMNS = 16 |
+| array_mismatch_inl (clema_array) | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
+| cell_hold (clema_cell) | 0.5 LSB | 0.226 LSB | sf_cold, 85 C (worst of 5) |
+| patch_hold (own row, clema_patch) | 0.5 LSB | 0.228 LSB | sf_cold, 85 C (worst of 5) |
+| patch_coupling (own row, clema_patch; budget 0.4 fF) | 0.4 fF | 0.186 fF | sf_cold, 85 C (worst of 5) |
+| load_full_scale (clema_load) | 0.915 to 0.945 V | 0.930 V | tt |
 
-The array configuration ends in SIGNOFF PASS, with no DRC error in KLayout or Magic and an
-LVS match of 480 devices and 37 ports. The column configuration ends in SIGNOFF OPEN: every
-failing item is on the pending list. The planted faults were caught:
+The array, cell and load configurations end in SIGNOFF PASS, each with no DRC error in KLayout
+or Magic and an LVS match (array 480 devices and 37 ports, load 2 and 3, cell 5 and 6, patch
+45 and 20). The column configuration ends in SIGNOFF OPEN: device_stress, the one failing item,
+is on the pending list. The planted faults were caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/cell_dummy_phase.patch | the cell's dummy PMOS gated on the wrong phase | pedestal_bend, 0.21 to 0.61 LSB |
-| tests/faults/load_dummy_open.patch | the load's dummy resistor on OUT, DUMMY left open | model_frame, 128 to 160 cells |
-| tests/faults/sequencer_last_row.patch | the sequencer stops asking for codes one row early | sequencer_bench, 4244 checks |
-| tests/faults/layout_tail_via.patch | a missing via in the array | LVS | The settling_stretch row runs at
-each corner's own temperature, and settling at 85 C is also below 12 ns.
+| tests/faults/cell_dummy_phase.patch | the drawn cell's dummy PMOS gated by WLB, in phase with the PMOS | pedestal_bend, 0.19 to 0.57 LSB |
+| tests/faults/load_dummy_open.patch | the column ties the load's DUMMY pin to the bit line, leaving the array's DUMMY open | model_frame (240 cells at tt) |
+| tests/faults/sequencer_last_row.patch | the sequencer stops asking for codes one row early | sequencer_bench |
+| tests/faults/layout_tail_via.patch | a missing via in the array | LVS |
+
+The settling stretch row was met at 11.4 ns before the cell and the load were drawn. Their
+extracted capacitance on the stored node and the bit line adds about 1.2 ns at ss_cold and
+85 C (doc/design_notes.rst).
 
 Figures not yet met, and every part of the specification not built yet, stand in
 signoff/pending, which CI prints.
 
 ## Layout
 
-The source array (clema_array) is drawn by layout/clema_array.tcl from the kit's device
-generators and built by `make layout` into build/layout/. The 31 units and a spare sit in a
-4 by 8 common-centroid grid inside a ring of dummy units, at a unit pitch of 7.81 um by
-23.31 um. The block measures 107.9 um by 153.9 um (16,525 um2). signoff/clema_array.toml
-judges its DRC, LVS and mismatch on the extracted netlist, and every bench of
-signoff/clema.toml simulates that extracted array. The other blocks are not drawn yet.
+The source array, the load and the pixel cell are drawn by layout/clema_array.tcl,
+layout/clema_load.tcl and layout/clema_cell.tcl from the kit's device generators and built by
+`make layout` into build/layout/. Each has its own configuration of kind analog
+(signoff/clema_array.toml, clema_load.toml and clema_cell.toml) that judges its DRC, LVS and
+locked row on the extracted netlist, and every bench of signoff/clema.toml simulates the three
+extracted. The bias and the word-line driver stay on their schematics: the bias is drawn
+later together with its fine trim, and the driver once rows on its closing edge are written.
 
-![clema_array](doc/clema_array.png)
+| Block | Size | Notes |
+|---|---|---|
+| clema_array | 107.9 x 153.9 um (16,525 um2) | 31 units and a spare in a 4 by 8 common-centroid grid inside a ring of dummy units |
+| clema_load | 14.4 x 31.4 um (452.5 um2) | OUT and DUMMY as 2.85 um res_high_po strips, 25.08 um long, between dummy strips |
+| clema_cell | 10.8 x 10.8 um (116.6 um2) | pixel tile that abuts on all four sides, devices under the MIM, BL on metal 2, WL and WLB on metal 1 |
+| clema_patch | 32.4 x 32.4 um | 3 x 3 tiles; its DRC and LVS show that the tile abuts, and its bench takes the coupling of three bit lines into the centre cell |
+
+![clema_array](doc/clema_array.png) ![clema_patch](doc/clema_patch.png)
 
 ## Use
 
@@ -147,22 +167,23 @@ OPEN means every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | runs the column bench at typical and prints the stored frame |
-| `make test` | everything CI runs: builds the co-simulation and the array layout, the unit tests, a Yosys check of the RTL at COLUMNS = 1 and 16, `signoff run` on both configurations and the datasheet's plots |
+| `make test` | everything CI runs: builds the co-simulation and every layout, the unit tests, a Yosys check of the RTL at COLUMNS = 1 and 16, `signoff run` on every configuration in signoff/ side by side, and the datasheet's plots under build/datasheet |
 | `signoff sim signoff/clema.toml model --corner tt` | fits the column model at one corner and compares it with the transistor column |
 | `signoff sim signoff/clema.toml sequencer`, `... flow` | the sequencer's testbench and reset test, and its routed flow |
-| `make layout` | draws the array in Magic into build/layout/clema_array.gds |
-| `make layout-png` | renders doc/clema_array.png from the built layout (needs `PYTHON_EXE` with the klayout module) |
-| `make trim` | searches TRIM at typical and rewrites spice/clema_trim.spice |
+| `make layout` | draws the array, the load, the cell and the patch in Magic into build/layout/ |
+| `make layout-png` | renders doc/clema_array.png, clema_patch.png and clema_load.png from the built layouts (needs `PYTHON_EXE` with the klayout module) |
+| `make trim` | searches TRIM at typical on the drawn column and rewrites spice/clema_trim.spice |
 | `make crossings` | the shortest benches at the corners that cross the specification's ranges (benches/crossings.toml), outside CI |
-| `make dac`, `make tailcap` | the DAC's DC transfer and its tail capacitance at every corner |
+| `make dac`, `make tailcap` | the DAC's DC transfer (with the unit's margins from the schematic) and its tail capacitance at every corner |
 | `make leakage`, `make tgres`, `make pedestal` | the cell's design sweeps behind doc/design_notes.rst |
 | `make datasheet` | redraws the datasheet's plots in doc/ from the last `make signoff` (needs matplotlib) |
 
 The tools are ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with
 read_slang, Magic, Netgen and KLayout (used by `signoff` for DRC, LVS and extraction),
 OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with pytest and matplotlib,
-and the sky130A kit under $PDK_ROOT. `.ci/run` installs pytest and matplotlib, checks for
-each of the others and fails if one is missing.
+and the sky130A kit under $PDK_ROOT. `.ci/run` installs pytest and matplotlib into a virtual
+environment under build/venv, which it puts first on PATH, because the system's Python may be
+externally managed. It checks for each of the other tools and fails if one is missing.
 
 ## Documents
 
