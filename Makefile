@@ -81,7 +81,7 @@ crossings: build layout
 # the GDS, which each script writes last, is what shows success.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.$*.log 2>&1

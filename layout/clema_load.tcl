@@ -10,27 +10,7 @@ set port_reach 0.6
 set via_inset 0.1
 
 # HELPERS
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc centred {x y width height} {
-    box values [grid [expr {$x - $width / 2.0}]]um [grid [expr {$y - $height / 2.0}]]um \
-        [grid [expr {$x + $width / 2.0}]]um [grid [expr {$y + $height / 2.0}]]um
-}
-
-set port_index 0
-proc label_port {name layer x y} {
-    global port_index
-    centred $x $y 0 0
-    label $name c $layer
-    port make [incr port_index]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Bounding box in um of one layer's paint inside a box given in um
 proc measure {layer x1 y1 x2 y2} {
