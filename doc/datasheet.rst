@@ -115,7 +115,8 @@ Results
 -------
 
 The figures below come from the sign-off run in one ``.ci/run`` of commit 2ab8165 on a clean
-clone (``signoff run`` on every configuration in signoff/). Typical is tt at 27 C, and the hold
+clone (``signoff run`` on every configuration in signoff/). The runs of 53a23c4 and 1ad76aa
+printed the same tables. Typical is tt at 27 C, and the hold
 row's typical is tt at 85 C. The settling rows run only at the temperature ends, so settling
 has no typical. Min and max are taken over the five corners, and for INL and settling over
 both temperature ends as well. The view says which netlist the bench simulated. The array,

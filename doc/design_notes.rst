@@ -523,7 +523,10 @@ on eight threads, but its placement and routing shared the cores with the model 
 run failed at its last step, the datasheet plots, which still looked for a settling run at tt
 and 27 C and for the model's column levels under their old name (see failures). Every
 configuration's sign-off in it had ended: SIGNOFF OPEN for the column, with device_stress
-alone open, and SIGNOFF PASS for the array, the cell and the load.
+alone open, and SIGNOFF PASS for the array, the cell and the load. With those fixed, the same
+``.ci/run`` of commit 53a23c4 passed whole in 17.6 minutes (1056 s), and of commit 1ad76aa,
+whose layout scripts share their drawing helpers and draw the same GDS, in 19.3 minutes
+(1155 s). Both printed the same sign-off tables as the run of 2ab8165.
 
 Mismatch
 --------

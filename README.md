@@ -83,8 +83,9 @@ column models on one set of word lines driven by the sequencer with COLUMNS = 16
 ## Results
 
 From the `signoff run` of every configuration in one `.ci/run` of commit 2ab8165 on a clean
-clone with an empty HOME (8 cores, 18.0 minutes; its last step, the datasheet plots, failed
-and is fixed since, see doc/failures.rst). The array, the load and the pixel cell are drawn,
+clone with an empty HOME and the system's Python first on PATH (8 cores, 18.0 minutes). Its
+last step, the datasheet plots, failed and is fixed since (doc/failures.rst). The same
+`.ci/run` of commit 1ad76aa passed whole in 19.3 minutes, with the same tables as printed. The array, the load and the pixel cell are drawn,
 and every bench simulates them extracted (capacitance only). The bias, the word-line drivers
 and the kit buffers are on their schematics (kit models, junction areas, and the wire loads
 that no tile holds, taken from the drawn tiles). The pedestal rows come from one row of 16
