@@ -8,13 +8,13 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/clema_array.gds
-LAYOUTS := $(LAYOUT) build/layout/clema_cell.gds build/layout/clema_load.gds
+LAYOUTS := $(LAYOUT) build/layout/clema_cell.gds build/layout/clema_load.gds build/layout/clema_bias.gds
 CORNERS := tt ss_cold ff_hot sf_cold fs_cold
 PEDESTAL_CORNERS := tt ss_cold ff_hot
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES ?= dac_dc tgres pedestal settle linearity column
 
-.PHONY: all column build test unit rtl signoff pending trim dac tailcap leakage tgres pedestal layout layout-png crossings datasheet datasheet-check clean
+.PHONY: all column build test unit rtl signoff pending trim trim-codes dac tailcap leakage tgres pedestal layout layout-png crossings datasheet datasheet-check clean
 
 all: column
 
@@ -40,6 +40,24 @@ trim: build layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(PYTHON) scripts/trim.py $(RUNS).trim/spec/trim/tt/trim.txt spice/clema_trim.spice
 
+# Per-column codes: the gain_trim bench searches each mismatch sample's code at tt without a
+# table, against the span without mismatch, and the table is written from those runs. The
+# search prints no temperature ends, so the sweep reports the spread rows unmeasured and exits
+# with 1, which is expected here; anything worse stops the target.
+TRIM_SEED ?= 0
+TRIM_SAMPLES ?= 30
+TRIM_CODES ?= tests/cases/trim_codes.txt
+TRIM_RUNS := build/signoff/trim_codes
+
+trim-codes: build layout
+	$(SIGNOFF) sim $(CONFIG) gain_trim --corner tt --samples 0 -D "trim_codes=1 --search" --out $(TRIM_RUNS).target
+	target=$$(sed -n 's/^target_span_v = //p' $(TRIM_RUNS).target/spec/gain_trim/tt/command.log); \
+	  test -n "$$target" || { echo "trim-codes: no target span"; exit 1; }; \
+	  seed=; [ "$(TRIM_SEED)" = 0 ] || seed="--seed $(TRIM_SEED)"; \
+	  $(SIGNOFF) sim $(CONFIG) gain_trim --corner tt --samples $(TRIM_SAMPLES) $$seed -D "trim_codes=$$target --search" \
+	    --out $(TRIM_RUNS).search; [ $$? -le 1 ]
+	$(PYTHON) scripts/trim_codes.py $(TRIM_RUNS).target/spec/gain_trim/tt/command.log $(TRIM_RUNS).search/spec/gain_trim $(TRIM_CODES)
+
 dac: layout
 	$(SIGNOFF) sim $(CONFIG) dac_dc --corner $$(echo $(CORNERS) | tr ' ' ,) --at temp=-20,85
 	$(SIGNOFF) sim $(CONFIG) dac_margin --schematic --corner $$(echo $(CORNERS) | tr ' ' ,) --at temp=-20,85
@@ -63,10 +81,11 @@ pedestal:
 # runs on the schematic. Benches run side by side, each corner in a run folder of its own. A
 # missed row (exit 1) is a result and the sweep goes on; anything worse stops it.
 crossings: build layout
-	pids=; for bench in $(CROSSING_BENCHES) dac_margin hold; do \
-	  ( if [ $$bench = hold ]; then temps=85; else temps=-20,85; fi; \
+	pids=; for bench in $(CROSSING_BENCHES) dac_margin hold cell_hold; do \
+	  ( if [ $$bench = hold ] || [ $$bench = cell_hold ]; then temps=85; else temps=-20,85; fi; \
 	    if [ $$bench = dac_margin ]; then view=--schematic; else view=; fi; \
-	    for corner in ff_low_hot ss_rc_low ff_rc_high; do \
+	    if [ $$bench = cell_hold ]; then corners=sf_cap_low; else corners="ff_low_hot ss_rc_low ff_rc_high"; fi; \
+	    for corner in $$corners; do \
 	      if [ $$corner = ff_low_hot ]; then at=85; else at=$$temps; fi; \
 	      $(SIGNOFF) sim $(CROSSINGS) $$bench $$view --corner $$corner --at temp=$$at \
 	        --out build/signoff/crossings.$$bench.$$corner; \
@@ -92,6 +111,7 @@ layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/clema_array.png --width 600
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/clema_patch.gds doc/clema_patch.png --width 400
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/clema_load.gds doc/clema_load.png --width 160
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/clema_bias.gds doc/clema_bias.png --width 500
 
 # DATASHEET
 # Plots of the last `make signoff` into doc/, with the run folder and commit in each footnote.

@@ -13,7 +13,9 @@ Vdd vdd 0 {vdd}
 * Slot 0 writes the cell with full scale (high = 1) or zero (high = 0). Slots 1 to 15 step
 * the bit line between the two full-scale levels, the first step opposite, so the bit line
 * rests at the opposite full scale for the whole hold.
-.param vfs=0.93 slot=25n first=5n high=1
+* Full scale is 1.11 V, the highest that the untrimmed column reaches at any corner at 85 C
+* (ss_cold), not the 0.93 V of typical, so the stored node sees its widest swing.
+.param vfs=1.11 slot=25n first=5n high=1
 Vpattern pattern 0 pwl(0 {vfs*high}
 + {first + 1*slot} {vfs*high} {first + 1*slot + 100p} {vfs*(1-high)}
 + {first + 2*slot} {vfs*(1-high)} {first + 2*slot + 100p} {vfs*high}

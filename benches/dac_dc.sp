@@ -1,5 +1,6 @@
 * Clema DAC DC transfer at one corner
 .include spice/clema_bias.spice
+.include benches/drivers.spice
 .include spice/clema_array.spice
 .include spice/clema_load.spice
 
@@ -10,10 +11,11 @@ Iref iref 0 10u
 Vtrim trim 0 0.6
 
 * DAC
-Xbias vdd_bias 0 iref trim pbias pcasc clema_bias
+Xbias vdd_bias 0 iref trim tc0 tc1 tc2 tc3 tc4 tc5 pbias pcasc clema_bias
 Xarray vdd 0 pbias pcasc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 out dummy clema_array
 Vsense out out_load 0 ac 0
 Xload out_load dummy 0 clema_load
+Xtrim vdd_bias 0 tc0 tc1 tc2 tc3 tc4 tc5 bench_trim_middle
 
 * THERMOMETER DRIVE
 Vcode0 code0 0 0

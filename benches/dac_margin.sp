@@ -1,21 +1,24 @@
 * Clema DAC source and cascode margins at full scale
 .include spice/clema_bias.spice
+.include benches/drivers.spice
 .include spice/clema_array.spice
 .include spice/clema_load.spice
+.include spice/clema_trim.spice
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Iref iref 0 10u
-Vtrim trim 0 0.6
+Vtrim trim 0 {trim_v}
 
 * DAC AT FULL SCALE
-Xbias vdd_bias 0 iref trim pbias pcasc clema_bias
+Xbias vdd_bias 0 iref trim tc0 tc1 tc2 tc3 tc4 tc5 pbias pcasc clema_bias
 Xarray vdd 0 pbias pcasc
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + out dummy clema_array
 Xload out dummy 0 clema_load
+Xtrim vdd_bias 0 tc0 tc1 tc2 tc3 tc4 tc5 bench_trim_middle
 
 .control
 set num_threads=1

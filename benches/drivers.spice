@@ -54,3 +54,13 @@ Xwle13 win13 VSS VSS VDD VDD wle13 sky130_fd_sc_hd__buf_2
 Xwle14 win14 VSS VSS VDD VDD wle14 sky130_fd_sc_hd__buf_2
 Xwle15 win15 VSS VSS VDD VDD wle15 sky130_fd_sc_hd__buf_2
 .ends bench_drivers
+
+* Fine trim held at its middle code 32 through kit buffers
+.subckt bench_trim_middle VDD VSS tc0 tc1 tc2 tc3 tc4 tc5
+Xtc0 VSS VSS VSS VDD VDD tc0 sky130_fd_sc_hd__buf_2
+Xtc1 VSS VSS VSS VDD VDD tc1 sky130_fd_sc_hd__buf_2
+Xtc2 VSS VSS VSS VDD VDD tc2 sky130_fd_sc_hd__buf_2
+Xtc3 VSS VSS VSS VDD VDD tc3 sky130_fd_sc_hd__buf_2
+Xtc4 VSS VSS VSS VDD VDD tc4 sky130_fd_sc_hd__buf_2
+Xtc5 VDD VSS VSS VDD VDD tc5 sky130_fd_sc_hd__buf_2
+.ends bench_trim_middle

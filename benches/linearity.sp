@@ -68,7 +68,7 @@ Vwin13 win13 0 0
 Vwin14 win14 0 0
 
 * COLUMN
-Xbench vdd 0 iref trim in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 in30
+Xbench vdd 0 iref trim 0 0 0 0 0 vdd in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 in30
 + win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 column_bench
 
 .control

@@ -1,5 +1,6 @@
 * Clema DAC static transfer under mismatch
 .include spice/clema_bias.spice
+.include benches/drivers.spice
 .include spice/clema_array.spice
 .include spice/clema_load.spice
 
@@ -10,9 +11,10 @@ Iref iref 0 10u
 Vtrim trim 0 {trim_v}
 
 * DAC
-Xbias vdd 0 iref trim pbias pcasc clema_bias
+Xbias vdd 0 iref trim tc0 tc1 tc2 tc3 tc4 tc5 pbias pcasc clema_bias
 Xarray vdd 0 pbias pcasc th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 out dummy clema_array
 Xload out dummy 0 clema_load
+Xtrim vdd 0 tc0 tc1 tc2 tc3 tc4 tc5 bench_trim_middle
 
 * THERMOMETER DRIVE
 * The code is a swept source, and line j goes high for codes above j, so one DC sweep
@@ -83,6 +85,9 @@ Xbuf30 code30 0 0 vdd vdd th30 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+* Each code flips up to 31 buffers at once. With the default 50 iterations a step the sweep
+* falls back to gmin stepping at most codes, which takes three times as long.
+option itl2=400
 
 * TRANSFER
 * One line a code, codes 0 to 31, into levels.txt in the run folder

@@ -1,27 +1,9 @@
 * clema_wldrv + clema_cell: sampling pedestal and word-line crossing skew
-* One row of 16 columns. Each column has its own bit line, driven through
-* 3 kOhm from a fixed level and loaded by 0.8 pF, as the column's bit line is
-* (the load, the tails of 31 on units at about 20 fF each, 16 cells and the
-* wire); each cell carries the 20 fF mirror electrode on MIR. WL and WLB run
-* across the row in four sections of four drawn tiles, four cells on each
-* tap, so the measured cells (14 at 0 V, 15 at 0.93 V) sit at the far end.
-* Columns 0 to 13 hold the levels between (k+1)/15 of 0.93 V, which gives
-* the pedestal at 16 levels for its bow.
-* WLE comes from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2 on
-* VDD. The word line opens at 2 ns for 20 ns; the stored value is read 18 ns
-* after it closes.
-* Figures:
-*   pedestal_0_mv, pedestal_fs_mv  stored minus bit-line value, 0 V and 0.93 V
-*   pedestal_bow_lsb   worst distance of the 16 pedestals from the line
-*                      through the two ends, in 30 mV LSB
-*   wl_skew_ps         WLB rising minus WL falling, at VDD/2, far end
-*   wl_skew_near_ps    the same at the driver's outputs
-*   wl_fall_ps, wlb_rise_ps  90-10 % and 10-90 % at the far end
-*   stress_max_v       worst |Vgs|, |Vgd|, |Vds| of the cell and driver devices
-*                      over the run, edges included
-*   stress_hold_v      worst |Vgd| of the off PMOS while the row holds
-* pedestals.txt holds each column's bit-line and stored value at the end, for the
-* column model's pedestal fit.
+* One row of 16 columns, each bit line driven through 3 kOhm from a fixed level and loaded as
+* the column loads it at that level. Column k holds k/15 of full scale, and WL and WLB reach
+* four sections of four drawn tiles, so pedestal_bow_lsb is the worst distance of the 16
+* pedestals from the line through columns 0 and 15, in 30 mV LSB. pedestals.txt holds each
+* column's bit-line and stored value for the column model's pedestal fit.
 .include spice/clema_cell.spice
 .include spice/clema_wldrv.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -43,47 +25,56 @@ Rwlb2 wlb1 wlb2 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
 Rwlb3 wlb2 wlb3 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
 Rwlb4 wlb3 wlb4 sky130_fd_pr__res_generic_m1 w=0.14 l=43.2
 
-* columns: source, 3 kOhm, 0.8 pF bit line, cell, 20 fF mirror
-.subckt col s bl wl wlb mir vdd
+* COLUMNS
+* The bit line carries a fixed part and the tails of the units that its level turns on. From
+* the column's bit line at tt: 212 fF at code 0 (less 4.6 fF of the far cell, which is drawn
+* here) and 430 fF more at code 31, within 3 % at ss_cold and ff_hot.
+.param cfixed=208f ctails=430f
+.subckt col s bl wl wlb mir vdd cbl=0
 Rs s bl 3k
-Cbl bl 0 0.8p
+Cbl bl 0 {cbl}
 Xc bl wl wlb mir vdd 0 clema_cell
 Cm mir 0 20f
 .ends col
-V0 s0 0 {vfs*1/15}
-V1 s1 0 {vfs*2/15}
-V2 s2 0 {vfs*3/15}
-V3 s3 0 {vfs*4/15}
-V4 s4 0 {vfs*5/15}
-V5 s5 0 {vfs*6/15}
-V6 s6 0 {vfs*7/15}
-V7 s7 0 {vfs*8/15}
-V8 s8 0 {vfs*9/15}
-V9 s9 0 {vfs*10/15}
-V10 s10 0 {vfs*11/15}
-V11 s11 0 {vfs*12/15}
-V12 s12 0 {vfs*13/15}
-V13 s13 0 {vfs*14/15}
-V14 s14 0 0
+V0 s0 0 0
+V1 s1 0 {vfs*1/15}
+V2 s2 0 {vfs*2/15}
+V3 s3 0 {vfs*3/15}
+V4 s4 0 {vfs*4/15}
+V5 s5 0 {vfs*5/15}
+V6 s6 0 {vfs*6/15}
+V7 s7 0 {vfs*7/15}
+V8 s8 0 {vfs*8/15}
+V9 s9 0 {vfs*9/15}
+V10 s10 0 {vfs*10/15}
+V11 s11 0 {vfs*11/15}
+V12 s12 0 {vfs*12/15}
+V13 s13 0 {vfs*13/15}
+V14 s14 0 {vfs*14/15}
 V15 s15 0 {vfs}
-X0 s0 bl0 wl1 wlb1 mir0 vdd col
-X1 s1 bl1 wl1 wlb1 mir1 vdd col
-X2 s2 bl2 wl1 wlb1 mir2 vdd col
-X3 s3 bl3 wl1 wlb1 mir3 vdd col
-X4 s4 bl4 wl2 wlb2 mir4 vdd col
-X5 s5 bl5 wl2 wlb2 mir5 vdd col
-X6 s6 bl6 wl2 wlb2 mir6 vdd col
-X7 s7 bl7 wl2 wlb2 mir7 vdd col
-X8 s8 bl8 wl3 wlb3 mir8 vdd col
-X9 s9 bl9 wl3 wlb3 mir9 vdd col
-X10 s10 bl10 wl3 wlb3 mir10 vdd col
-X11 s11 bl11 wl3 wlb3 mir11 vdd col
-X12 s12 bl12 wl4 wlb4 mir12 vdd col
-X13 s13 bl13 wl4 wlb4 mir13 vdd col
-X14 s14 bl14 wl4 wlb4 mir14 vdd col
-X15 s15 bl15 wl4 wlb4 mir15 vdd col
+
+* LEVELS ACROSS THE SECTIONS
+* Each section holds four levels spread over the range, so the word line's delay along the
+* row does not follow the level. The two ends, which set the bend's line and the code-0
+* row, share the far section.
+X3 s3 bl3 wl1 wlb1 mir3 vdd col cbl={cfixed + ctails*3/15}
+X4 s4 bl4 wl1 wlb1 mir4 vdd col cbl={cfixed + ctails*4/15}
+X11 s11 bl11 wl1 wlb1 mir11 vdd col cbl={cfixed + ctails*11/15}
+X12 s12 bl12 wl1 wlb1 mir12 vdd col cbl={cfixed + ctails*12/15}
+X2 s2 bl2 wl2 wlb2 mir2 vdd col cbl={cfixed + ctails*2/15}
+X5 s5 bl5 wl2 wlb2 mir5 vdd col cbl={cfixed + ctails*5/15}
+X10 s10 bl10 wl2 wlb2 mir10 vdd col cbl={cfixed + ctails*10/15}
+X13 s13 bl13 wl2 wlb2 mir13 vdd col cbl={cfixed + ctails*13/15}
+X1 s1 bl1 wl3 wlb3 mir1 vdd col cbl={cfixed + ctails*1/15}
+X6 s6 bl6 wl3 wlb3 mir6 vdd col cbl={cfixed + ctails*6/15}
+X9 s9 bl9 wl3 wlb3 mir9 vdd col cbl={cfixed + ctails*9/15}
+X14 s14 bl14 wl3 wlb3 mir14 vdd col cbl={cfixed + ctails*14/15}
+X0 s0 bl0 wl4 wlb4 mir0 vdd col cbl={cfixed}
+X7 s7 bl7 wl4 wlb4 mir7 vdd col cbl={cfixed + ctails*7/15}
+X8 s8 bl8 wl4 wlb4 mir8 vdd col cbl={cfixed + ctails*8/15}
+X15 s15 bl15 wl4 wlb4 mir15 vdd col cbl={cfixed + ctails}
 * each cell starts at the other end of the range, so the write is a real step
-.ic v(mir14)={vfs} v(mir15)=0
+.ic v(mir0)={vfs} v(mir15)=0
 
 .tran 10p 40n
 
@@ -118,13 +109,13 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "$&bl_end $&stored_end" >> pedestals.txt
   let k = k + 1
 end
-let pedestal_0_mv = ped[14]
+let pedestal_0_mv = ped[0]
 let pedestal_fs_mv = ped[15]
 * bow against the line through the 0 V and full-scale pedestals
 let bow = 0
-let k = 0
-while k < 14
-  let line = pedestal_0_mv + (pedestal_fs_mv - pedestal_0_mv)*(k+1)/15
+let k = 1
+while k < 15
+  let line = pedestal_0_mv + (pedestal_fs_mv - pedestal_0_mv)*k/15
   let d = abs(ped[k] - line)
   if d > bow
     let bow = d
@@ -135,7 +126,7 @@ let pedestal_bow_lsb = bow/30
 
 * device stress: every terminal pair of every cell device, and of the driver
 let smax = 0
-foreach c 0 1 2 3
+foreach c 3 4 11 12
   foreach a v(wl1) v(wlb1) v(bl$c)
     let d = vecmax(abs($a - v(mir$c)))
     if d > smax
@@ -149,7 +140,7 @@ foreach c 0 1 2 3
     end
   end
 end
-foreach c 4 5 6 7
+foreach c 2 5 10 13
   foreach a v(wl2) v(wlb2) v(bl$c)
     let d = vecmax(abs($a - v(mir$c)))
     if d > smax
@@ -163,7 +154,7 @@ foreach c 4 5 6 7
     end
   end
 end
-foreach c 8 9 10 11
+foreach c 1 6 9 14
   foreach a v(wl3) v(wlb3) v(bl$c)
     let d = vecmax(abs($a - v(mir$c)))
     if d > smax
@@ -177,7 +168,7 @@ foreach c 8 9 10 11
     end
   end
 end
-foreach c 12 13 14 15
+foreach c 0 7 8 15
   foreach a v(wl4) v(wlb4) v(bl$c)
     let d = vecmax(abs($a - v(mir$c)))
     if d > smax

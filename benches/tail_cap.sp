@@ -1,6 +1,7 @@
 Clema tail capacitance: what the 31 on units add to the DAC output at 10 MHz
 
 .include spice/clema_bias.spice
+.include benches/drivers.spice
 .include spice/clema_array.spice
 .include spice/clema_load.spice
 .include spice/clema_trim.spice
@@ -14,9 +15,10 @@ Vtrim trim 0 {trim_v}
 * Every thermometer line is tied to one source: all units on OUT (code 31) or all on DUMMY (code 0).
 .param code31=0
 Vcode th 0 {code31*vdd}
-Xbias vdd 0 iref trim pbias pcasc clema_bias
+Xbias vdd 0 iref trim tc0 tc1 tc2 tc3 tc4 tc5 pbias pcasc clema_bias
 Xarray vdd 0 pbias pcasc th th th th th th th th th th th th th th th th th th th th th th th th th th th th th th th out dummy clema_array
 Xload out dummy 0 clema_load
+Xtrim vdd 0 tc0 tc1 tc2 tc3 tc4 tc5 bench_trim_middle
 Iprobe 0 out dc 0 ac 1
 
 .control

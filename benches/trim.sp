@@ -28,7 +28,7 @@ Vwin13 win13 0 0
 Vwin14 win14 0 0
 
 * COLUMN
-Xbench vdd 0 iref trim pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern
+Xbench vdd 0 iref trim 0 0 0 0 0 vdd pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern
 + win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 column_bench
 
 .control

@@ -3,6 +3,10 @@ import math
 CODES = 32
 STEPS = CODES - 1
 
+# Settling is judged against 0.5 LSB of the specified 30 mV step at every corner. The corner's
+# own span over 31 is wider where the column runs untrimmed above 0.93 V, and would ease it.
+SPEC_LSB_V = 0.030
+
 
 class BadData(ValueError):
     """A bench wrote a file that can't be measured."""
@@ -147,10 +151,16 @@ def read_finals(path):
 def full_scale_steps(time, cell, drive, level, window, finals):
     """The drive's first rising and first falling edge, as (moment, +1 or -1, final value).
 
-    finals is (low, high), the cell's true final levels: high after the rising edge, low after
-    the falling one.
+    Each edge is taken where the drive crosses level, a fraction of its swing from its lowest
+    to its highest value (0.5 is mid-swing). finals is (low, high), the cell's true final
+    levels: high after the rising edge, low after the falling one.
     """
-    found = edges(time, drive, level)
+    if not 0 < level < 1:
+        raise BadData(f"the drive threshold {level:.4g} is not a fraction of its swing")
+    bottom, top = min(drive), max(drive)
+    if top <= bottom:
+        raise BadData("the drive does not swing")
+    found = edges(time, drive, bottom + level * (top - bottom))
     rising = [moment for moment, way in found if way > 0]
     falling = [moment for moment, way in found if way < 0]
     if not rising or not falling:
@@ -165,13 +175,15 @@ def full_scale_steps(time, cell, drive, level, window, finals):
 def settling(time, cell, drive, level, window, finals, limit=0.5):
     """Worst settling time of the cell after the drive's rising and falling full-scale steps.
 
-    Each step is judged from its drive edge for window seconds, against the cell's true final
-    level. The LSB is the span of the two final levels divided by 31.
+    Each step is timed from the drive's crossing of level (a fraction of its swing) for window
+    seconds, against the cell's true final level, to within limit LSB of the specified step.
+    Returns the worst, rising and falling times and that LSB.
     """
     steps = full_scale_steps(time, cell, drive, level, window, finals)
-    step = lsb_of_span(*finals)
-    times = {way: settle_after(time, cell, moment, moment + window, final, limit * step) for moment, way, final in steps}
-    return max(times.values()), times[1], times[-1], step
+    if finals[1] <= finals[0]:
+        raise BadData("the high final level is not above the low one")
+    times = {way: settle_after(time, cell, moment, moment + window, final, limit * SPEC_LSB_V) for moment, way, final in steps}
+    return max(times.values()), times[1], times[-1], SPEC_LSB_V
 
 
 # HOLD

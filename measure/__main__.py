@@ -14,7 +14,7 @@ def main(argv=None):
     kinds.add_parser("hold", help="lines 'code written end' for codes 0 and 31").add_argument("file")
     settle = kinds.add_parser("settle", help="wrdata columns 'time cell drive'")
     settle.add_argument("file")
-    settle.add_argument("--level", type=float, required=True, help="drive threshold in V")
+    settle.add_argument("--level", type=float, required=True, help="drive threshold, a fraction of its swing (0.5 is mid-swing)")
     settle.add_argument("--window", type=float, required=True, help="seconds judged after each drive edge")
     settle.add_argument("--finals", required=True, help="file of one line 'low high', the cell's final levels")
     args = parser.parse_args(argv)
@@ -35,8 +35,8 @@ def main(argv=None):
         else:
             time, cell, drive = read_trace(args.file)
             finals = read_finals(args.finals)
-            worst, up, down, step = settling(time, cell, drive, args.level, args.window, finals)
-            print(f"settle_ns = {worst * 1e9:.6g}\nsettle_up_ns = {up * 1e9:.6g}\nsettle_down_ns = {down * 1e9:.6g}\nsettle_lsb_mv = {step * 1e3:.6g}")
+            worst, up, down, _ = settling(time, cell, drive, args.level, args.window, finals)
+            print(f"settle_ns = {worst * 1e9:.6g}\nsettle_up_ns = {up * 1e9:.6g}\nsettle_down_ns = {down * 1e9:.6g}")
     except BadData as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -15,7 +15,7 @@ LIMIT_FILES = [ROOT / "signoff/clema.limits.toml", ROOT / "signoff/clema.toml"]
 
 # SETTLE BENCH POST
 # The same threshold and window as the settle bench's post in signoff/clema.toml.
-SETTLE_LEVEL = 0.9
+SETTLE_LEVEL = 0.5
 SETTLE_WINDOW = 40e-9
 
 # The hold deck takes the written value at 44 ns and the held value at the end of the run.

@@ -3,11 +3,11 @@
 .include clema_load.spice
 .include clema_row.spice
 
-.subckt clema_column VDD VSS IREF TRIM TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30
+.subckt clema_column VDD VSS IREF TRIM TC0 TC1 TC2 TC3 TC4 TC5 TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30
 + WLE0 WLE1 WLE2 WLE3 WLE4 WLE5 WLE6 WLE7 WLE8 WLE9 WLE10 WLE11 WLE12 WLE13 WLE14 WLE15 BL MIR0 MIR1 MIR2 MIR3 MIR4 MIR5 MIR6 MIR7 MIR8 MIR9 MIR10 MIR11 MIR12 MIR13 MIR14 MIR15
 
 * DAC
-Xbias VDD VSS IREF TRIM PBIAS PCASC clema_bias
+Xbias VDD VSS IREF TRIM TC0 TC1 TC2 TC3 TC4 TC5 PBIAS PCASC clema_bias
 Xarray VDD VSS PBIAS PCASC TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30 BL DUMMY clema_array
 Xload BL DUMMY VSS clema_load
 

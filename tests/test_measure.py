@@ -122,15 +122,15 @@ def exponential_steps(tau_up, tau_down, delay=0.0, up_at=20e-9, down_at=100e-9, 
 
 @pytest.mark.parametrize("tau_up, tau_down", [(2e-9, 3e-9), (3e-9, 2e-9)])
 def test_settling_of_both_steps(tau_up, tau_down):
-    worst, up, down, step = measure.settling(*exponential_steps(tau_up, tau_down), level=0.9, window=60e-9, finals=FINALS)
-    assert step == pytest.approx(0.93 / 31, rel=1e-3)
+    worst, up, down, step = measure.settling(*exponential_steps(tau_up, tau_down), level=0.5, window=60e-9, finals=FINALS)
+    assert step == pytest.approx(0.03)
     assert up == pytest.approx(tau_up * math.log(62), rel=2e-3)
     assert down == pytest.approx(tau_down * math.log(62), rel=2e-3)
     assert worst == pytest.approx(3e-9 * math.log(62), rel=2e-3)
 
 
 def test_settling_counts_from_the_drive_edge():
-    _, up, _, _ = measure.settling(*exponential_steps(2e-9, 2e-9, delay=1e-9), level=0.9, window=60e-9, finals=FINALS)
+    _, up, _, _ = measure.settling(*exponential_steps(2e-9, 2e-9, delay=1e-9), level=0.5, window=60e-9, finals=FINALS)
     assert up == pytest.approx(1e-9 + 2e-9 * math.log(62), rel=2e-3)
 
 
@@ -140,8 +140,77 @@ def test_settling_is_judged_against_the_true_final_level():
     time, cell, drive = exponential_steps(2e-9, 2e-9)
     tail = [0.03 * math.exp(-(moment - 20e-9) / 35e-9) if 20e-9 <= moment < 100e-9 else 0.0 for moment in time]
     cell = [value - extra for value, extra in zip(cell, tail)]
-    _, up, _, _ = measure.settling(time, cell, drive, level=0.9, window=60e-9, finals=FINALS)
+    _, up, _, _ = measure.settling(time, cell, drive, level=0.5, window=60e-9, finals=FINALS)
     assert up == pytest.approx(35e-9 * math.log(2), rel=0.01)
+
+
+def normalised_steps(tau_up, tau_down, top=1.08):
+    """A drive from 0 to 1 and back with 2 ns ramps, and a one-pole cell that starts at each ramp's middle."""
+    time = [index * 1e-11 for index in range(16001)]
+    drive, cell = [], []
+    for moment in time:
+        drive.append(min(max((moment - 20e-9) / 2e-9, 0.0), 1.0) - min(max((moment - 100e-9) / 2e-9, 0.0), 1.0))
+        if moment < 21e-9:
+            cell.append(0.0)
+        elif moment < 101e-9:
+            cell.append(top * (1 - math.exp(-(moment - 21e-9) / tau_up)))
+        else:
+            cell.append(top * (1 - math.exp(-80e-9 / tau_up)) * math.exp(-(moment - 101e-9) / tau_down))
+    return time, cell, drive
+
+
+def write_settle_files(folder, trace, finals=(0.0, 1.08)):
+    (folder / "settle.txt").write_text("".join(f"{moment:.6e} {cell:.9g} {drive:.9g}\n" for moment, cell, drive in zip(*trace)))
+    (folder / "settle_final.txt").write_text(f"{finals[0]} {finals[1]}\n")
+
+
+# 2 ns ln(1.08 V / 15 mV) = 8.553 ns and 3 ns ln 72 = 12.830 ns, both timed from mid-swing
+@pytest.mark.parametrize("tau_up, tau_down, up_ns, down_ns", [(2e-9, 3e-9, 8.553, 12.830), (3e-9, 2e-9, 12.830, 8.553)])
+def test_settling_from_mid_swing_to_15_mv(tau_up, tau_down, up_ns, down_ns):
+    worst, up, down, _ = measure.settling(*normalised_steps(tau_up, tau_down), level=0.5, window=40e-9, finals=(0.0, 1.08))
+    assert up * 1e9 == pytest.approx(up_ns, abs=0.005)
+    assert down * 1e9 == pytest.approx(down_ns, abs=0.005)
+    assert worst * 1e9 == pytest.approx(12.830, abs=0.005)
+
+
+def test_settling_tolerance_does_not_follow_the_span():
+    # 1.08 V / 31 would allow 17.4 mV and give 2 ns ln 62 = 8.254 ns
+    _, up, _, _ = measure.settling(*normalised_steps(2e-9, 2e-9), level=0.5, window=40e-9, finals=(0.0, 1.08))
+    assert up * 1e9 == pytest.approx(8.553, abs=0.005)
+
+
+def test_settle_command_on_a_normalised_drive(tmp_path):
+    write_settle_files(tmp_path, normalised_steps(2e-9, 3e-9))
+    done = subprocess.run([sys.executable, "-m", "measure", "settle", str(tmp_path / "settle.txt"), "--level", "0.5", "--window", "40e-9",
+                           "--finals", str(tmp_path / "settle_final.txt")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.split("\n") if line)}
+    assert figures["settle_up_ns"] == pytest.approx(8.553, abs=0.005)
+    assert figures["settle_down_ns"] == pytest.approx(12.830, abs=0.005)
+    assert figures["settle_ns"] == pytest.approx(12.830, abs=0.005)
+
+
+@pytest.mark.parametrize("trace, finals", [("settle_garbled.txt", None), ("settle_two_columns.txt", None), ("absent.txt", None),
+                                           (None, "absent.txt"), (None, "settle_final_garbled.txt")])
+def test_settle_command_fails_on_missing_or_garbled_files(tmp_path, trace, finals):
+    write_settle_files(tmp_path, normalised_steps(2e-9, 2e-9))
+    trace_path = CASES / trace if trace else tmp_path / "settle.txt"
+    finals_path = CASES / finals if finals else tmp_path / "settle_final.txt"
+    done = subprocess.run([sys.executable, "-m", "measure", "settle", str(trace_path), "--level", "0.5", "--window", "40e-9",
+                           "--finals", str(finals_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "error:" in done.stderr and not done.stdout
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0, 0.9 * 1.8])
+def test_settling_threshold_outside_the_swing_fails(level):
+    with pytest.raises(BadData):
+        measure.settling(*normalised_steps(2e-9, 2e-9), level=level, window=40e-9, finals=(0.0, 1.08))
+
+
+def test_settling_needs_a_drive_that_swings():
+    time, cell, _ = normalised_steps(2e-9, 2e-9)
+    with pytest.raises(BadData):
+        measure.settling(time, cell, [0.5] * len(time), level=0.5, window=40e-9, finals=(0.0, 1.08))
 
 
 @pytest.mark.parametrize("text", ["", "0.0\n", "0.0 0.93\n0.0 0.93\n", "low high\n", "0.93 0.0\n"])
@@ -165,13 +234,13 @@ def test_finals_file_that_is_missing_fails(tmp_path):
 
 def test_settling_window_past_the_trace_fails():
     with pytest.raises(BadData):
-        measure.settling(*exponential_steps(2e-9, 2e-9), level=0.9, window=150e-9, finals=FINALS)
+        measure.settling(*exponential_steps(2e-9, 2e-9), level=0.5, window=150e-9, finals=FINALS)
 
 
 def test_settling_needs_both_steps():
     time, cell, drive = exponential_steps(2e-9, 2e-9, down_at=1.0)
     with pytest.raises(BadData):
-        measure.settling(time, cell, drive, level=0.9, window=60e-9, finals=FINALS)
+        measure.settling(time, cell, drive, level=0.5, window=60e-9, finals=FINALS)
 
 
 def test_trace_with_time_going_back_fails(tmp_path):

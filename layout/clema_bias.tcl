@@ -1,0 +1,510 @@
+# SIZES
+# Device, w, l and fingers of each drawn device (w / nf a finger). Parallel devices add up to
+# the sizes of spice/clema_bias.spice.
+set prototypes {
+    unit_p   {sky130_fd_pr__pfet_01v8 4 8 1}
+    unit_n   {sky130_fd_pr__nfet_01v8 8 16 1}
+    fine_out {sky130_fd_pr__nfet_01v8 7.8 16 1}
+    coarse   {sky130_fd_pr__nfet_01v8_lvt 20 1 2}
+    copy_n   {sky130_fd_pr__nfet_01v8 8 2 1}
+    inv_n    {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+    inv_p    {sky130_fd_pr__pfet_01v8 0.84 0.15 1}
+    source_a {sky130_fd_pr__pfet_01v8 15.55 1 1}
+    source_b {sky130_fd_pr__pfet_01v8 15.56 1 1}
+    cascode  {sky130_fd_pr__pfet_01v8 311.04 1 24}
+    copy_p   {sky130_fd_pr__pfet_01v8 15 1 1}
+    diode_p  {sky130_fd_pr__pfet_01v8 2 1 1}
+    switch05 {sky130_fd_pr__pfet_01v8 0.5 0.15 1}
+    switch1  {sky130_fd_pr__pfet_01v8 1 0.15 1}
+    switch2  {sky130_fd_pr__pfet_01v8 2 0.15 1}
+    switch4  {sky130_fd_pr__pfet_01v8 4 0.15 1}
+}
+set resistors {gate_r 2 coarse_r 45}
+set cap_side 32
+
+# UNIT ORDER
+# The 86 PMOS units on a 7 x 13 grid inside a ring of dummy units, bottom row first: F first
+# diode, M fixed copy, b0 to b2 the binary bits, s1 to s7 the segments, - a dummy. The grid is
+# point-symmetric about the centre slot (bit 0) except for three units of the fixed copy, whose
+# own centroid is the centre, and the three dummies opposite them.
+set unit_order {
+    { -  s7 s3  M s4  F s7  M s5  - s4  F  F}
+    {s5  F s2 s5  M s5 s4 s6 s1 s6 s3  M s6}
+    {s1 s6 s3 s7 s1 b2 b2  F s2  F s4 s7 s2}
+    { -  s1 s2 s3  M b1 b0 b1  M s3 s2 s1  M}
+    {s2 s7 s4  F s2  F b2 b2 s1 s7 s3 s6 s1}
+    {s6  M s3 s6 s1 s6 s4 s5  M s5 s2  F s5}
+    { F  F s4  M s5  M s7  F s4  - s3 s7  -}
+}
+set unit_net {F IREF M main b0 tap0 b1 tap1 b2 tap2 s1 segment1 s2 segment2 s3 segment3
+    s4 segment4 s5 segment5 s6 segment6 s7 segment7}
+
+# NMOS PAIRS
+# w = 8 units, D the diode and S the output of each pair, X a dummy. The fine pair's 15 + 2 units
+# and one dummy fill two rows of nine; the main pair's 2 + 8 fill two rows of five.
+set fine_order {{D D S D X D D D D} {D D D D D D S D D}}
+set main_order {{S D S S S} {S S S D S}}
+
+# WIRING
+set margin 1.0
+set gap 1.0
+set track_pitch 0.8
+set track_width 0.4
+set strap_pitch 1.0
+set strap_width 0.5
+set supply_width 2.0
+
+# HELPERS
+source [file join [file dirname [info script]] draw.tcl]
+
+proc in_um {values} {
+    set unit [magic::i2u 1]
+    return [lmap value $values {expr {$value * $unit}}]
+}
+
+# Bounding box in um of one layer's paint under a box in um
+proc measure {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    select area $layer
+    set bounds [in_um [select bbox]]
+    select clear
+    return $bounds
+}
+
+# Generate a device off the layout, keep its cell and its geometry from the lower left corner
+# of its bounding box: contact columns, their span in y, and the gate contacts
+proc prototype {key device w l nf} {
+    global geometry
+    set finger [expr {double($w) / $nf}]
+    if {abs($finger / 0.005 - round($finger / 0.005)) > 1e-6} {
+        error "$key: w / nf = $finger is off the 5 nm grid"
+    }
+    box values -600um -600um -600um -600um
+    magic::gencell sky130::$device scratch_$key w $finger l $l nf $nf guard 0 topc 1 botc 0
+    select cell scratch_$key
+    set cell [instance list celldef scratch_$key]
+    lassign [in_um [box values]] llx lly urx ury
+    select clear
+    set kind [expr {[string match *pfet* $device] ? "p" : "n"}]
+    set columns [measure ${kind}diffc $llx $lly $urx $ury]
+    set diffusion [measure ${kind}diff $llx $lly $urx $ury]
+    set pads [measure polycont $llx $lly $urx $ury]
+    select cell scratch_$key
+    delete
+    set first [expr {[lindex $columns 0] - $llx + 0.085}]
+    set pitch [expr {([lindex $columns 2] - [lindex $columns 0] - 0.17) / $nf}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend xs [expr {$first + $i * $pitch}]}
+    set pad_width [expr {[lindex $pads 2] - [lindex $pads 0] - ($nf - 1) * $pitch}]
+    dict set geometry $key [dict create cell $cell nf $nf \
+        width [expr {$urx - $llx}] height [expr {$ury - $lly}] columns $xs \
+        low [expr {[lindex $diffusion 1] - $lly}] high [expr {[lindex $diffusion 3] - $lly}] \
+        pad [expr {([lindex $pads 1] + [lindex $pads 3]) / 2.0 - $lly}] \
+        pad_half [expr {$pad_width / 2.0 + 0.06}] pitch $pitch first $first lift 0.7 above 0.0]
+}
+
+# A res_high_po strip laid along x. Its two ends are the columns; it has no gate.
+proc resistor {key l} {
+    global geometry
+    box values -600um -600um -600um -600um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $key l $l guard 0
+    select cell $key
+    rotate 90
+    lassign [in_um [box values]] llx lly urx ury
+    select clear
+    set left [measure m1 $llx $lly [expr {$llx + 1.0}] $ury]
+    set right [measure m1 [expr {$urx - 1.0}] $lly $urx $ury]
+    set ends {}
+    foreach end [list $left $right] {
+        lappend ends [expr {([lindex $end 0] + [lindex $end 2]) / 2.0 - $llx}]
+    }
+    dict set geometry $key [dict create cell "" instance $key nf 1 \
+        width [expr {$urx - $llx}] height [expr {$ury - $lly}] columns $ends \
+        low [expr {[lindex $left 1] - $lly}] high [expr {[lindex $left 3] - $lly}] \
+        pad "" pad_half 0 pitch 0 first 0 lift 1.2 above 0.5]
+}
+
+proc field {key name} {global geometry; return [dict get $geometry $key $name]}
+
+# Via at the foot of a contact column, with metal 1 below the column's end for its enclosure
+proc column_via {x y} {
+    centred $x $y 0.26 0.32
+    paint m1
+    centred $x $y 0.26 0.26
+    paint via1
+    centred $x $y 0.26 0.36
+    paint m2
+}
+
+proc tap {kind x1 x2 x_end y} {
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
+}
+
+# ROWS
+# Each row is a list of devices {prototype gate even odd x}, with the nets of its gate and of
+# its even and odd contact columns from the left, and x empty to follow the device before.
+# Rows of one kind share a supply rail at their foot, which takes every supply column.
+set geometry [dict create]
+cellname create clema_bias
+load clema_bias
+select top cell
+edit
+snap internal
+
+dict for {key spec} $prototypes {prototype $key {*}$spec}
+dict for {key l} $resistors {resistor $key $l}
+
+set pitch_n [expr {[field unit_n width] + $gap}]
+set pitch_p [expr {[field unit_p width] + $gap}]
+set rows {}
+
+# Fine pair
+foreach order $fine_order {
+    set items {}
+    set column 0
+    foreach slot $order {
+        set x [expr {$margin + $column * $pitch_n}]
+        switch $slot {
+            D {lappend items [list unit_n fine VSS fine $x]}
+            S {lappend items [list fine_out fine VSS reference $x]}
+            X {lappend items [list unit_n VSS VSS VSS $x]}
+        }
+        incr column
+    }
+    lappend rows [dict create kind n items $items]
+}
+
+# Main pair under the last five columns, and left of it the cascode gate sinks, the gate
+# resistor, the code inverters and the coarse trim
+set side_items {
+    {{copy_n copy VSS copy} {copy_n copy VSS PCASC} {gate_r "" reference PBIAS}
+     {inv_n TC0 VSS tcb0} {inv_n TC1 VSS tcb1} {inv_n TC2 VSS tcb2}
+     {inv_n TC3 VSS tcb3} {inv_n TC4 VSS tcb4} {inv_n TC5 VSS tcb5}}
+    {{coarse TRIM coarse_source IREF} {coarse_r "" coarse_source VSS}}
+}
+foreach order $main_order side $side_items {
+    set items {}
+    set x $margin
+    foreach item $side {
+        lappend items [concat $item $x]
+        set x ""
+    }
+    set column 4
+    foreach slot $order {
+        set x [expr {$margin + $column * $pitch_n}]
+        set drain [expr {$slot eq "D" ? "main" : "reference"}]
+        lappend items [list unit_n main VSS $drain $x]
+        incr column
+    }
+    lappend rows [dict create kind n items $items]
+}
+
+# Reference stack, cascode gate diode and PMOS of the inverters
+# The source (77.76 um) is five single fingers near the unit's own 15 um, and the copy one of
+# 15 um. The models' current density depends on finger width: 9.72 um fingers lowered the
+# full scale by 6 %.
+set items [list [list source_a PBIAS VDD source $margin]]
+foreach key {source_a source_b source_a source_a} {lappend items [list $key PBIAS VDD source ""]}
+lappend items {cascode PCASC source reference ""} {copy_p PBIAS VDD copy ""} {diode_p PCASC VDD PCASC ""}
+for {set k 0} {$k < 6} {incr k} {lappend items [list inv_p TC$k VDD tcb$k ""]}
+lappend rows [dict create kind p items $items]
+
+# Unit grid in its dummy ring
+set grid_rows [llength $unit_order]
+set grid_columns [llength [lindex $unit_order 0]]
+for {set row -1} {$row <= $grid_rows} {incr row} {
+    set items {}
+    for {set column -1} {$column <= $grid_columns} {incr column} {
+        set x [expr {$margin + ($column + 1) * $pitch_p}]
+        set slot -
+        if {$row >= 0 && $row < $grid_rows && $column >= 0 && $column < $grid_columns} {
+            set slot [lindex $unit_order $row $column]
+        }
+        if {$slot eq "-"} {
+            lappend items [list unit_p VDD VDD VDD $x]
+        } else {
+            lappend items [list unit_p IREF VDD [dict get $unit_net $slot] $x]
+        }
+    }
+    lappend rows [dict create kind p items $items]
+}
+
+# Trim switches, tap or segment side on the left column
+set items {}
+set first 1
+foreach {size gate from to} {
+    switch05 tcb0 tap0 fine   switch1 tcb1 tap1 fine   switch2 tcb2 tap2 fine
+    switch4 tcb5 segment1 fine   switch4 tcb4 segment1 fine   switch4 tcb3 segment1 fine
+    switch4 tcb5 segment2 fine   switch4 tcb4 segment2 fine
+    switch4 tcb5 segment3 fine   switch4 tcb4 segment3 segment3_x   switch4 tcb3 segment3_x fine
+    switch4 tcb5 segment4 fine
+    switch4 tcb5 segment5 segment5_x   switch4 tcb4 segment5_x fine   switch4 tcb3 segment5_x fine
+    switch4 tcb5 segment6 segment6_x   switch4 tcb4 segment6_x fine
+    switch4 tcb5 segment7 segment7_x   switch4 tcb4 segment7_x segment7_y
+    switch4 tcb3 segment7_y fine
+} {
+    lappend items [list $size $gate $from $to [expr {$first ? $margin : ""}]]
+    set first 0
+}
+lappend rows [dict create kind p items $items]
+
+# PLACEMENT
+# Each channel below a row carries, from the bottom, the gate nets of the row below, nets
+# shared with it, and the column nets of its own row, so gate and column risers never overlap.
+proc supply {kind} {expr {$kind eq "p" ? "VDD" : "VSS"}}
+proc without {nets removed} {lmap net $nets {if {$net in $removed} continue; set net}}
+
+proc row_nets {row part} {
+    set supply [supply [dict get $row kind]]
+    set nets {}
+    foreach item [dict get $row items] {
+        lassign $item key gate even odd
+        if {$part eq "gate"} {
+            set candidates [list $gate]
+        } else {
+            set candidates [list $even $odd]
+        }
+        foreach net $candidates {
+            if {$net ne "" && $net ne $supply && $net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+set y [expr {$margin}]
+set channels {}
+set placed {}
+set count [llength $rows]
+for {set r 0} {$r <= $count} {incr r} {
+    set below [expr {$r > 0 ? [row_nets [lindex $rows [expr {$r - 1}]] gate] : {}}]
+    set above [expr {$r < $count ? [row_nets [lindex $rows $r] columns] : {}}]
+    set shared [without $below [without $below $above]]
+    set order [concat [without $below $shared] $shared [without $above $shared]]
+    if {[llength $shared] > 1} {error "channel $r: more than one shared net"}
+    set tracks [dict create]
+    set y [expr {$y + 0.6}]
+    foreach net $order {
+        dict set tracks $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    lappend channels $tracks
+    if {$r == $count} break
+
+    # Devices stand on the rail by their columns' foot
+    set row [lindex $rows $r]
+    set y_rail [expr {$y + 0.4}]
+    set x_next $margin
+    set top 0
+    set placed_items {}
+    foreach item [dict get $row items] {
+        lassign $item key gate even odd x
+        if {$x eq ""} {set x $x_next}
+        if {$x < $x_next - 1e-6} {error "row $r: $key overlaps the device before it"}
+        set x [grid $x]
+        set y_device [grid [expr {$y_rail + 0.25 + [field $key lift] - [field $key low]}]]
+        if {[field $key cell] eq ""} {
+            select cell [field $key instance]
+            move to ${x}um ${y_device}um
+            select clear
+        } else {
+            box values ${x}um ${y_device}um ${x}um ${y_device}um
+            getcell [field $key cell] child ll
+        }
+        lappend placed_items [list $key $gate $even $odd $x $y_device]
+        set x_next [expr {$x + [field $key width] + $gap + [field $key above]}]
+        set top [expr {max($top, $y_device + [field $key height] + [field $key above])}]
+    }
+    set right [expr {$x_next - $gap}]
+    lappend placed [dict create kind [dict get $row kind] rail $y_rail top $top right $right \
+        items $placed_items]
+    set y [expr {$top + 0.2}]
+}
+
+# RISERS
+# A column off the supply reaches its track below on metal 2 from a via at its foot. A gate
+# rises from its contact to the channel above.
+set reach [dict create]
+proc reach {channel net x} {
+    global reach
+    dict lappend reach $channel,$net $x
+}
+
+for {set r 0} {$r < $count} {incr r} {
+    set row [lindex $placed $r]
+    set supply [supply [dict get $row kind]]
+    set y_rail [dict get $row rail]
+    set below [lindex $channels $r]
+    set above [lindex $channels [expr {$r + 1}]]
+    foreach item [dict get $row items] {
+        lassign $item key gate even odd x0 y0
+        set low [expr {$y0 + [field $key low]}]
+        set high [expr {$y0 + [field $key high]}]
+        set i 0
+        foreach column [field $key columns] {
+            set x [expr {$x0 + $column}]
+            set net [expr {$i % 2 ? $odd : $even}]
+            if {$net eq $supply} {
+                rect m1 [expr {$x - 0.115}] $y_rail [expr {$x + 0.115}] [expr {$low + 0.1}]
+            } else {
+                set y_via [expr {$low + 0.16}]
+                column_via $x $y_via
+                set y_track [dict get $below $net]
+                rect m2 [expr {$x - 0.13}] [expr {$y_track - 0.14}] [expr {$x + 0.13}] $y_via
+                via2 $x $y_track
+                reach $r $net $x
+            }
+            incr i
+        }
+        if {$gate eq ""} continue
+        set pad [expr {$y0 + [field $key pad]}]
+        set nf [field $key nf]
+        set pitch [field $key pitch]
+        set gate_first [expr {$x0 + [field $key first] + 0.5 * $pitch}]
+        set gate_last [expr {$gate_first + ($nf - 1) * $pitch}]
+        if {$nf > 1} {
+            set half [field $key pad_half]
+            rect m1 [expr {$gate_first - $half}] [expr {$pad - 0.115}] [expr {$gate_last + $half}] [expr {$pad + 0.115}]
+        }
+        if {$gate eq $supply} {
+            # A dummy's gate joins its first column, which is on the rail
+            set x [expr {$x0 + [lindex [field $key columns] 0]}]
+            rect m1 [expr {$x - 0.115}] [expr {$high - 0.1}] [expr {$x + 0.3}] [expr {$pad + 0.115}]
+            continue
+        }
+        set x [expr {$gate_first + ($nf / 2) * $pitch}]
+        via1 $x $pad
+        set y_track [dict get $above $gate]
+        rect m2 [expr {$x - 0.13}] [expr {$pad - 0.18}] [expr {$x + 0.13}] [expr {$y_track + 0.14}]
+        via2 $x $y_track
+        reach [expr {$r + 1}] $gate $x
+    }
+}
+
+# BUS
+# Every net that leaves its channel, and every port, has a metal 2 strap right of the rows.
+# VSS comes first, and PCASC, PBIAS and VDD come last, next to the capacitors.
+set ports {VDD VSS IREF TRIM TC0 TC1 TC2 TC3 TC4 TC5 PBIAS PCASC}
+set x_rows 0
+foreach row $placed {set x_rows [expr {max($x_rows, [dict get $row right])}]}
+set channel_count [dict create]
+foreach key [dict keys $reach] {
+    lassign [split $key ,] channel net
+    dict incr channel_count $net
+}
+set bus_nets {}
+foreach net [lsort -dictionary [dict keys $channel_count]] {
+    if {$net in {PCASC PBIAS}} continue
+    if {[dict get $channel_count $net] > 1 || $net in $ports} {lappend bus_nets $net}
+}
+lappend bus_nets PCASC PBIAS
+set strap [dict create]
+set x_vss [expr {$x_rows + 1.5 + $supply_width / 2.0}]
+dict set strap VSS $x_vss
+set x [expr {$x_vss + $supply_width / 2.0 + 0.5}]
+foreach net $bus_nets {
+    set x [expr {$x + $strap_pitch}]
+    dict set strap $net $x
+}
+set x_vdd [expr {$x + 2.5}]
+dict set strap VDD $x_vdd
+
+# Tracks
+set span [dict create]
+dict for {key xs} $reach {
+    lassign [split $key ,] channel net
+    set y [dict get [lindex $channels $channel] $net]
+    if {[dict exists $strap $net]} {
+        lappend xs [dict get $strap $net]
+        via2 [dict get $strap $net] $y
+        dict lappend span $net $y
+    }
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $track_width / 2.0}] \
+        [expr {[lindex $xs end] + 0.25}] [expr {$y + $track_width / 2.0}]
+}
+
+# WELLS AND RAILS
+set p_low 1e9
+set p_high 0
+set p_right 0
+foreach row $placed {
+    set kind [dict get $row kind]
+    set y_rail [dict get $row rail]
+    set x_supply [dict get $strap [supply $kind]]
+    tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$margin - 0.5}] [expr {[dict get $row right] + 0.5}] \
+        [expr {$x_supply + $supply_width / 2.0}] $y_rail
+    centred $x_supply $y_rail [expr {$supply_width - 0.2}] 0.26
+    paint via1
+    dict lappend span [supply $kind] $y_rail
+    if {$kind eq "p"} {
+        set p_low [expr {min($p_low, $y_rail - 0.7)}]
+        set p_high [expr {max($p_high, [dict get $row top] + 0.3)}]
+        set p_right [expr {max($p_right, [dict get $row right] + 1.2)}]
+    }
+}
+rect nwell [expr {$margin - 1.2}] $p_low $p_right $p_high
+
+# CAPACITORS
+# One metal 3 plate under both capacitors is VDD. Each top plate leaves on metal 4 at the
+# height of a device row, where no track lies, to a landing on its strap.
+set x_cap [expr {$x_vdd + $supply_width / 2.0 + 0.6}]
+set y_cap ""
+foreach row $placed {
+    if {$y_cap eq "" && [dict get $row kind] eq "p"} {set y_cap [expr {[dict get $row rail] + 0.5}]}
+}
+set y_capacitor $y_cap
+foreach net {PBIAS PCASC} {
+    set x1 [expr {$x_cap + 0.2}]
+    set y1 [expr {$y_capacitor + 0.2}]
+    set x2 [expr {$x1 + $cap_side}]
+    set y2 [expr {$y1 + $cap_side}]
+    rect mimcap $x1 $y1 $x2 $y2
+    rect mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect m4 [expr {$x1 + 0.195}] [expr {$y1 + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
+    set y_landing ""
+    foreach row $placed {
+        set band [expr {([dict get $row rail] + [dict get $row top]) / 2.0}]
+        if {$band > $y1 + 2 && $band < $y2 - 2} {set y_landing $band; break}
+    }
+    if {$y_landing eq ""} {error "$net: no device row beside its capacitor"}
+    set x_net [dict get $strap $net]
+    rect m4 [expr {$x_net - 0.4}] [expr {$y_landing - 0.5}] [expr {$x1 + 1.0}] [expr {$y_landing + 0.5}]
+    centred $x_net $y_landing 0.7 0.7
+    paint m3
+    via3 $x_net $y_landing
+    via2 $x_net $y_landing
+    dict lappend span $net $y_landing
+    set y_capacitor [expr {$y2 + 1.2}]
+}
+set plate_top [expr {$y_capacitor - 1.0}]
+rect m3 [expr {$x_vdd - $supply_width / 2.0}] $y_cap [expr {$x_cap + $cap_side + 0.4}] $plate_top
+centred $x_vdd [expr {($y_cap + $plate_top) / 2.0}] [expr {$supply_width - 0.2}] [expr {$plate_top - $y_cap - 0.4}]
+paint via2
+dict lappend span VDD $y_cap $plate_top
+
+# Straps
+dict for {net x} $strap {
+    set ys [lsort -real [dict get $span $net]]
+    set width [expr {$net in {VDD VSS} ? $supply_width : $strap_width}]
+    rect m2 [expr {$x - $width / 2.0}] [expr {[lindex $ys 0] - 0.4}] \
+        [expr {$x + $width / 2.0}] [expr {[lindex $ys end] + 0.4}]
+    dict set strap_span $net [list [lindex $ys 0] [lindex $ys end]]
+}
+
+# PORTS
+foreach net $ports {
+    lassign [dict get $strap_span $net] y1 y2
+    label_port $net metal2 [dict get $strap $net] [expr {$y1 + 0.4}]
+}
+
+select top cell
+lassign [in_um [box values]] x1 y1 x2 y2
+puts "bias [format %.3f [expr {$x2 - $x1}]] x [format %.3f [expr {$y2 - $y1}]] um"
+gds write clema_bias
+quit -noprompt
