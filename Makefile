@@ -14,7 +14,7 @@ PEDESTAL_CORNERS := tt ss_cold ff_hot
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES ?= dac_dc tgres pedestal settle linearity column
 
-.PHONY: all column build test unit rtl signoff pending trim trim-codes dac tailcap leakage tgres pedestal layout layout-png crossings datasheet datasheet-check clean
+.PHONY: all column build test unit rtl signoff pending trim trim-codes trim-column dac tailcap leakage tgres pedestal layout layout-png crossings datasheet datasheet-check clean
 
 all: column
 
@@ -57,6 +57,15 @@ trim-codes: build layout
 	  $(SIGNOFF) sim $(CONFIG) gain_trim --corner tt --samples $(TRIM_SAMPLES) $$seed -D "trim_codes=$$target --search" \
 	    --out $(TRIM_RUNS).search; [ $$? -le 1 ]
 	$(PYTHON) scripts/trim_codes.py $(TRIM_RUNS).target/spec/gain_trim/tt/command.log $(TRIM_RUNS).search/spec/gain_trim $(TRIM_CODES)
+
+# The worst sample of the table searched in the column deck itself. Samples before it run up to
+# the seed and stop, since signoff numbers samples from 1.
+trim-column: build layout
+	worst=$$($(PYTHON) scripts/trim_column.py --worst $(TRIM_CODES)) || exit 1; \
+	  samples=$$worst; [ $$samples -ge 2 ] || samples=2; \
+	  $(SIGNOFF) sim $(CONFIG) trim_column --corner tt --samples $$samples -D trim_codes=$(TRIM_CODES) \
+	    --out $(TRIM_RUNS).column; \
+	  cat $(TRIM_RUNS).column/spec/trim_column/tt_sample_$$worst/command.log
 
 dac: layout
 	$(SIGNOFF) sim $(CONFIG) dac_dc --corner $$(echo $(CORNERS) | tr ' ' ,) --at temp=-20,85
@@ -117,11 +126,11 @@ layout-png: $(LAYOUTS)
 # Plots of the last `make signoff` into doc/, with the run folder and commit in each footnote.
 # The checks draw the same plots under build/, so a test run leaves doc/ as committed.
 datasheet:
-	$(PYTHON) scripts/datasheet.py build/signoff/clema --output doc
+	$(PYTHON) scripts/datasheet.py build/signoff/clema --bias build/signoff/clema_bias --output doc
 
 datasheet-check:
 	mkdir -p build/datasheet
-	$(PYTHON) scripts/datasheet.py build/signoff/clema --output build/datasheet
+	$(PYTHON) scripts/datasheet.py build/signoff/clema --bias build/signoff/clema_bias --output build/datasheet
 
 # CHECKS
 test: build unit rtl layout signoff datasheet-check

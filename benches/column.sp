@@ -1,4 +1,4 @@
-Clema column: the sequencer writes a 16-code frame into the column, then every cell is read
+Clema column: the sequencer trims the column, writes a 16-code frame into it, then every cell is read
 
 .include spice/clema_trim.spice
 .include benches/column_bench.spice
@@ -8,24 +8,24 @@ Vdd vdd 0 {vdd}
 Iref iref 0 10u
 Vtrim trim 0 {trim_v}
 
-* CLOCK, RESET AND START
+* CLOCK AND RESET
+* The source writes trim code 0 into the column in the first clock after reset and starts the
+* frame itself once the 48-clock hold-off that follows has ended.
 Vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 Rclk clk_source clk 50
 Vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
 Rreset reset_source rst_n 50
-Vstart start_source 0 pwl(0 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0)
-Rstart start_source start 50
 
 * INPUT BRIDGE
-Ainput [start rst_n clk] [start_d rst_n_d clk_d] input_bridge
+Ainput [rst_n clk] [rst_n_d clk_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * SEQUENCER
-Acolumn [start_d rst_n_d clk_d]
+Acolumn [rst_n_d clk_d]
 + [ busy_d code_ready_d wle15_d wle14_d wle13_d wle12_d wle11_d wle10_d wle9_d wle8_d wle7_d wle6_d
 + wle5_d wle4_d wle3_d wle2_d wle1_d wle0_d th30_d th29_d th28_d th27_d th26_d th25_d th24_d th23_d
 + th22_d th21_d th20_d th19_d th18_d th17_d th16_d th15_d th14_d th13_d th12_d th11_d th10_d th9_d
-+ th8_d th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d ] column
++ th8_d th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d tc5_d tc4_d tc3_d tc2_d tc1_d tc0_d ] column
 .model column d_cosim simulation="ivlng" delay=50p
 + sim_args=["$ROOT/build/cosim/clema_column_source.vvp"]
 
@@ -42,28 +42,40 @@ Aoutput
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=100p t_fall=100p
 
+* TRIM CODE BRIDGES
+* The trim lines are undefined until the first clock edge under reset. Their undefined level is
+* the reset code 32, so the operating point holds the bias where reset puts it, and the frame
+* shows the settling after the trim write alone.
+Atrim_high [tc5_d] [tc5_b] trim_high_bridge
+Atrim_low [tc4_d tc3_d tc2_d tc1_d tc0_d] [tc4_b tc3_b tc2_b tc1_b tc0_b] trim_low_bridge
+.model trim_high_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd}
++ input_load=1f t_rise=100p t_fall=100p
+.model trim_low_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0
++ input_load=1f t_rise=100p t_fall=100p
+
 * KIT BUFFERS AND COLUMN
-Xbench vdd 0 iref trim th0_b th1_b th2_b th3_b th4_b th5_b th6_b th7_b th8_b th9_b th10_b th11_b th12_b th13_b th14_b th15_b th16_b th17_b th18_b th19_b th20_b th21_b th22_b th23_b th24_b th25_b th26_b th27_b th28_b th29_b th30_b
+Xbench vdd 0 iref trim tc0_b tc1_b tc2_b tc3_b tc4_b tc5_b th0_b th1_b th2_b th3_b th4_b th5_b th6_b th7_b th8_b th9_b th10_b th11_b th12_b th13_b th14_b th15_b th16_b th17_b th18_b th19_b th20_b th21_b th22_b th23_b th24_b th25_b th26_b th27_b th28_b th29_b th30_b
 + wle0_b wle1_b wle2_b wle3_b wle4_b wle5_b wle6_b wle7_b wle8_b wle9_b wle10_b wle11_b wle12_b wle13_b wle14_b wle15_b column_bench
 
 .control
 set num_threads=1
 option klu
-tran 50p 450n
+* The step is allowed to grow in the hold-off, where only the clock and the bias move.
+tran 50p 1730n 0 250p
 
 * FRAME READ
-* Slot k starts at the clock edge of 27.5 ns + k*25 ns. The frame ends at 427.5 ns.
+* Slot k starts at the clock edge of 1307.5 ns + k*25 ns. The frame ends at 1707.5 ns.
 compose frame values 0 31 0 31 16 15 1 30 8 23 4 27 2 29 12 19
 let row = 0
 while row < 16
   let code = frame[$&row]
-  meas tran stored find v(xbench.mir$&row) at=440n
+  meas tran stored find v(xbench.mir$&row) at=1720n
   echo "$&row $&code $&stored" >> frame.txt
   let row = row + 1
 end
 
 * POWER
-meas tran supply avg i(vdd) from=27.5n to=427.5n
+meas tran supply avg i(vdd) from=1307.5n to=1707.5n
 let power = -supply*v(vdd)[0]*1e3
 echo "power_mw = $&power"
 

@@ -191,8 +191,101 @@ Trim
 cell for TRIM from 0 to 1.2 V in 0.1 V steps, and scripts/trim.py interpolates the written
 span to 0.93 V. It wrote 0.5774 V in the first cut and 0.6006 V with the repaired unit, both
 on the schematic. On the drawn column (extracted array, load and cells) it writes 0.6012 V,
-which spice/clema_trim.spice holds and every bench reads. The 0.1 % move changes the written
-full scale at tt by well under 1 mV.
+which spice/clema_trim.spice held. The bias with its fine trim, drawn and extracted, needs
+0.6114 V for the same written span with the fine code at 32, which the file now holds and
+every bench reads.
+
+Fine gain trim
+--------------
+
+The bias now holds a ratio stage of its own between IREF and the reference diode. IREF and
+the coarse TRIM current (about 13 uA) run a first diode of twelve PMOS units of 4/8 um. Eleven
+units give the fixed copy, which an NMOS pair mirrors 1 to 4 into the reference. The other 63
+units are the fine trim's sources: one, two and four units for bits 0 to 2, and seven equal
+segments of eight units that the upper three bits turn on in thermometer order. Their sum runs
+an NMOS diode of fifteen 8/16 um fingers, and two 7.8/16 um fingers take its share into the
+reference. Code 32 adds about the twelfth unit back, so the column's full scale at code 32 is
+set by TRIM as before, to within about one step. The reference stack runs at four times its
+old current (77.76/1 um source in five fingers), which halves its own mismatch.
+
+The sizes came out of these runs of ``trim_transfer`` (one unit's current against the 64 codes,
+30 samples, tt, ss_cold and ff_hot), first on the schematic:
+
+====================================================  ===========  ===========  ================
+Fine stage                                            step_max %   step_min %   reach_up % (min)
+====================================================  ===========  ===========  ================
+2/16 um units, single devices (tt, nominal)           0.299        0.126        8.11
+4/8 um units, binary groups of units, 31 : 4 (tt)      0.288        0.221        7.98
+as above, 30 : 4                                       0.297        0.219        8.07
+segments for the upper three bits                      0.292        0.243        8.06
+long NMOS pairs, 60 : 8 division                       0.293        0.246        8.20
+drawn, fingers 15 x 8 um : 2 x 8 um (extracted)        0.303        0.244        8.30
+drawn, fingers 15 x 8 um : 2 x 7.8 um (extracted)      0.296        0.238        8.10
+====================================================  ===========  ===========  ================
+
+- The first row comes from the bias bench, through the array and load, without mismatch.
+  Groups drawn as single wide devices gave steps from 0.13 to 0.30 % even without mismatch,
+  because the models give a 2 um device more current per um than a 64 um one. Every group is
+  now made of the same unit.
+- With binary groups the carry from code 31 to 32 trades 32 units for 31 and its spread set
+  the largest step. With segments a carry trades eight units for seven, and the largest step
+  fell by a third of its excess.
+- The step has to sit between 8/31 = 0.258 % (the reach up has only 31 steps) and the 0.3 %
+  limit, so both rows are met with about 1.3 % to spare on the extracted bias. The output
+  fingers of 7.8 um set the step there, because the drawn 8 um pair came out 1.4 % higher
+  than the schematic's single wide devices.
+
+The unit device first was 2/16 um, which put the first diode's Vsg at 1.52 V at tt and left no
+headroom for the coarse trim at 1.62 V. The 4/8 um unit has the same area and sits at about
+1.3 V at ss_cold (IREF at 0.29 V).
+
+Where the column's spread comes from
+------------------------------------
+
+A scratch deck (the gain_trim deck with a sense source between the array and the load, 30
+samples at tt, drawn bias, array and load) split the untrimmed full scale's spread. Its sigma
+over mean is 0.87 %, of which the array's current is 0.88 % and the load's resistance 0.24 %.
+Before the reference was enlarged the same spread was 1.56 to 1.85 %. The load's share
+follows temperature and corner as every column's does, so only the current's share leaves a
+residual after trim, about ``|k - 1|`` of it.
+
+Gain-trim search
+----------------
+
+The command bench ``gain_trim`` (scripts/gain_trim.py on benches/gain_trim.sp) simulates the
+drawn bias, array and load, in that order, for one mismatch sample a run. At tt and 27 C it
+checks the sample's span at code 32 against the table's fingerprint, searches the code by
+halving the code range from 32, as a production test would, and prints the error of the
+committed code. At every corner it applies the committed code and reads both ends of the
+temperature range from one DC sweep of temperature.
+
+- A first version swept all 64 codes in one DC analysis. Every carry sent ngspice into gmin
+  stepping on the whole array, and a run took 40 to 50 s. The search takes 9 operating
+  points and a run takes about 8 s.
+- For sample 1 at tt, the temperature sweep gave the same spans as decks run at -20 C and
+  85 C (0.8823464 and 0.9959889 V trimmed, 0.9091168 and 1.026383 V untrimmed), to every
+  printed digit.
+- ``option itl2=400`` did not help the mismatch bench. Its DC sweep still falls into gmin
+  stepping at most codes, and with the kit's compatibility mode an operating point per code
+  was as slow.
+
+``make trim-codes`` first runs the deck without mismatch for the target span at code 32, then
+searches 30 samples, and writes tests/cases/trim_codes.txt through scripts/trim_codes.py.
+With the drawn bias the target is 0.933213 V and the codes run from 25 to 38. Run
+``gain_trim`` at the five corners (drawn bias, array and load):
+
+==========  ===================  ===================  ===================  ===================
+corner      untrimmed -20 C      trimmed -20 C        untrimmed 85 C       trimmed 85 C
+==========  ===================  ===================  ===================  ===================
+tt          0.972 %              0.147 %              0.779 %              0.120 %
+ss_cold     0.977 %              0.158 %              0.779 %              0.116 %
+ff_hot      0.963 %              0.136 %              0.775 %              0.126 %
+sf_cold     0.963 %              0.139 %              0.773 %              0.126 %
+fs_cold     0.979 %              0.158 %              0.783 %              0.114 %
+==========  ===================  ===================  ===================  ===================
+
+Each is sigma over mean of the DC span over the 30 samples. The row allows 0.27 %. At tt every
+committed code equals the searched one and lies within 0.040 LSB of the target (row 0.1 LSB).
 
 Column at the corners
 ---------------------

@@ -215,9 +215,9 @@ against the design as built. The findings below use the plan's numbering.
    * - 12
      - A trim search on the transistor column costs about 26 minutes of CI for 30 samples.
      - serious
-     - The gain trim will search on the DC transfer of bias, array and load. It is not built
-       yet.
-     - not built, see the README's open items
+     - The gain trim searches on the DC transfer of bias, array and load, one sample a run,
+       by halving the code range. About 8 s a run.
+     - own row trim_error, CI time table in the design notes
    * - 13
      - A coarse TRIM searched at each corner is a re-trim.
      - serious
@@ -227,9 +227,9 @@ against the design as built. The findings below use the plan's numbering.
    * - 14
      - A one-sided fine trim in the bias would move the bias row and redraw the bias.
      - serious
-     - The fine trim goes inside clema_bias with no net current at mid code, and the bias is
-       drawn once, with it. Not built yet; the bias stays on its schematic.
-     - not built
+     - The fine trim is a ratio stage inside clema_bias that adds about one twelfth of the
+       first diode's current back at code 32, and the bias is drawn once, with it.
+     - locked row bias_full_scale, signoff/clema_bias.toml
    * - 15
      - A row on the drawn word-line driver alone could not fail on a layout that passes LVS.
      - serious
@@ -258,3 +258,111 @@ against the design as built. The findings below use the plan's numbering.
        The pedestal bench's bit lines carry 0.8 pF behind 3 kOhm.
      - ``make crossings``, ``make dac``, ``make trim`` in the design notes, rows pedestal_bend
        and pedestal_code0, model
+
+
+Review of the per-column gain trim
+----------------------------------
+
+The plan's per-column gain trim was read against the bias, unit, array, mismatch bench and
+sequencer as they stood, with hand estimates from the kit's mismatch coefficients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - Binary slices of the reference diode give steps that grow to 0.32 % at one end, cannot
+       be drawn below 0.42 um, and make the 31-to-32 carry negative in about a third of the
+       samples. A step row without mismatch cannot see it.
+     - serious
+     - A ratio stage of its own: a first diode of twelve 4/8 um units, a fixed copy of eleven,
+       and 63 units in three binary groups and seven equal segments into a 15 : 1.95 NMOS
+       division. Largest step 0.296 %, smallest 0.238 %, reach at least 8.10 % up and
+       8.33 % down over 30 samples at three corners, extracted.
+     - own rows trim_step, trim_monotonic, trim_range and trim_range_up on the drawn bias,
+       planted fault tests/faults/bias_trim_bits.patch
+   * - 20
+     - A code found at tt leaves about ``|k - 1|`` of the current's spread at the corner ends,
+       near the 0.27 % row with the old 1.85 % spread.
+     - serious
+     - The reference runs at four times its current in four times the area. The untrimmed
+       spread is 0.87 % at tt, of which the current's share is 0.88 % and the load's 0.24 %
+       (design notes). The search runs only at tt and 27 C. Trimmed spread 0.11 to 0.16 %.
+     - own rows trim_spread_cold and trim_spread_hot at every corner
+   * - 21
+     - A code table keyed by seed alone fits only one deck's draw, and a layout edit redraws
+       every sample.
+     - serious
+     - Each entry carries its untrimmed span at tt as a fingerprint, checked every run to
+       0.02 %. A missing seed or a stale fingerprint fails by name. Bias, array and load come
+       first in every seeded deck.
+     - gain_trim bench at tt, tests/test_gain_trim.py
+   * - 22
+     - A trim write followed at once by start corrupts the first cells, because PBIAS settles
+       with a time constant near 25 ns, and a write while busy moves the bias mid-frame.
+     - serious
+     - Writes go to a shadow register applied only while idle. busy stays high for 48 clocks
+       after reset and after each applied write, and start is ignored meanwhile.
+     - sequencer bench, column bench (a trim write just before its frame, row function)
+   * - 23
+     - 330 separate DC runs would take CI past its 30-minute aim, and a planted fault on the
+       spread rows would rerun 300 of them.
+     - serious
+     - One run a sample and corner reads both temperature ends from one DC temperature sweep,
+       shown equal to runs at each temperature. 150 runs of about 8 s. No fault is aimed at
+       the spread rows.
+     - CI time table in the design notes
+
+
+Review of the benches on the drawn cell and load
+------------------------------------------------
+
+The hold, patch, load, margin, settle and pedestal benches, the settling measure and the
+drawn cell's extracted netlist were read against their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - The settling measure took half of the corner's span over 31 as its tolerance (17.5 mV
+       at ss_cold and 85 C) where 0.5 LSB is 15 mV, and its time origin at 90 % of the drive.
+     - moderate
+     - Tolerance 15 mV at every corner, origin at half the drive's swing.
+     - rows settling and settling_stretch, tests/test_measure.py (normalised drive)
+   * - 25
+     - cell_hold and patch wrote 0.93 V at every corner, where the column without re-trim
+       reaches about 1.08 V at ss and 85 C, and sf ran with nominal MIM capacitance.
+     - moderate
+     - Both write 1.11 V, above the highest 85 C full scale of any corner. cell_hold at sf
+       with low capacitance is recorded among the crossings.
+     - rows cell_hold, patch_hold, ``make crossings`` (corner sf_cap_low)
+   * - 26
+     - dac_margin.sp set TRIM to 0.6 V, and no row read the cascode's margin.
+     - moderate
+     - dac_margin.sp reads the committed TRIM. An own row holds the unit's output resistance
+       from the DC transfer of the extracted array, up to 1.11 V, at every corner and both
+       temperature ends. It is unmet at 85 C at ss_cold, sf_cold and fs_cold and at sf_cold
+       -20 C, and stands in signoff/pending.
+     - own row unit_rout
+   * - 27
+     - The pedestal bench loaded every level with 0.8 pF, but 0.43 pF of it is the tails of
+       units switched on.
+     - minor
+     - Each level carries 208 fF plus its code's share of 430 fF, measured on the column's bit
+       line, and the levels interleave across the word-line sections.
+     - rows pedestal_bend and pedestal_code0
+
+Noted for the next step (28): the up step at ss_cold and 85 C is one pole of about 4 ns,
+because the bit line carries the 31 units' tail nodes up through the on switches. A smaller
+cascode or a switch that is itself the cascode is the settling step after the trim.

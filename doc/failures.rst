@@ -192,3 +192,51 @@ after every sign-off had finished. With the stretch rows at the temperature ends
 bench has no run at tt and 27 C, which the settle plot took as its typical curve, and the model
 bench now writes the column's levels in column_levels.txt. The plot shows tt at 85 C where
 there is no run at 27 C, and reads the new file.
+
+Fine trim groups of unequal devices
+-----------------------------------
+
+The fine trim's first schematic drew each bit as one PMOS of 2, 4, ... 64 um. Without mismatch
+its steps ran from 0.13 % (the carry into bit 5) to 0.30 % (bit 0), because the models give a
+narrow device more current per um than a wide one. Every bit and segment is now made of the
+same 4/8 um unit, and the steps lie within 0.25 to 0.27 % without mismatch.
+
+NMOS trim switches at ss_cold
+-----------------------------
+
+NMOS switches between the trim sources and the summing node, which sits near 0.8 V, had
+0.8 V of gate drive at 1.62 V and -20 C, and bit 5's switch dropped 0.67 V, which put its
+sources in triode. The switches are PMOS, gated by inverted code bits, and drop under 0.3 V.
+
+First diode without headroom
+----------------------------
+
+With 2/16 um units the first diode's Vsg was 1.52 V at tt, so IREF sat at 0.28 V and had
+none left at 1.62 V for the coarse trim transconductor. The unit is 4/8 um, the same area,
+and IREF sits at 0.29 V at ss_cold and 0.53 V at tt.
+
+Reference source in narrow fingers
+----------------------------------
+
+The bias's layout first drew the 77.76 um reference source as eight fingers of 9.72 um, and
+the full scale at the committed TRIM fell from 0.959 to 0.901 V, because the models give the
+narrower finger more current per um. The source is five fingers of 15.55 um, near the unit's
+own 15 um, and the schematic now names the same fingers, so both give the same current.
+
+Trim step over its limit once drawn
+-----------------------------------
+
+The drawn fine pair, fifteen and two fingers of 8/16 um, raised the nominal step from 0.273
+to 0.280 %, and one sample in 30 went over 0.3 % at tt and ss_cold (0.3004 and 0.3028 %). The
+schematic's single 120 um and 16 um devices had set a slightly lower ratio. The output
+fingers are 7.8 um, which puts the largest step at 0.296 % and the smallest reach at 8.10 %.
+
+Gain-trim sweep in gmin stepping
+--------------------------------
+
+The gain_trim bench first swept all 64 fine codes in one DC analysis. Each carry flips
+several switches at once, and with the kit's compatibility mode ngspice fell into gmin
+stepping on the whole array at 33 of the points, so a run took 40 to 50 s and the bench about
+35 CPU-minutes. The search now halves the code range with one operating point a step, which
+takes about 8 s a run. The same trick did not help the mismatch bench, whose array switches a
+unit at every code (see design notes, Gain-trim search).

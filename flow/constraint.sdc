@@ -1,8 +1,8 @@
 source /opt/signoff/sdc.tcl
 
 set period 5.0
-set inputs  [get_ports {rst_n start code[*]}]
-set outputs [get_ports {code_ready busy th[*] wle[*]}]
+set inputs  [get_ports {rst_n start code[*] trim_we trim_col[*] trim_code[*]}]
+set outputs [get_ports {code_ready busy th[*] wle[*] tc[*]}]
 
 # CLOCK
 create_clock -name clk -period $period [get_ports clk]
@@ -10,12 +10,12 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # DRIVERS AND LOADS
-# th and wle run to the sixteen columns' switch drivers and the row drivers, so their
-# load stands for a few hundred microns of wire.
+# th, tc and wle run to the sixteen columns' switch drivers and biases and the row drivers,
+# so their load stands for a few hundred microns of wire.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_load 0.01 [get_ports {code_ready busy}]
-set_load 0.05 [get_ports {th[*] wle[*]}]
+set_load 0.05 [get_ports {th[*] tc[*] wle[*]}]
 
 # The registers' removal time grows with the slew at RESET_B (0.62 ns at the slow corner
 # with sharp edges). Slews are held well below the Liberty limit so that the reset tree

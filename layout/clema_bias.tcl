@@ -48,10 +48,9 @@ set main_order {{S D S S S} {S S S D S}}
 # WIRING
 set margin 1.0
 set gap 1.0
-set track_pitch 0.8
-set track_width 0.4
-set strap_pitch 1.0
-set strap_width 0.5
+set track_pitch 0.5 ;# Magic draws the metal 2 under a via 2 0.38 um tall
+set strap_pitch 0.75
+set strap_width 0.4
 set supply_width 2.0
 
 # HELPERS
@@ -126,16 +125,6 @@ proc resistor {key l} {
 
 proc field {key name} {global geometry; return [dict get $geometry $key $name]}
 
-# Via at the foot of a contact column, with metal 1 below the column's end for its enclosure
-proc column_via {x y} {
-    centred $x $y 0.26 0.32
-    paint m1
-    centred $x $y 0.26 0.26
-    paint via1
-    centred $x $y 0.26 0.36
-    paint m2
-}
-
 proc tap {kind x1 x2 x_end y} {
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
     set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
@@ -177,7 +166,7 @@ foreach order $fine_order {
         }
         incr column
     }
-    lappend rows [dict create kind n items $items]
+    lappend rows [dict create kind n items $items grid 0]
 }
 
 # Main pair under the last five columns, and left of it the cascode gate sinks, the gate
@@ -202,10 +191,10 @@ foreach order $main_order side $side_items {
         lappend items [list unit_n main VSS $drain $x]
         incr column
     }
-    lappend rows [dict create kind n items $items]
+    lappend rows [dict create kind n items $items grid 0]
 }
 
-# Reference stack, cascode gate diode and PMOS of the inverters
+# Reference stack, cascode gate diode, PMOS of the inverters and the trim switches
 # The source (77.76 um) is five single fingers near the unit's own 15 um, and the copy one of
 # 15 um. The models' current density depends on finger width: 9.72 um fingers lowered the
 # full scale by 6 %.
@@ -213,7 +202,22 @@ set items [list [list source_a PBIAS VDD source $margin]]
 foreach key {source_a source_b source_a source_a} {lappend items [list $key PBIAS VDD source ""]}
 lappend items {cascode PCASC source reference ""} {copy_p PBIAS VDD copy ""} {diode_p PCASC VDD PCASC ""}
 for {set k 0} {$k < 6} {incr k} {lappend items [list inv_p TC$k VDD tcb$k ""]}
-lappend rows [dict create kind p items $items]
+
+# Switches have the tap or segment side on the left column
+foreach {size gate from to} {
+    switch05 tcb0 tap0 fine   switch1 tcb1 tap1 fine   switch2 tcb2 tap2 fine
+    switch4 tcb5 segment1 fine   switch4 tcb4 segment1 fine   switch4 tcb3 segment1 fine
+    switch4 tcb5 segment2 fine   switch4 tcb4 segment2 fine
+    switch4 tcb5 segment3 fine   switch4 tcb4 segment3 segment3_x   switch4 tcb3 segment3_x fine
+    switch4 tcb5 segment4 fine
+    switch4 tcb5 segment5 segment5_x   switch4 tcb4 segment5_x fine   switch4 tcb3 segment5_x fine
+    switch4 tcb5 segment6 segment6_x   switch4 tcb4 segment6_x fine
+    switch4 tcb5 segment7 segment7_x   switch4 tcb4 segment7_x segment7_y
+    switch4 tcb3 segment7_y fine
+} {
+    lappend items [list $size $gate $from $to ""]
+}
+lappend rows [dict create kind p items $items grid 0]
 
 # Unit grid in its dummy ring
 set grid_rows [llength $unit_order]
@@ -232,82 +236,75 @@ for {set row -1} {$row <= $grid_rows} {incr row} {
             lappend items [list unit_p IREF VDD [dict get $unit_net $slot] $x]
         }
     }
-    lappend rows [dict create kind p items $items]
+    lappend rows [dict create kind p items $items grid 1]
 }
-
-# Trim switches, tap or segment side on the left column
-set items {}
-set first 1
-foreach {size gate from to} {
-    switch05 tcb0 tap0 fine   switch1 tcb1 tap1 fine   switch2 tcb2 tap2 fine
-    switch4 tcb5 segment1 fine   switch4 tcb4 segment1 fine   switch4 tcb3 segment1 fine
-    switch4 tcb5 segment2 fine   switch4 tcb4 segment2 fine
-    switch4 tcb5 segment3 fine   switch4 tcb4 segment3 segment3_x   switch4 tcb3 segment3_x fine
-    switch4 tcb5 segment4 fine
-    switch4 tcb5 segment5 segment5_x   switch4 tcb4 segment5_x fine   switch4 tcb3 segment5_x fine
-    switch4 tcb5 segment6 segment6_x   switch4 tcb4 segment6_x fine
-    switch4 tcb5 segment7 segment7_x   switch4 tcb4 segment7_x segment7_y
-    switch4 tcb3 segment7_y fine
-} {
-    lappend items [list $size $gate $from $to [expr {$first ? $margin : ""}]]
-    set first 0
-}
-lappend rows [dict create kind p items $items]
 
 # PLACEMENT
-# Each channel below a row carries, from the bottom, the gate nets of the row below, nets
-# shared with it, and the column nets of its own row, so gate and column risers never overlap.
+# Every row carries its own nets on metal 2 tracks, so metal 3 is free for the straps and the
+# capacitors' plate. Column tracks run across the devices, nets of the shortest devices lowest,
+# and each device is lifted until its columns reach its tracks. Gate tracks lie above the pads,
+# or on them where the row has one gate net and level pads.
 proc supply {kind} {expr {$kind eq "p" ? "VDD" : "VSS"}}
-proc without {nets removed} {lmap net $nets {if {$net in $removed} continue; set net}}
 
-proc row_nets {row part} {
+proc height {key} {expr {[field $key high] - [field $key low]}}
+
+proc column_nets {row} {
+    set supply [supply [dict get $row kind]]
+    set shortest [dict create]
+    foreach item [dict get $row items] {
+        lassign $item key gate even odd
+        foreach net [list $even $odd] {
+            if {$net eq "" || $net eq $supply} continue
+            set size [height $key]
+            if {![dict exists $shortest $net] || $size < [dict get $shortest $net]} {
+                dict set shortest $net $size
+            }
+        }
+    }
+    set order {}
+    dict for {net size} $shortest {lappend order [list $size $net]}
+    return [lmap pair [lsort -real -index 0 $order] {lindex $pair 1}]
+}
+
+proc gate_nets {row} {
     set supply [supply [dict get $row kind]]
     set nets {}
     foreach item [dict get $row items] {
-        lassign $item key gate even odd
-        if {$part eq "gate"} {
-            set candidates [list $gate]
-        } else {
-            set candidates [list $even $odd]
-        }
-        foreach net $candidates {
-            if {$net ne "" && $net ne $supply && $net ni $nets} {lappend nets $net}
-        }
+        set gate [lindex $item 1]
+        if {$gate ne "" && $gate ne $supply && $gate ni $nets} {lappend nets $gate}
     }
     return $nets
 }
 
 set y [expr {$margin}]
-set channels {}
 set placed {}
-set count [llength $rows]
-for {set r 0} {$r <= $count} {incr r} {
-    set below [expr {$r > 0 ? [row_nets [lindex $rows [expr {$r - 1}]] gate] : {}}]
-    set above [expr {$r < $count ? [row_nets [lindex $rows $r] columns] : {}}]
-    set shared [without $below [without $below $above]]
-    set order [concat [without $below $shared] $shared [without $above $shared]]
-    if {[llength $shared] > 1} {error "channel $r: more than one shared net"}
+foreach row $rows {
+    set supply [supply [dict get $row kind]]
+    set y_rail [expr {$y + 1.0}]
     set tracks [dict create]
-    set y [expr {$y + 0.6}]
-    foreach net $order {
-        dict set tracks $net $y
-        set y [expr {$y + $track_pitch}]
+    set k 0
+    foreach net [column_nets $row] {
+        dict set tracks $net [expr {$y_rail + 0.6 + $k * $track_pitch}]
+        incr k
     }
-    lappend channels $tracks
-    if {$r == $count} break
+    set track_top [expr {$y_rail + 0.6 + ($k - 1) * $track_pitch}]
 
-    # Devices stand on the rail by their columns' foot
-    set row [lindex $rows $r]
-    set y_rail [expr {$y + 0.4}]
     set x_next $margin
     set top 0
+    set pads {}
     set placed_items {}
     foreach item [dict get $row items] {
         lassign $item key gate even odd x
         if {$x eq ""} {set x $x_next}
-        if {$x < $x_next - 1e-6} {error "row $r: $key overlaps the device before it"}
+        if {$x < $x_next - 1e-6} {error "$key overlaps the device before it"}
         set x [grid $x]
-        set y_device [grid [expr {$y_rail + 0.25 + [field $key lift] - [field $key low]}]]
+        set lift [field $key lift]
+        foreach net [list $even $odd] {
+            if {![dict exists $tracks $net]} continue
+            set need [expr {[dict get $tracks $net] + 0.16 - $y_rail - 0.25 - [height $key]}]
+            set lift [expr {max($lift, $need)}]
+        }
+        set y_device [grid [expr {$y_rail + 0.25 + $lift - [field $key low]}]]
         if {[field $key cell] eq ""} {
             select cell [field $key instance]
             move to ${x}um ${y_device}um
@@ -317,30 +314,54 @@ for {set r 0} {$r <= $count} {incr r} {
             getcell [field $key cell] child ll
         }
         lappend placed_items [list $key $gate $even $odd $x $y_device]
+        if {$gate ne "" && $gate ne $supply} {lappend pads [expr {$y_device + [field $key pad]}]}
         set x_next [expr {$x + [field $key width] + $gap + [field $key above]}]
         set top [expr {max($top, $y_device + [field $key height] + [field $key above])}]
     }
-    set right [expr {$x_next - $gap}]
-    lappend placed [dict create kind [dict get $row kind] rail $y_rail top $top right $right \
-        items $placed_items]
+
+    set gates [dict create]
+    set gate_nets [gate_nets $row]
+    set pads [lsort -real $pads]
+    set on_pads [expr {[llength $gate_nets] == 1 && [lindex $pads end] - [lindex $pads 0] < 0.01
+        && [lindex $pads 0] > $track_top + 0.45}]
+    if {$on_pads} {
+        dict set gates [lindex $gate_nets 0] [lindex $pads 0]
+    } elseif {[llength $gate_nets] > 0} {
+        set y_gate [expr {max([lindex $pads end] + 0.45, $track_top + $track_pitch)}]
+        foreach net $gate_nets {
+            dict set gates $net $y_gate
+            set top [expr {max($top, $y_gate + 0.35)}]
+            set y_gate [expr {$y_gate + $track_pitch}]
+        }
+    }
+    lappend placed [dict create kind [dict get $row kind] rail $y_rail top $top \
+        right [expr {$x_next - $gap}] items $placed_items tracks $tracks gates $gates on_pads $on_pads \
+        grid [dict get $row grid]]
     set y [expr {$top + 0.2}]
 }
 
 # RISERS
-# A column off the supply reaches its track below on metal 2 from a via at its foot. A gate
-# rises from its contact to the channel above.
+# A column off the supply takes a via to its track, and is drawn down to it where the track
+# lies below the diffusion. A gate reaches its track on metal 1 from the pad, or by a via on
+# the pad.
 set reach [dict create]
-proc reach {channel net x} {
-    global reach
-    dict lappend reach $channel,$net $x
+proc reach {key net x y} {
+    global reach track_at
+    dict lappend reach $key,$net $x
+    dict set track_at $key,$net $y
 }
 
-for {set r 0} {$r < $count} {incr r} {
-    set row [lindex $placed $r]
+proc track_via {x y} {
+    centred $x $y 0.26 0.32
+    paint m1
+    centred $x $y 0.26 0.26
+    paint via1
+}
+
+set r 0
+foreach row $placed {
     set supply [supply [dict get $row kind]]
     set y_rail [dict get $row rail]
-    set below [lindex $channels $r]
-    set above [lindex $channels [expr {$r + 1}]]
     foreach item [dict get $row items] {
         lassign $item key gate even odd x0 y0
         set low [expr {$y0 + [field $key low]}]
@@ -352,12 +373,12 @@ for {set r 0} {$r < $count} {incr r} {
             if {$net eq $supply} {
                 rect m1 [expr {$x - 0.115}] $y_rail [expr {$x + 0.115}] [expr {$low + 0.1}]
             } else {
-                set y_via [expr {$low + 0.16}]
-                column_via $x $y_via
-                set y_track [dict get $below $net]
-                rect m2 [expr {$x - 0.13}] [expr {$y_track - 0.14}] [expr {$x + 0.13}] $y_via
-                via2 $x $y_track
-                reach $r $net $x
+                set y_track [dict get $row tracks $net]
+                track_via $x $y_track
+                if {$y_track < $low + 0.2} {
+                    rect m1 [expr {$x - 0.115}] $y_track [expr {$x + 0.115}] [expr {$low + 0.2}]
+                }
+                reach row$r $net $x $y_track
             }
             incr i
         }
@@ -378,58 +399,85 @@ for {set r 0} {$r < $count} {incr r} {
             continue
         }
         set x [expr {$gate_first + ($nf / 2) * $pitch}]
-        via1 $x $pad
-        set y_track [dict get $above $gate]
-        rect m2 [expr {$x - 0.13}] [expr {$pad - 0.18}] [expr {$x + 0.13}] [expr {$y_track + 0.14}]
-        via2 $x $y_track
-        reach [expr {$r + 1}] $gate $x
+        set y_track [dict get $row gates $gate]
+        if {[dict get $row on_pads]} {
+            via1 $x $pad
+        } else {
+            rect m1 [expr {$x - 0.115}] [expr {$pad - 0.1}] [expr {$x + 0.115}] $y_track
+            track_via $x $y_track
+        }
+        reach gate$r $gate $x $y_track
     }
+    incr r
 }
 
-# BUS
-# Every net that leaves its channel, and every port, has a metal 2 strap right of the rows.
-# VSS comes first, and PCASC, PBIAS and VDD come last, next to the capacitors.
-set ports {VDD VSS IREF TRIM TC0 TC1 TC2 TC3 TC4 TC5 PBIAS PCASC}
+# CAPACITOR PLACES
+# Both capacitors sit at the right of the unit grid, whose wiring stays below metal 3, on one
+# metal 3 plate that joins the VDD strap at its left.
 set x_rows 0
 foreach row $placed {set x_rows [expr {max($x_rows, [dict get $row right])}]}
-set channel_count [dict create]
+set grid_low ""
+set grid_high 0
+foreach row $placed {
+    if {![dict get $row grid]} continue
+    if {$grid_low eq ""} {set grid_low [dict get $row rail]}
+    set grid_high [dict get $row top]
+}
+set y1 [expr {($grid_low + $grid_high) / 2.0 - $cap_side / 2.0 - 1.0}]
+set y2 [expr {$y1 + $cap_side}]
+if {$y1 - 0.4 < $grid_low || $y2 + 2.5 > $grid_high} {error "capacitors overhang the unit grid"}
+set x_right [expr {$x_rows - 0.5}]
+set x_plate [expr {$x_right - 2 * $cap_side - 1.4}]
+
+# BUS
+# Every net that leaves its row, and every port, has a metal 3 strap over the rows, left of
+# the plate. From the right: VDD, which the plate joins, PBIAS, PCASC, VSS and the rest.
+set ports {VDD VSS IREF TRIM TC0 TC1 TC2 TC3 TC4 TC5 PBIAS PCASC}
+set row_count [dict create]
 foreach key [dict keys $reach] {
-    lassign [split $key ,] channel net
-    dict incr channel_count $net
+    lassign [split $key ,] row net
+    dict incr row_count $net
 }
 set bus_nets {}
-foreach net [lsort -dictionary [dict keys $channel_count]] {
-    if {$net in {PCASC PBIAS}} continue
-    if {[dict get $channel_count $net] > 1 || $net in $ports} {lappend bus_nets $net}
+foreach net [lsort -dictionary [dict keys $row_count]] {
+    if {$net in {PCASC PBIAS VSS VDD}} continue
+    if {[dict get $row_count $net] > 1 || $net in $ports} {lappend bus_nets $net}
 }
-lappend bus_nets PCASC PBIAS
 set strap [dict create]
-set x_vss [expr {$x_rows + 1.5 + $supply_width / 2.0}]
-dict set strap VSS $x_vss
-set x [expr {$x_vss + $supply_width / 2.0 + 0.5}]
-foreach net $bus_nets {
-    set x [expr {$x + $strap_pitch}]
-    dict set strap $net $x
-}
-set x_vdd [expr {$x + 2.5}]
+set x_vdd [expr {$x_plate + 0.1 - $supply_width / 2.0}]
 dict set strap VDD $x_vdd
+set x [expr {$x_vdd - $supply_width / 2.0 - 0.45 - $strap_width / 2.0}]
+foreach net {PBIAS PCASC} {
+    dict set strap $net $x
+    set x [expr {$x - $strap_pitch}]
+}
+set x_vss [expr {$x + $strap_width / 2.0 - 0.1 - $supply_width / 2.0}]
+dict set strap VSS $x_vss
+set x [expr {$x_vss - $supply_width / 2.0 - 0.45 - $strap_width / 2.0}]
+foreach net [lreverse $bus_nets] {
+    dict set strap $net $x
+    set x [expr {$x - $strap_pitch}]
+}
+if {$x < $margin} {error "the straps do not fit left of the plate"}
 
 # Tracks
 set span [dict create]
 dict for {key xs} $reach {
-    lassign [split $key ,] channel net
-    set y [dict get [lindex $channels $channel] $net]
+    lassign [split $key ,] row net
+    set y [dict get $track_at $key]
     if {[dict exists $strap $net]} {
-        lappend xs [dict get $strap $net]
-        via2 [dict get $strap $net] $y
+        set x_strap [dict get $strap $net]
+        via2 $x_strap $y
         dict lappend span $net $y
+        lappend xs $x_strap
     }
     set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $track_width / 2.0}] \
-        [expr {[lindex $xs end] + 0.25}] [expr {$y + $track_width / 2.0}]
+    rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.13}] \
+        [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.13}]
 }
 
 # WELLS AND RAILS
+# A rail meets its strap through a via 1 and a via 2 side by side.
 set p_low 1e9
 set p_high 0
 set p_right 0
@@ -437,10 +485,16 @@ foreach row $placed {
     set kind [dict get $row kind]
     set y_rail [dict get $row rail]
     set x_supply [dict get $strap [supply $kind]]
+    set x_end [expr {max([dict get $row right] + 0.5, $x_supply + $supply_width / 2.0)}]
     tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$margin - 0.5}] [expr {[dict get $row right] + 0.5}] \
-        [expr {$x_supply + $supply_width / 2.0}] $y_rail
-    centred $x_supply $y_rail [expr {$supply_width - 0.2}] 0.26
+        $x_end $y_rail
+    set quarter [expr {$supply_width / 4.0}]
+    centred [expr {$x_supply - $quarter}] $y_rail [expr {$quarter * 2 - 0.2}] 0.26
     paint via1
+    rect m2 [expr {$x_supply - $supply_width / 2.0 + 0.05}] [expr {$y_rail - 0.15}] \
+        [expr {$x_supply + $supply_width / 2.0 - 0.05}] [expr {$y_rail + 0.15}]
+    centred [expr {$x_supply + $quarter}] $y_rail [expr {$quarter * 2 - 0.2}] 0.28
+    paint via2
     dict lappend span [supply $kind] $y_rail
     if {$kind eq "p"} {
         set p_low [expr {min($p_low, $y_rail - 0.7)}]
@@ -451,48 +505,35 @@ foreach row $placed {
 rect nwell [expr {$margin - 1.2}] $p_low $p_right $p_high
 
 # CAPACITORS
-# One metal 3 plate under both capacitors is VDD. Each top plate leaves on metal 4 at the
-# height of a device row, where no track lies, to a landing on its strap.
-set x_cap [expr {$x_vdd + $supply_width / 2.0 + 0.6}]
-set y_cap ""
-foreach row $placed {
-    if {$y_cap eq "" && [dict get $row kind] eq "p"} {set y_cap [expr {[dict get $row rail] + 0.5}]}
-}
-set y_capacitor $y_cap
-foreach net {PBIAS PCASC} {
-    set x1 [expr {$x_cap + 0.2}]
-    set y1 [expr {$y_capacitor + 0.2}]
-    set x2 [expr {$x1 + $cap_side}]
-    set y2 [expr {$y1 + $cap_side}]
+# Each top plate leaves on metal 4 for its strap, the right one over the top of the left one.
+set x2 $x_right
+set x1 [expr {$x2 - $cap_side}]
+set y_lead [expr {$y2 + 1.2}]
+foreach net {PCASC PBIAS} {
     rect mimcap $x1 $y1 $x2 $y2
     rect mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect m4 [expr {$x1 + 0.195}] [expr {$y1 + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
-    set y_landing ""
-    foreach row $placed {
-        set band [expr {([dict get $row rail] + [dict get $row top]) / 2.0}]
-        if {$band > $y1 + 2 && $band < $y2 - 2} {set y_landing $band; break}
-    }
-    if {$y_landing eq ""} {error "$net: no device row beside its capacitor"}
     set x_net [dict get $strap $net]
-    rect m4 [expr {$x_net - 0.4}] [expr {$y_landing - 0.5}] [expr {$x1 + 1.0}] [expr {$y_landing + 0.5}]
-    centred $x_net $y_landing 0.7 0.7
-    paint m3
+    if {$net eq "PBIAS"} {
+        set y_landing [expr {($y1 + $y2) / 2.0}]
+        rect m4 [expr {$x_net - 0.4}] [expr {$y_landing - 0.5}] [expr {$x1 + 1.0}] [expr {$y_landing + 0.5}]
+    } else {
+        set y_landing $y_lead
+        rect m4 [expr {$x1 + 0.5}] [expr {$y2 - 1.0}] [expr {$x1 + 1.5}] [expr {$y_landing + 0.5}]
+        rect m4 [expr {$x_net - 0.4}] [expr {$y_landing - 0.5}] [expr {$x1 + 1.5}] [expr {$y_landing + 0.5}]
+    }
     via3 $x_net $y_landing
-    via2 $x_net $y_landing
     dict lappend span $net $y_landing
-    set y_capacitor [expr {$y2 + 1.2}]
+    set x1 [expr {$x1 - $cap_side - 1.2}]
+    set x2 [expr {$x2 - $cap_side - 1.2}]
 }
-set plate_top [expr {$y_capacitor - 1.0}]
-rect m3 [expr {$x_vdd - $supply_width / 2.0}] $y_cap [expr {$x_cap + $cap_side + 0.4}] $plate_top
-centred $x_vdd [expr {($y_cap + $plate_top) / 2.0}] [expr {$supply_width - 0.2}] [expr {$plate_top - $y_cap - 0.4}]
-paint via2
-dict lappend span VDD $y_cap $plate_top
+rect m3 $x_plate [expr {$y1 - 0.2}] [expr {$x_right + 0.2}] [expr {$y2 + 0.2}]
 
 # Straps
 dict for {net x} $strap {
     set ys [lsort -real [dict get $span $net]]
     set width [expr {$net in {VDD VSS} ? $supply_width : $strap_width}]
-    rect m2 [expr {$x - $width / 2.0}] [expr {[lindex $ys 0] - 0.4}] \
+    rect m3 [expr {$x - $width / 2.0}] [expr {[lindex $ys 0] - 0.4}] \
         [expr {$x + $width / 2.0}] [expr {[lindex $ys end] + 0.4}]
     dict set strap_span $net [list [lindex $ys 0] [lindex $ys end]]
 }
@@ -500,7 +541,7 @@ dict for {net x} $strap {
 # PORTS
 foreach net $ports {
     lassign [dict get $strap_span $net] y1 y2
-    label_port $net metal2 [dict get $strap $net] [expr {$y1 + 0.4}]
+    label_port $net metal3 [dict get $strap $net] [expr {$y1 + 0.4}]
 }
 
 select top cell

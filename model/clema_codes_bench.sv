@@ -14,7 +14,7 @@ module clema_codes_bench;
   logic [15:0] wle = '0;
   integer levels;
 
-  clema_column_model `CLEMA_MODEL_FIT column (.th, .wle);
+  clema_column_model `CLEMA_MODEL_FIT column (.th, .wle, .gain(1.0), .tc(6'd32));
 
   initial begin
     levels = $fopen("model_levels.txt", "w");

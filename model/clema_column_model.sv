@@ -9,10 +9,13 @@ module clema_column_model #(
   parameter real PEDESTAL_OFFSET_V  = 2.5e-3,    // stored minus bit line, bit line at 0 V
   parameter real PEDESTAL_SLOPE     = 0.0,       // change of the pedestal per volt of bit line
   parameter real HOLD_CONDUCTANCE_S = 1.0e-13,   // closed cell to bit line
-  parameter real CELL_CAPACITANCE_F = 120.0e-15  // MIM and mirror electrode
+  parameter real CELL_CAPACITANCE_F = 120.0e-15, // MIM and mirror electrode
+  parameter real TRIM_STEP          = 0.00268    // change of the unit current per trim code
 ) (
   input logic [30:0] th,
-  input logic [15:0] wle
+  input logic [15:0] wle,
+  input real         gain,  // untrimmed full scale over the nominal
+  input logic [5:0]  tc
 );
 
   real     bit_line_v;
@@ -23,8 +26,15 @@ module clema_column_model #(
   // STATIC LEVELS
   // M units of current Iu, each with output resistance Rout, into RL:
   // V = M Iu (RL || Rout/M)
+  // An unknown trim code counts as the middle one, the sequencer's reset value.
+  function automatic real unit_current();
+    int code;
+    code = $isunknown(tc) ? 32 : tc;
+    return UNIT_CURRENT_A * gain * (1.0 + (code - 32) * TRIM_STEP);
+  endfunction
+
   function automatic real level(input int units);
-    return units * UNIT_CURRENT_A * LOAD_OHM * UNIT_ROUT_OHM
+    return units * unit_current() * LOAD_OHM * UNIT_ROUT_OHM
            / (UNIT_ROUT_OHM + units * LOAD_OHM);
   endfunction
 
@@ -66,7 +76,7 @@ module clema_column_model #(
 
   // EVENTS
   // An unknown word line neither opens nor closes a cell.
-  always @(th or wle) begin
+  always @(th or wle or tc or gain) begin
     advance();
     bit_line_v = level($countones(th));
     for (int row = 0; row < 16; row++) begin

@@ -70,7 +70,7 @@ def bench_runs(run, bench, temps):
     return found
 
 
-DRAWN = ["clema_array", "clema_load", "clema_cell"]
+DRAWN = ["clema_bias", "clema_array", "clema_load", "clema_cell"]
 
 
 def view_of(folder):
@@ -519,9 +519,105 @@ def plot_mismatch(plt, run, data, output):
     finish(plt, figure, run, f"{view}, DC transfer of bias, array and load, untrimmed", Path(output) / "datasheet_mismatch.png")
 
 
+# GAIN TRIM
+
+def sample_folders(run, bench):
+    """Sample run folders of one bench by corner, in sample order."""
+    folder = Path(run) / "spec" / bench
+    found = {}
+    for path in sorted(folder.glob("*_sample_*"), key=lambda path: int(path.name.rpartition("_")[2])):
+        found.setdefault(path.name.rpartition("_sample_")[0], []).append(path)
+    if not found:
+        raise BadData(f"{folder}: holds no sample")
+    return found
+
+
+def load_trim_transfer(bias_run):
+    """Per corner, each sample's unit current against the 64 fine codes, in % of code 32."""
+    found, runs = {}, sample_folders(bias_run, "trim_transfer")
+    for corner, folders in runs.items():
+        curves = []
+        for folder in folders:
+            rows = _rows(folder / "transfer.txt", 2)
+            if [row[0] for row in rows] != list(range(64)):
+                raise BadData(f"{folder / 'transfer.txt'}: codes must run 0 to 63 once each, in order")
+            curves.append([row[1] for row in rows])
+        found[corner] = curves
+    return found, view_of(next(iter(runs.values()))[0])
+
+
+def deviations(values):
+    """Each value's deviation from the mean and the sigma over mean, both in %."""
+    if len(values) < 2:
+        raise BadData("a spread needs two samples or more")
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return [100 * (value / mean - 1) for value in values], 100 * sigma / mean
+
+
+SPANS = ["untrimmed_cold_v", "full_scale_cold_v", "untrimmed_hot_v", "full_scale_hot_v"]
+
+
+def load_gain_trim(run):
+    """Per corner, the four spans of every sample, from the gain_trim bench's logs."""
+    found, runs = {}, sample_folders(run, "gain_trim")
+    for corner, folders in runs.items():
+        spans = {name: [] for name in SPANS}
+        for folder in folders:
+            figures = read_figures(folder / "command.log")
+            missing = [name for name in SPANS if name not in figures]
+            if missing:
+                raise BadData(f"{folder / 'command.log'}: no {', '.join(missing)}")
+            for name in SPANS:
+                spans[name].append(figures[name])
+        found[corner] = spans
+    return found, view_of(next(iter(runs.values()))[0])
+
+
+def plot_trim_transfer(plt, run, data, output):
+    found, view = data
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner, curves in found.items():
+        color = COLORS.get(corner, "gray")
+        for index, curve in enumerate(curves):
+            left.plot(range(64), [value - 100 for value in curve], color=color, linewidth=0.4,
+                      label=corner if index == 0 else None)
+            right.plot(range(1, 64), [high - low for low, high in zip(curve, curve[1:])], color=color, linewidth=0.4)
+    left.set(xlabel="fine code", ylabel="unit current (% from code 32)", title="Fine trim transfer, 30 samples a corner")
+    left.legend(loc="upper left")
+    right.axhline(0.3, color="tab:red", linewidth=0.8, linestyle=":", label="step limit")
+    right.set(xlabel="fine code", ylabel="step (%)", ylim=(0.2, 0.32), title="Step of each code")
+    right.legend(loc="lower right")
+    finish(plt, figure, run, f"{view}, bias with one unit", Path(output) / "datasheet_trim_transfer.png")
+
+
+def plot_gain_trim(plt, run, data, output):
+    found, view = data
+    figure, axes = plt.subplots(figsize=(8, 3.4))
+    ticks = []
+    for place, (corner, spans) in enumerate(found.items()):
+        for offset, (end, label) in enumerate((("cold", "-20 C"), ("hot", "85 C"))):
+            x = 3 * place + offset
+            ticks.append((x, f"{corner}\n{label}"))
+            for name, marker, shift in ((f"untrimmed_{end}_v", "o", -0.15), (f"full_scale_{end}_v", "s", 0.15)):
+                values, spread = deviations(spans[name])
+                trimmed = name.startswith("full")
+                axes.plot([x + shift] * len(values), values, marker, markersize=3, linestyle="none",
+                          color=COLORS.get(corner, "gray"), fillstyle="full" if trimmed else "none",
+                          label=("trimmed" if trimmed else "untrimmed") if place == 0 and offset == 0 else None)
+                axes.annotate(f"{spread:.2f}", (x + shift, max(values)), textcoords="offset points", xytext=(0, 3),
+                              ha="center", fontsize=6)
+    axes.set_xticks([x for x, _ in ticks], [label for _, label in ticks], fontsize=6)
+    axes.set(ylabel="full scale (% from the corner's mean)",
+             title="Full scale over the samples, untrimmed and with the codes found at tt (sigma/mean in %)")
+    axes.legend(loc="lower left")
+    finish(plt, figure, run, f"{view}, DC span of bias, array and load", Path(output) / "datasheet_trim_spread.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the datasheet's curves from a sign-off run, or print its results table.")
     parser.add_argument("run", nargs="?", default="build/signoff/clema", help="sign-off run folder")
+    parser.add_argument("--bias", default="build/signoff/clema_bias", help="sign-off run folder of the bias")
     parser.add_argument("--output", default="doc", help="folder for the PNGs")
     parser.add_argument("--table", action="store_true", help="print the results as an RST table instead of plotting")
     parser.add_argument("--model-table", action="store_true", help="print the model's fitted parameters at each corner")
@@ -537,7 +633,8 @@ def main(argv=None):
         temps = corner_temps()
         data = [(plot_levels, load_levels(args.run, temps)), (plot_settle, load_settle(args.run, temps)),
                 (plot_hold, load_hold(args.run, temps)), (plot_mismatch, load_mismatch(args.run)),
-                (plot_model, load_model(args.run, temps))]
+                (plot_model, load_model(args.run, temps)), (plot_gain_trim, load_gain_trim(args.run)),
+                (plot_trim_transfer, load_trim_transfer(args.bias))]
     except BadData as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -27,6 +27,8 @@ COLUMN_RUNS = 4                         # the column's codes are written in this
 # this many of its runs go side by side.
 RUNS_AT_ONCE = 3
 CODE_RANGE = re.compile(r"^\.param start_code=0 code_count=32$", re.MULTILINE)
+# Gains and trim codes of the frame's 16 columns, unless CLEMA_TRIM_CODES names another table
+TRIM_CODES = "tests/cases/trim_codes.txt"
 
 # A failed measure keeps its old value, and a failed operating point silently becomes a
 # transient one, so a log holding either voids the run.
@@ -156,13 +158,19 @@ def printed(log, name):
         raise RunFailed(f"{name} = {values[0]} is not a number") from None
 
 
-def icarus(folder, sources, output):
+def icarus(folder, sources, output, plusargs=()):
+    """Compile and run a bench in folder; its printout is returned and kept in output.log."""
     binary = folder / (output + ".vvp")
+    path = folder / (output + ".log")
+    path.write_text("")
     for command in (["iverilog", "-g2012", "-I", str(folder), "-o", str(binary), *[str(ROOT / s) for s in sources]],
-                    ["vvp", "-n", str(binary)]):
-        with open(folder / (output + ".log"), "a") as log:
+                    ["vvp", "-n", str(binary), *plusargs]):
+        with open(path, "a") as log:
             if subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode != 0:
-                raise RunFailed(f"{command[0]} failed, see {output}.log")
+                fatal = re.findall(r"^FATAL: \S+ (.*)$", path.read_text(errors="replace"), re.MULTILINE)
+                reason = f": {fatal[-1]}" if fatal else ""
+                raise RunFailed(f"{command[0]} failed{reason}, see {output}.log")
+    return path.read_text(errors="replace")
 
 
 # FIT
@@ -176,7 +184,7 @@ def fit(work, logs):
     offset, slope = fit_pedestal(line, stored)
 
     moments, cell, drive = read_trace(work / "settle" / "settle.txt")
-    tau = tail_tau(moments, cell, drive, 0.9, 40e-9, read_finals(work / "settle" / "settle_final.txt"))
+    tau = tail_tau(moments, cell, drive, 0.5, 40e-9, read_finals(work / "settle" / "settle_final.txt"))
 
     leakage = (printed(cell_log, "leak_total0_pa") + printed(cell_log, "leak_total1_pa")) / 2 * 1e-12
     return {
@@ -210,9 +218,13 @@ def main():
         (work / "column_levels.txt").write_text(levels)
         error, code = model_error(read_levels(work / "model_levels.txt"), read_levels(work / "column_levels.txt"))
 
-        icarus(work, ["rtl/clema_sequencer.sv", "model/clema_column_model.sv", "model/clema_frame_bench.sv"], "frame")
+        table = Path(os.environ.get("CLEMA_TRIM_CODES", ROOT / TRIM_CODES)).resolve()
+        log = icarus(work, ["rtl/clema_sequencer.sv", "model/clema_column_model.sv", "model/clema_frame_bench.sv"],
+                     "frame", [f"+trim_codes={table}"])
         lsb, cells = read_frame(work / "frame.txt")
         frame = model_frame_errors(lsb, cells)
+        untrimmed = printed(log, "flat_spread_untrimmed_lsb")
+        trimmed = printed(log, "flat_spread_trimmed_lsb")
     except (BadData, RunFailed, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
@@ -228,6 +240,8 @@ def main():
     print(f"pedestal_slope_mv_per_v = {parameters['PEDESTAL_SLOPE'] * 1e3:.6g}")
     print(f"hold_leakage_pa_per_v = {parameters['HOLD_CONDUCTANCE_S'] * 1e12:.6g}")
     print(f"cell_capacitance_ff = {parameters['CELL_CAPACITANCE_F'] * 1e15:.6g}")
+    print(f"flat_spread_untrimmed_lsb = {untrimmed:.6g}")
+    print(f"flat_spread_trimmed_lsb = {trimmed:.6g}")
     return 0
 
 

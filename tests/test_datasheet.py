@@ -130,3 +130,33 @@ def test_command_log_with_a_garbled_figure_fails(tmp_path):
 def test_missing_command_log_fails(tmp_path):
     with pytest.raises(BadData):
         datasheet.read_figures(tmp_path / "command.log")
+
+
+# GAIN TRIM
+
+def test_deviations_from_the_mean_in_percent():
+    values, spread = datasheet.deviations([1.0, 2.0, 3.0])
+    assert values == pytest.approx([-50, 0, 50])
+    assert spread == pytest.approx(50)
+    assert datasheet.deviations([3.0, 1.0])[0] == pytest.approx([50, -50])
+
+
+def test_a_spread_of_one_sample_fails():
+    with pytest.raises(BadData):
+        datasheet.deviations([0.93])
+
+
+def test_gain_trim_log_without_a_span_fails(tmp_path):
+    folder = tmp_path / "spec" / "gain_trim" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code = 32\nfull_scale_cold_v = 0.88\n")
+    with pytest.raises(BadData, match="untrimmed_cold_v"):
+        datasheet.load_gain_trim(tmp_path)
+
+
+def test_trim_transfer_with_a_missing_code_fails(tmp_path):
+    folder = tmp_path / "spec" / "trim_transfer" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "transfer.txt").write_text("".join(f"{code} {100 + code - 32}\n" for code in range(63)))
+    with pytest.raises(BadData, match="0 to 63"):
+        datasheet.load_trim_transfer(tmp_path)

@@ -1,22 +1,23 @@
 // Column code source and write sequencer for mixed-signal simulation.
 `timescale 1ps/1ps
 
-// The outputs are split in two because the Icarus bridge of d_cosim passes at
-// most 32 bits a port and hangs on a wider one. In the d_cosim output list they
-// read as one vector, busy first and th[0] last.
+// The outputs are split in three because the Icarus bridge of d_cosim passes
+// at most 32 bits a port and hangs on a wider one. In the d_cosim output list
+// they read as one vector, busy first and tc[0] last.
 module clema_column_source (
-  input  logic [2:0]  in,           // {start, rst_n, clk}
+  input  logic [1:0]  in,           // {rst_n, clk}
   output logic [17:0] control,      // {busy, code_ready, wle[15:0]}
-  output logic [30:0] thermometer   // th[30:0]
+  output logic [30:0] thermometer,  // th[30:0]
+  output logic [5:0]  tc            // column 0 trim code
 );
 
-  logic clk, rst_n, start;
+  logic clk, rst_n;
   logic code_ready, busy;
   logic [4:0]  code;
   logic [30:0] th;
   logic [15:0] wle;
 
-  assign {start, rst_n, clk} = in;
+  assign {rst_n, clk} = in;
   assign control = {busy, code_ready, wle};
   assign thermometer = th;
 
@@ -39,8 +40,33 @@ module clema_column_source (
     end
   end
 
+  // TRIM WRITE AND START
+  // Code 0 is written in the first clock after reset. It is the larger step
+  // from the middle (-8.6 % against +8.3 % for code 63), and it lowers the
+  // unit current, so the LSB that the frame is judged by is the narrowest.
+  // start follows in the first clock after the hold-off.
+  localparam logic [5:0] TRIM_CODE = 6'd0;
+
+  logic written, started;
+  logic trim_we, start;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      written <= 1'b0;
+      started <= 1'b0;
+    end else begin
+      written <= 1'b1;
+      if (start)
+        started <= 1'b1;
+    end
+  end
+
+  assign trim_we = !written;
+  assign start   = written && !busy && !started;
+
   clema_sequencer sequencer (
-    .clk, .rst_n, .start, .code, .code_ready, .th, .wle, .busy
+    .clk, .rst_n, .start, .code, .trim_we, .trim_col(1'b0), .trim_code(TRIM_CODE),
+    .code_ready, .th, .wle, .tc, .busy
   );
 
 endmodule

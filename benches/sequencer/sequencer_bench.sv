@@ -10,20 +10,28 @@ module sequencer_bench #(
   localparam int      OPEN_CLOCKS = 4;
   localparam int      ROWS = 16;
   localparam realtime FRAME_NS = ROWS * SLOT_CLOCKS * PERIOD;
+  localparam int      HOLD_CLOCKS = 256;
+  localparam int      COLUMN_BITS = (COLUMNS > 1) ? $clog2(COLUMNS) : 1;
+  localparam logic [6*COLUMNS-1:0] MIDDLE_TC = {COLUMNS{6'd32}};
 
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b0;
   logic                  start = 1'b0;
   logic [5*COLUMNS-1:0]  code;
+  logic                  trim_we = 1'b0;
+  logic [COLUMN_BITS-1:0] trim_col = '0;
+  logic [5:0]            trim_code = '0;
   logic                  code_ready;
   logic [31*COLUMNS-1:0] th;
   logic [15:0]           wle;
+  logic [6*COLUMNS-1:0]  tc;
   logic                  busy;
 
   always #(PERIOD / 2) clk = ~clk;
 
   clema_sequencer #(.COLUMNS(COLUMNS)) sequencer (
-    .clk, .rst_n, .start, .code, .code_ready, .th, .wle, .busy
+    .clk, .rst_n, .start, .code, .trim_we, .trim_col, .trim_code,
+    .code_ready, .th, .wle, .tc, .busy
   );
 
   // SCOREBOARD
@@ -90,6 +98,8 @@ module sequencer_bench #(
   assign #0.5 code = code_ready ? frame_code[source_row] : ~frame_code[source_row];
 
   // COLUMN MODELS
+  // The models stay untrimmed, because a trim code applied at the end of a
+  // frame would move the levels that its cells are checked against.
   real cell_v [COLUMNS][ROWS];
   real level_v [COLUMNS][32];
   int  lanes_read;
@@ -97,8 +107,10 @@ module sequencer_bench #(
 
   for (genvar c = 0; c < COLUMNS; c++) begin : lanes
     clema_column_model column (
-      .th  (th[31*c +: 31]),
-      .wle (wle)
+      .th   (th[31*c +: 31]),
+      .wle  (wle),
+      .gain (1.0),
+      .tc   (6'd32)
     );
 
     always @(read_cells) begin
@@ -112,9 +124,14 @@ module sequencer_bench #(
 
   // OUTPUT MONITOR
   // Samples every output in the middle of the clock.
+  // A frame is taken to end one clock after the first clock in it with
+  // neither a word line nor a code request.
   bit                    monitor_on = 1'b0;
+  bit                    frame_on, frame_closing;
+  bit                    trim_waiting = 1'b0;  // a trim write waits for the frame's end
   logic [15:0]           last_wle;
   logic [31*COLUMNS-1:0] last_th, expected_th;
+  logic [6*COLUMNS-1:0]  last_tc;
   logic                  last_code_ready, last_busy;
   int                    open_clocks, slot_clocks, slots, frames_started;
   realtime               first_open_ns;
@@ -123,11 +140,14 @@ module sequencer_bench #(
   task automatic restart_monitor();
     last_wle        = wle;
     last_th         = th;
+    last_tc         = tc;
     last_code_ready = code_ready;
     last_busy       = busy;
     open_clocks     = 0;
     slot_clocks     = 0;
     slots           = 0;
+    frame_on        = 1'b0;
+    frame_closing   = 1'b0;
     monitor_on      = 1'b1;
   endtask
 
@@ -141,9 +161,12 @@ module sequencer_bench #(
           "th changed on an edge that was not announced by code_ready");
 
     // frame start
-    if (busy && !last_busy) begin
+    if (code_ready && !frame_on) begin
+      check(!last_busy, "frame started while busy was high");
       frames_started++;
-      slots = 0;
+      slots         = 0;
+      frame_on      = 1'b1;
+      frame_closing = 1'b0;
     end
 
     // word line opens
@@ -186,18 +209,32 @@ module sequencer_bench #(
     end
 
     // frame end
-    if (!busy && last_busy) begin
+    if (frame_on && frame_closing) begin
       check(slots == ROWS, $sformatf("frame ended after %0d slots", slots));
       check($realtime - first_open_ns > FRAME_NS - 0.01 && $realtime - first_open_ns < FRAME_NS + 0.01,
             $sformatf("frame took %0.2f ns from the first word line", $realtime - first_open_ns));
       check(wle == 0, "word line open after the frame");
+      if (trim_waiting)
+        check(busy === 1'b1, "no trim hold-off after a frame with a write waiting");
+      else
+        check(busy === 1'b0, "busy high after a frame with no trim write waiting");
+      trim_waiting = 1'b0;
+      frame_on     = 1'b0;
+    end else if (frame_on) begin
+      check(busy === 1'b1, "busy low in a frame");
+      check(tc === last_tc, "tc changed in a frame");
+      frame_closing = (wle == 0 && !code_ready);
     end
 
-    if (!busy)
-      check(wle == 0 && !code_ready, "wle or code_ready high while idle");
+    // trim hold-off
+    if (tc !== last_tc)
+      check(busy === 1'b1, "tc changed with no hold-off");
+    if (!frame_on)
+      check(wle == 0 && !code_ready, "wle or code_ready high outside a frame");
 
     last_wle        = wle;
     last_th         = th;
+    last_tc         = tc;
     last_code_ready = code_ready;
     last_busy       = busy;
   end
@@ -206,6 +243,16 @@ module sequencer_bench #(
   task automatic pulse_start();
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
+  endtask
+
+  task automatic wait_ready(input string what);
+    int clocks;
+    clocks = 0;
+    while (busy !== 1'b0 && clocks < 4 * HOLD_CLOCKS) begin
+      @(negedge clk);
+      clocks++;
+    end
+    check(busy === 1'b0, {what, ": busy never fell"});
   endtask
 
   // Every wait is bounded by one frame, so a sequencer that never gets there
@@ -259,6 +306,7 @@ module sequencer_bench #(
 
   task automatic write_frame(input string frame_name);
     int started;
+    wait_ready(frame_name);
     started = frames_started;
     pulse_start();
     check(code_ready === 1'b1 && busy === 1'b1,
@@ -270,26 +318,75 @@ module sequencer_bench #(
     repeat (3) @(negedge clk);
   endtask
 
+  // TRIM STEPS
+  logic [6*COLUMNS-1:0] expected_tc;
+
+  // One write in the next clock. Outside it, trim_code carries the complement
+  // and trim_col another column, so a write taken on any other edge shows.
+  task automatic write_trim(input int column, input logic [5:0] value);
+    @(negedge clk);
+    trim_we   = 1'b1;
+    trim_col  = COLUMN_BITS'(column);
+    trim_code = value;
+    @(negedge clk);
+    trim_we   = 1'b0;
+    trim_col  = COLUMN_BITS'(column + 1);
+    trim_code = ~value;
+  endtask
+
+  // Holds start high from now on and counts the clock edges until busy falls.
+  // start is let go in the clock where busy is first low, so no frame begins.
+  task automatic hold_off(input string what);
+    int clocks, started;
+    clocks  = 0;
+    started = frames_started;
+    start   = 1'b1;
+    while (busy === 1'b1 && clocks < 4 * HOLD_CLOCKS) begin
+      @(negedge clk);
+      clocks++;
+      check(tc === expected_tc, $sformatf("%s: tc %h in the hold-off, expected %h", what, tc, expected_tc));
+    end
+    start = 1'b0;
+    check(clocks == HOLD_CLOCKS,
+          $sformatf("%s: busy fell %0d clocks after the change, not %0d", what, clocks, HOLD_CLOCKS));
+    check(frames_started == started, $sformatf("%s: start taken in the hold-off", what));
+  endtask
+
+  // Writes one column while idle and checks that exactly it changes on the next edge.
+  // busy rises with the write already.
+  task automatic apply_trim(input int column, input logic [5:0] value, input string what);
+    wait_ready(what);
+    write_trim(column, value);
+    check(busy === 1'b1 && tc === expected_tc, {what, ": busy low or tc changed on the write's own edge"});
+    expected_tc[6*column +: 6] = value;
+    @(negedge clk);
+    check(tc === expected_tc, $sformatf("%s: tc %h after the write, expected %h", what, tc, expected_tc));
+    check(busy === 1'b1, {what, ": busy low after the write"});
+    hold_off(what);
+  endtask
+
   // Asserts rst_n between clock edges and checks the outputs before the next edge.
+  // The hold-off after the release is counted with start held high.
   task automatic reset_now(input string frame_name);
     monitor_on = 1'b0;
     #1.2 rst_n = 1'b0;
     #0.3;
-    check(th === '0 && wle === '0 && busy === 1'b0 && code_ready === 1'b0,
+    check(th === '0 && wle === '0 && busy === 1'b1 && code_ready === 1'b0 && tc === MIDDLE_TC,
           {frame_name, ": outputs not cleared at once by rst_n"});
     repeat (3) begin
       @(negedge clk);
-      check(th === '0 && wle === '0 && busy === 1'b0 && code_ready === 1'b0,
+      check(th === '0 && wle === '0 && busy === 1'b1 && code_ready === 1'b0 && tc === MIDDLE_TC,
             {frame_name, ": outputs not held clear in reset"});
     end
     rst_n = 1'b1;
     restart_monitor();
-    repeat (2) @(negedge clk);
+    expected_tc = MIDDLE_TC;
+    hold_off({frame_name, ", hold-off after reset"});
   endtask
 
   // WATCHDOG
   initial begin
-    #(100 * FRAME_NS);
+    #(200 * FRAME_NS);
     check(1'b0, "bench did not finish");
     $display("failures = %0d", failures);
     $finish;
@@ -297,13 +394,16 @@ module sequencer_bench #(
 
   // MAIN SEQUENCE
   logic [5*COLUMNS-1:0] earlier_code [ROWS];
+  logic [5:0]           trim_value;
 
   initial begin
     frames_started = 0;
     repeat (3) @(negedge clk);
+    check(tc === MIDDLE_TC && busy === 1'b1, "tc not 32 or busy low in reset");
     rst_n = 1'b1;
     restart_monitor();
-    repeat (2) @(negedge clk);
+    expected_tc = MIDDLE_TC;
+    hold_off("hold-off after the first reset");
 
     // edge codes
     fill_constant(5'd0);             write_frame("all 0");
@@ -348,6 +448,95 @@ module sequencer_bench #(
             $sformatf("start while busy: %0d frames started", frames_started - started));
       check_cells("start while busy");
     end
+
+    // trim write of every column
+    // Codes 0 and 63 come first, and every write changes its column's code.
+    for (int c = 0; c < COLUMNS; c++) begin
+      apply_trim(c, (c % 2) ? 6'(64 - c) : 6'(c), $sformatf("trim write of column %0d", c));
+      fill_random(0, 31);
+      write_frame($sformatf("frame after the trim write of column %0d", c));
+    end
+
+    // trim writes in consecutive clocks
+    // The hold-off starts again with every write applied.
+    wait_ready("trim burst");
+    for (int c = 0; c < COLUMNS; c++) begin
+      @(negedge clk);
+      trim_we   = 1'b1;
+      trim_col  = COLUMN_BITS'(c);
+      trim_code = 6'(17 + 3 * c);
+      expected_tc[6*c +: 6] = 6'(17 + 3 * c);
+    end
+    @(negedge clk);
+    trim_we   = 1'b0;
+    trim_code = '0;
+    @(negedge clk);
+    check(tc === expected_tc, $sformatf("trim burst: tc %h, expected %h", tc, expected_tc));
+    hold_off("trim burst");
+
+    // trim write in a frame
+    // The code must wait in the shadow register until the frame ends, and the
+    // hold-off then starts from the edge that ends it.
+    for (int c = 0; c < COLUMNS; c++) begin
+      trim_value = 6'(60 - 5 * c);
+      fill_random(0, 31);
+      wait_ready("trim write in a frame");
+      pulse_start();
+      wait_word_line(c % ROWS, 1'b1, "trim write in a frame");
+      write_trim(c, trim_value);
+      trim_waiting = 1'b1;
+      wait_word_line(ROWS - 1, 1'b1, "trim write in a frame");
+      wait_word_line(ROWS - 1, 1'b0, "trim write in a frame");
+      @(negedge clk);
+      check(tc === expected_tc && busy === 1'b1,
+            $sformatf("trim write in a frame, column %0d: tc %h before the frame ended", c, tc));
+      @(negedge clk);
+      expected_tc[6*c +: 6] = trim_value;
+      check(tc === expected_tc,
+            $sformatf("trim write in a frame, column %0d: tc %h at the frame's end, expected %h",
+                      c, tc, expected_tc));
+      check_cells($sformatf("trim write in a frame, column %0d", c));
+      hold_off($sformatf("trim write in a frame, column %0d", c));
+    end
+
+    // trim write on the edge that takes start
+    // start wins, so the write waits for the end of the frame.
+    trim_value = 6'd45;
+    fill_random(0, 31);
+    wait_ready("trim write with start");
+    @(negedge clk);
+    trim_we   = 1'b1;
+    trim_col  = '0;
+    trim_code = trim_value;
+    start     = 1'b1;
+    @(negedge clk);
+    trim_we   = 1'b0;
+    trim_code = ~trim_value;
+    start     = 1'b0;
+    trim_waiting = 1'b1;
+    check(code_ready === 1'b1 && tc === expected_tc, "trim write with start: frame not started first");
+    wait_word_line(ROWS - 1, 1'b1, "trim write with start");
+    wait_word_line(ROWS - 1, 1'b0, "trim write with start");
+    repeat (2) @(negedge clk);
+    expected_tc[5:0] = trim_value;
+    check(tc === expected_tc, $sformatf("trim write with start: tc %h at the frame's end, expected %h",
+                                        tc, expected_tc));
+    check_cells("trim write with start");
+    hold_off("trim write with start");
+
+    // start in the clock after a trim write
+    // The waiting write already holds busy high, so start is ignored and the
+    // write goes out on that edge.
+    trim_value = 6'd46;
+    fill_random(0, 31);
+    wait_ready("start after a trim write");
+    write_trim(0, trim_value);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    expected_tc[5:0] = trim_value;
+    check(code_ready === 1'b0 && tc === expected_tc, "start after a trim write: start taken or tc not applied");
+    hold_off("start after a trim write");
 
     // reset with a word line open
     // Codes 1 to 30 after the reset differ from every level left in the cells

@@ -6,22 +6,28 @@ module sequencer_reset #(
 );
 
   localparam realtime PERIOD = 5.0;
-  localparam int      OUTPUTS = 31 * COLUMNS + 18;
+  localparam int      OUTPUTS = 37 * COLUMNS + 18;
+  localparam int      COLUMN_BITS = (COLUMNS > 1) ? $clog2(COLUMNS) : 1;
 
   // Registers keep the simulator's unknown start value until rst_n is asserted.
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b1;
   logic                  start = 1'b0;
   logic [5*COLUMNS-1:0]  code;
+  logic                  trim_we = 1'b0;
+  logic [COLUMN_BITS-1:0] trim_col = 'x;
+  logic [5:0]            trim_code = 'x;
   logic                  code_ready;
   logic [31*COLUMNS-1:0] th;
   logic [15:0]           wle;
+  logic [6*COLUMNS-1:0]  tc;
   logic                  busy;
 
   always #(PERIOD / 2) clk = ~clk;
 
   clema_sequencer #(.COLUMNS(COLUMNS)) sequencer (
-    .clk, .rst_n, .start, .code, .code_ready, .th, .wle, .busy
+    .clk, .rst_n, .start, .code, .trim_we, .trim_col, .trim_code,
+    .code_ready, .th, .wle, .tc, .busy
   );
 
   // CODE SOURCE
@@ -42,7 +48,7 @@ module sequencer_reset #(
   int                 samples = 0;
   bit                 watching = 1'b0;
 
-  assign outputs = {busy, code_ready, wle, th};
+  assign outputs = {tc, busy, code_ready, wle, th};
 
   function automatic void sample(input string when);
     samples++;
@@ -69,9 +75,28 @@ module sequencer_reset #(
     @(negedge clk) rst_n = 1'b1;
   endtask
 
+  // Waits out the trim hold-off, so that every start begins a frame.
   task automatic pulse_start();
+    int clocks;
+    clocks = 0;
+    while (busy !== 1'b0 && clocks < 200) begin
+      @(negedge clk);
+      clocks++;
+    end
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
+  endtask
+
+  // The trim bus is unknown outside the write clock.
+  task automatic write_trim(input int column, input logic [5:0] value);
+    @(negedge clk);
+    trim_we   = 1'b1;
+    trim_col  = COLUMN_BITS'(column);
+    trim_code = value;
+    @(negedge clk);
+    trim_we   = 1'b0;
+    trim_col  = 'x;
+    trim_code = 'x;
   endtask
 
   // MAIN SEQUENCE
@@ -87,9 +112,17 @@ module sequencer_reset #(
              COLUMNS, unknown_at_start, OUTPUTS);
 
     assert_reset("from power-up");
-    repeat (30) @(posedge clk);
+    repeat (10) @(posedge clk);
+    write_trim(COLUMNS - 1, 6'd63);
     pulse_start();
     repeat (100) @(posedge clk);
+
+    // trim writes while idle and in a frame
+    write_trim(0, 6'd0);
+    pulse_start();
+    repeat (20) @(posedge clk);
+    write_trim(COLUMNS - 1, 6'd17);
+    repeat (150) @(posedge clk);
 
     // reset again in the middle of a frame
     pulse_start();
