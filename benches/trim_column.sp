@@ -8,14 +8,15 @@ Iref iref 0 10u
 Vtrim trim 0 {trim_v}
 
 * FINE CODE
-* The code is a parameter, and each bit a source that alterparam and reset set again.
-.param fine_code=32
-Vtc0 tcin0 0 {vdd*(floor(fine_code/1) - 2*floor(fine_code/2))}
-Vtc1 tcin1 0 {vdd*(floor(fine_code/2) - 2*floor(fine_code/4))}
-Vtc2 tcin2 0 {vdd*(floor(fine_code/4) - 2*floor(fine_code/8))}
-Vtc3 tcin3 0 {vdd*(floor(fine_code/8) - 2*floor(fine_code/16))}
-Vtc4 tcin4 0 {vdd*(floor(fine_code/16) - 2*floor(fine_code/32))}
-Vtc5 tcin5 0 {vdd*(floor(fine_code/32) - 2*floor(fine_code/64))}
+* Each bit is a DC source that the search sets with alter, at 1.6 V for a one, a logic high at
+* every supply corner. alter keeps the circuit loaded, where alterparam needs a reset that
+* reloads it.
+Vtc0 tcin0 0 0
+Vtc1 tcin1 0 0
+Vtc2 tcin2 0 0
+Vtc3 tcin3 0 0
+Vtc4 tcin4 0 0
+Vtc5 tcin5 0 1.6
 
 * FULL SCALE IN SLOT 0, ZERO IN SLOT 1
 Vpattern pattern 0 pwl(0 {vdd} 45n {vdd} 45.1n 0)

@@ -271,21 +271,66 @@ temperature range from one DC sweep of temperature.
 
 ``make trim-codes`` first runs the deck without mismatch for the target span at code 32, then
 searches 30 samples, and writes tests/cases/trim_codes.txt through scripts/trim_codes.py.
-With the drawn bias the target is 0.933213 V and the codes run from 25 to 38. Run
-``gain_trim`` at the five corners (drawn bias, array and load):
+With the drawn bias the target is 0.933213 V and the codes run from 24 to 38. Run
+``gain_trim`` at the five corners on the compacted bias layout (``signoff sim
+signoff/clema.toml gain_trim --corner tt,ss_cold,ff_hot,sf_cold,fs_cold``, drawn bias, array
+and load extracted, the table of tests/cases/trim_codes.txt as committed with 5d79580):
 
 ==========  ===================  ===================  ===================  ===================
 corner      untrimmed -20 C      trimmed -20 C        untrimmed 85 C       trimmed 85 C
 ==========  ===================  ===================  ===================  ===================
-tt          0.972 %              0.147 %              0.779 %              0.120 %
-ss_cold     0.977 %              0.158 %              0.779 %              0.116 %
-ff_hot      0.963 %              0.136 %              0.775 %              0.126 %
-sf_cold     0.963 %              0.139 %              0.773 %              0.126 %
-fs_cold     0.979 %              0.158 %              0.783 %              0.114 %
+tt          1.010 %              0.141 %              0.810 %              0.124 %
+ss_cold     1.019 %              0.151 %              0.814 %              0.114 %
+ff_hot      0.997 %              0.131 %              0.801 %              0.137 %
+sf_cold     0.999 %              0.133 %              0.803 %              0.132 %
+fs_cold     1.020 %              0.151 %              0.816 %              0.115 %
 ==========  ===================  ===================  ===================  ===================
 
-Each is sigma over mean of the DC span over the 30 samples. The row allows 0.27 %. At tt every
-committed code equals the searched one and lies within 0.040 LSB of the target (row 0.1 LSB).
+Each is sigma (of the sample) over mean of the DC span over the 30 samples. The row allows
+0.27 %. At tt every committed code equals the searched one and lies within 0.041 LSB of the
+target (row 0.1 LSB). The trim takes the spread down about seven times at -20 C and six times
+at 85 C. A step of 0.27 % leaves a sigma of about 0.08 % at 27 C (an error spread evenly over
+one step), and the rest comes from each sample's gain error moving with temperature and
+corner, which a code found at tt and 27 C cannot follow.
+
+Trim hold-off
+-------------
+
+A new fine code moves the whole bias, and no frame may start until the full scale has settled.
+The design sweep ``trim_settle`` (benches/trim_settle.sp: drawn bias, array and load, every
+unit on, the fine code stepped 32 to 0 to 63 to 32 through kit buffers, 2 us apart) gives the
+time after each step at which the full scale last lies 0.1 % (0.03 LSB at code 31) away from
+its final level, and the largest excursion on the way:
+
+===================  =================  =================  =================
+corner, temp         32 to 0            0 to 63            63 to 32
+                     ns (peak %)        ns (peak %)        ns (peak %)
+===================  =================  =================  =================
+tt 27                1139 (11.5)        1094 (32.0)        1122 (12.8)
+ss_cold -20          1102 (11.7)        1062 (30.1)        1087 (13.1)
+ss_cold 85           1240 (10.8)        1196 (25.6)        1220 (12.1)
+ff_hot -20           1041 (12.2)        997 (34.6)         1028 (13.6)
+ff_hot 85            1190 (11.1)        1128 (30.6)        1152 (12.3)
+sf_cold -20          1056 (11.5)        1022 (30.6)        1044 (12.8)
+sf_cold 85           1190 (10.6)        1153 (26.4)        1174 (11.9)
+fs_cold -20          1090 (12.0)        1047 (33.4)        1075 (13.3)
+fs_cold 85           1223 (10.9)        1182 (26.3)        1201 (12.1)
+===================  =================  =================  =================
+
+(``signoff sim signoff/clema.toml trim_settle --corner tt``, and ``--corner
+ss_cold,ff_hot,sf_cold,fs_cold --at temp=-20,85``.) Every step returns to the same level at
+code 32 to within 0.0013 %. The plan's hold-off of 48 clocks (240 ns) would start a frame with
+the full scale still 10.7 % low at ss_cold and 85 C, so the sequencer holds busy for 256 clocks
+(1.28 us), 40 ns more than the slowest step. A trim write is made once at power-up or after a
+production test, so the longer hold-off costs no frame time.
+
+The waveforms point to one cause for the slow tail and the kick. The first diode's gate, the IREF pin, also drives
+the gates of the 74 other 4/8 um unit devices, 86 in all and about 2,750 um2 of gate, and a
+switch that turns its sources off lets their drains rise toward VDD, which pulls that node
+through their gate-drain capacitance. The node then recovers with a time constant of about 190
+ns at ss_cold and 85 C (read off the 32 to 0 step, 0.41 % at 1000 ns and 0.13 % at 1200 ns).
+Steering the fine sources into a dump node, as the array steers its units, would keep every
+drain where it is and remove most of the kick; it is the next step for this block.
 
 Column at the corners
 ---------------------

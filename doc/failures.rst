@@ -240,3 +240,15 @@ stepping on the whole array at 33 of the points, so a run took 40 to 50 s and th
 35 CPU-minutes. The search now halves the code range with one operating point a step, which
 takes about 8 s a run. The same trick did not help the mismatch bench, whose array switches a
 unit at every code (see design notes, Gain-trim search).
+
+Trim hold-off of 48 clocks
+--------------------------
+
+The plan held busy for 48 clocks (240 ns) after a trim write. With the drawn bias, the full
+scale takes 1.0 to 1.24 us after a fine-code step to come within 0.1 % of its final level at
+every corner and temperature end (design sweep trim_settle), and at 240 ns it is still 10.7 %
+low at ss_cold and 85 C, so the first frame after a write would be stored wrong. Switching the
+fine sources off kicks the IREF node, which carries the gates of all 86 unit devices, and it
+recovers slowly. The hold-off is 256 clocks (1.28 us), and the column bench writes code 0 to
+its trim register before its frame, so frame_errors judges the first frame after a write.
+

@@ -147,7 +147,7 @@ module clema_frame_bench;
   task automatic wait_ready();
     int clocks;
     clocks = 0;
-    while (busy !== 1'b0 && clocks < 200) begin
+    while (busy !== 1'b0 && clocks < 1024) begin
       @(negedge clk);
       clocks++;
     end
@@ -155,7 +155,7 @@ module clema_frame_bench;
       $fatal(1, "the sequencer stayed busy");
   endtask
 
-  // A frame takes 81 clocks from start.
+  // A frame takes 81 clocks from start, and the trim hold-off 256 clocks after reset.
   task automatic write_frame();
     wait_ready();
     start = 1'b1;

@@ -16,9 +16,13 @@ DECK = "benches/trim_column.sp"
 
 # Each code is one 75 ns write of codes 31 and 0 into the far cell, and the search halves the
 # code range from 32 against the written span that TRIM was set for.
+# The six bits of a code, set on their sources before each run.
+BITS = "".join(f"""
+let bit = 1.6 * (floor(code / {2 ** k}) - 2 * floor(code / {2 ** (k + 1)}))
+alter vtc{k} dc = $&bit""" for k in range(6))
+
 SPAN = """
-alterparam fine_code = {code}
-reset
+let code = {code}""" + BITS + """
 tran 100p 75n
 meas tran high find v(xbench.mir15) at=44n
 meas tran low find v(xbench.mir15) at=69n
@@ -32,8 +36,7 @@ set high = {codes}
 while $high - $low > 1
   let middle = floor(($low + $high) / 2)
   set middle = "$&middle"
-  alterparam fine_code = $middle
-  reset
+  let code = $middle""" + BITS + """
   tran 100p 75n
   meas tran high find v(xbench.mir15) at=44n
   meas tran low find v(xbench.mir15) at=69n

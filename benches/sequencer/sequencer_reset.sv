@@ -79,10 +79,12 @@ module sequencer_reset #(
   task automatic pulse_start();
     int clocks;
     clocks = 0;
-    while (busy !== 1'b0 && clocks < 200) begin
+    while (busy !== 1'b0 && clocks < 1024) begin
       @(negedge clk);
       clocks++;
     end
+    if (busy !== 1'b0)
+      $fatal(1, "busy still not low 1024 clocks after the trim hold-off began");
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
   endtask
