@@ -58,14 +58,13 @@ trim-codes: build layout
 	    --out $(TRIM_RUNS).search; [ $$? -le 1 ]
 	$(PYTHON) scripts/trim_codes.py $(TRIM_RUNS).target/spec/gain_trim/tt/command.log $(TRIM_RUNS).search/spec/gain_trim $(TRIM_CODES)
 
-# The worst sample of the table searched in the column deck itself. Samples before it run up to
-# the seed and stop, since signoff numbers samples from 1.
+# The fine code searched in the column deck, on the bit line's DC span as a production test
+# does and on the written span, for the first TRIM_COLUMN_SAMPLES mismatch samples.
+TRIM_COLUMN_SAMPLES ?= 4
+
 trim-column: build layout
-	worst=$$($(PYTHON) scripts/trim_column.py --worst $(TRIM_CODES)) || exit 1; \
-	  samples=$$worst; [ $$samples -ge 2 ] || samples=2; \
-	  $(SIGNOFF) sim $(CONFIG) trim_column --corner tt --samples $$samples -D trim_codes=$(TRIM_CODES) \
-	    --out $(TRIM_RUNS).column; \
-	  cat $(TRIM_RUNS).column/spec/trim_column/tt_sample_$$worst/command.log
+	$(SIGNOFF) sim $(CONFIG) trim_column --corner tt --samples $(TRIM_COLUMN_SAMPLES) -j $(TRIM_COLUMN_SAMPLES) \
+	  -D trim_codes=$(TRIM_CODES) --out $(TRIM_RUNS).column
 
 dac: layout
 	$(SIGNOFF) sim $(CONFIG) dac_dc --corner $$(echo $(CORNERS) | tr ' ' ,) --at temp=-20,85

@@ -10,8 +10,9 @@ Iref iref 0 10u
 Vtrim trim 0 {trim_v}
 
 * DAC
-* Bias, array and load come first, because ngspice draws mismatch in netlist order and the
-* code table holds for this order alone.
+* A seeded draw of mismatch depends on the deck's other devices as well as their order (a kit
+* buffer placed before the bias moves a sample's span by 2 %), so the code table holds for this
+* deck alone, and its fingerprint fails a run on any other.
 Xbias vdd 0 iref trim tc0 tc1 tc2 tc3 tc4 tc5 pbias pcasc clema_bias
 Xarray vdd 0 pbias pcasc th th th th th th th th th th th th th th th th th th th th th th th th th th th th th th th out dummy clema_array
 Xload out dummy 0 clema_load

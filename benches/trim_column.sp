@@ -38,7 +38,6 @@ Vwin13 win13 0 0
 Vwin14 win14 0 0
 
 * COLUMN
-* The only subcircuit instance, so that its bias, array and load draw their mismatch first.
 Xbench vdd 0 iref trim tcin0 tcin1 tcin2 tcin3 tcin4 tcin5 pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern pattern
 + win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15 column_bench
 

@@ -293,6 +293,26 @@ at 85 C. A step of 0.27 % leaves a sigma of about 0.08 % at 27 C (an error sprea
 one step), and the rest comes from each sample's gain error moving with temperature and
 corner, which a code found at tt and 27 C cannot follow.
 
+``make trim-column`` (scripts/trim_column.py on benches/trim_column.sp, the whole column with
+the drawn bias, array, load and cells, tt and 27 C) searches, in one deck and so under one
+draw, the code on the bit line's DC span against 0.933213 V, as a production test would, and
+the code on the span written into the far cell against the 0.93 V that TRIM was set for. For
+the first four samples:
+
+======  ============  =============  ==================  ====================================
+sample  line code     written code   line span, code 32  written span at the line code
+======  ============  =============  ==================  ====================================
+1       37            37             0.921887 V          0.930800 V (+0.027 LSB)
+2       25            26             0.950383 V          0.928192 V (-0.060 LSB)
+3       35            35             0.926223 V          0.929117 V (-0.029 LSB)
+4       30            30             0.938107 V          0.929375 V (-0.021 LSB)
+======  ============  =============  ==================  ====================================
+
+The code that the bit line's DC span gives is the written span's own in three samples and one
+step away in the fourth, and every written span at it lies within 0.06 LSB of the target. The
+first version of this search compared the code table's entry for a seed with the column deck at
+that seed, which draws differently (see failures).
+
 Trim hold-off
 -------------
 

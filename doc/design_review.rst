@@ -292,7 +292,9 @@ sequencer as they stood, with hand estimates from the kit's mismatch coefficient
      - serious
      - The reference runs at four times its current in four times the area. The untrimmed
        spread is 0.87 % at tt, of which the current's share is 0.88 % and the load's 0.24 %
-       (design notes). The search runs only at tt and 27 C. Trimmed spread 0.11 to 0.16 %.
+       (design notes). The search runs only at tt and 27 C. Over 30 samples at the five
+       corners the spread is 1.00 to 1.02 % untrimmed and 0.13 to 0.15 % trimmed at -20 C,
+       0.80 to 0.82 % and 0.11 to 0.14 % at 85 C.
      - own rows trim_spread_cold and trim_spread_hot at every corner
    * - 21
      - A code table keyed by seed alone fits only one deck's draw, and a layout edit redraws
@@ -306,9 +308,13 @@ sequencer as they stood, with hand estimates from the kit's mismatch coefficient
      - A trim write followed at once by start corrupts the first cells, because PBIAS settles
        with a time constant near 25 ns, and a write while busy moves the bias mid-frame.
      - serious
-     - Writes go to a shadow register applied only while idle. busy stays high for 48 clocks
-       after reset and after each applied write, and start is ignored meanwhile.
-     - sequencer bench, column bench (a trim write just before its frame, row function)
+     - Writes go to a shadow register applied only while idle. busy stays high after reset
+       and after each applied write, and start is ignored meanwhile. Measured on the drawn
+       bias, the full scale takes up to 1.24 us to settle within 0.1 % after a fine-code step
+       (design sweep trim_settle, ss_cold and 85 C), so the hold-off is 256 clocks (1.28 us),
+       not the 48 first planned.
+     - sequencer bench, column bench (code 0 written to its trim register just before its
+       frame, rows function_tt and function), design sweep trim_settle
    * - 23
      - 330 separate DC runs would take CI past its 30-minute aim, and a planted fault on the
        spread rows would rerun 300 of them.

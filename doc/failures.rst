@@ -252,3 +252,20 @@ fine sources off kicks the IREF node, which carries the gates of all 86 unit dev
 recovers slowly. The hold-off is 256 clocks (1.28 us), and the column bench writes code 0 to
 its trim register before its frame, so frame_errors judges the first frame after a write.
 
+
+Column deck and gain-trim deck at one seed
+------------------------------------------
+
+The plan took a seeded deck to draw the same bias, array and load whenever those three come
+first, so that the column deck could check the code table's entry for a sample. It does not.
+Sample 7 has an untrimmed DC span of 0.952864 V in the gain_trim deck, and 0.932617 V on the
+bit line of the column deck at the same seed, with the column's bias, array and load first in
+either nesting or flattened to the top level. Scratch decks showed that the draw moves with
+devices outside the three: a kit buffer placed before the bias moved the span to 0.929939 V,
+and removing the column's rows or drivers moved it again, while a buffer added at the end of
+the gain_trim deck did not. Wrapping the three in one or more subcircuits did not move it.
+The first ``make trim-column`` compared the table's code for sample 7 (24) with the column
+deck's own search (32) and so compared two different draws. It now searches, in the one column
+deck, the code on the bit line's DC span as a production test does and the code on the
+written span, and compares those (design notes, Gain-trim search). The table's fingerprint
+still fails any gain_trim run whose deck draws differently.

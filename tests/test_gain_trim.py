@@ -94,3 +94,22 @@ def test_generator_fails_on_a_run_without_figures(tmp_path):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("error: ngspice failed\n")
     assert trim_codes.main([str(target), str(tmp_path / "search"), str(tmp_path / "table.txt")]) == 1
+
+
+# COLUMN-DECK SEARCH
+
+def test_column_search_error_is_in_lsb_of_the_target():
+    import trim_column
+    # one LSB is 0.93 / 31 = 30 mV; above the target is positive, below negative
+    assert trim_column.lsb_error({30: 0.96, 31: 0.90}, 30) == pytest.approx(1.0)
+    assert trim_column.lsb_error({30: 0.96, 31: 0.90}, 31) == pytest.approx(-1.0)
+    with pytest.raises(KeyError):
+        trim_column.lsb_error({30: 0.96}, 29)
+
+
+def test_column_search_runs_both_spans_against_their_targets():
+    import trim_column
+    text = trim_column.control(0.933213)
+    assert "if linespan > 0.933213" in text
+    assert "if cellspan > 0.93" in text
+    assert text.index("linespan > ") < text.index("cellspan > ")
