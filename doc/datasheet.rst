@@ -38,7 +38,8 @@ Parameter                Min    Typ     Max    Unit      Note
 Supply VDD               1.62   1.80    1.98   V         analog, drivers and logic on one rail
 Temperature              -20    27      85     C
 Reference IREF                  10             uA        sunk from the IREF pin
-TRIM                     0      0.6012  1.2    V         set once at tt, never re-trimmed at a corner
+TRIM                     0      0.6114  1.2    V         set once at tt, never re-trimmed at a corner
+Fine trim code TC               32             code      0 to 63 a column, about 0.27 % a step
 Unit current                    10             uA        31 units
 Load                            3              kOhm      res_high_po, with a matched dummy load
 Full scale, written             0.93           V         span V(31) - V(0) of the far cell at tt
@@ -48,10 +49,11 @@ Cells per column                16
 Sequencer clock                 200            MHz       five clocks a cell
 Write rate                      40             Mcell/s   25 ns a cell, 400 ns a frame of 16 cells
 Pixel pitch                     10.8           um        clema_cell tile, both ways
+Bias area (drawn)               21,563         um2       clema_bias, 158.9 um x 135.6 um
 Array area (drawn)              16,525         um2       clema_array, 107.9 um x 153.9 um
 Load area (drawn)               452.5          um2       clema_load, 14.4 um x 31.4 um
 Cell area (drawn)               116.6          um2       clema_cell, 10.8 um x 10.8 um
-Column area (drawn part)        18,844         um2       array, load and 16 cells
+Column area (drawn)             40,406         um2       bias, array, load and 16 cells
 Sequencer area (routed)         76,264         um2       COLUMNS = 16, 276.2 um x 276.2 um die
 =======================  =====  ======  =====  ========  ==============================================
 
@@ -82,6 +84,7 @@ VDD            supply             1.62 to 1.98 V   analog supply of bias, array,
 VSS            supply             0 V              ground, cell NMOS body
 IREF           input      analog  10 uA            reference current, sunk from the pin
 TRIM           input      analog  0 to 1.2 V       sets the unit current, from spice/clema_trim.spice
+TC0..TC5       input      VDD     0 or VDD         the column's fine gain trim code, TC0 its LSB
 TH0..TH30      input      VDD     0 or VDD         thermometer lines, high steers unit i to BL
 WLE0..WLE15    input      VDD     0 or VDD         row enables, high opens the cells of row k
 BL             output     analog  0 to 1.07 V      bit line, the DAC output into the 3 kOhm load
@@ -101,10 +104,15 @@ clk                         input      200 MHz clock, every output changes on it
 rst_n                       input      asynchronous reset, active low, clears th and wle at once
 start                       input      starts a frame of 16 cells, ignored while busy
 code[5*COLUMNS-1:0]         input      5-bit code of each column, captured when code_ready is high
+trim_we                     input      writes trim_code into column trim_col's trim register
+trim_col[COLUMN_BITS-1:0]   input      column written by trim_we, COLUMN_BITS = max(1, clog2(COLUMNS))
+trim_code[5:0]              input      fine trim code, 32 leaves the full scale as TRIM sets it
 code_ready                  output     high for exactly the clock whose ending edge captures code
 th[31*COLUMNS-1:0]          output     thermometer code, th[i] of a lane is high when its code > i
 wle[15:0]                   output     row enable, one row high for four clocks (20 ns) a slot
-busy                        output     high from start until the last slot of the frame ends
+tc[6*COLUMNS-1:0]           output     fine trim code of each column, to its TC0..TC5, 32 after reset
+busy                        output     high from start until the last slot of the frame ends, and
+                                       during the trim hold-off
 ==========================  =========  ============================================================
 
 Every sequencer pin is a VDD-domain logic level. After start, code_ready is high for the next
@@ -299,15 +307,15 @@ array, the load and the cells extracted.
 Layout
 ------
 
-The source array, the load and the pixel cell are drawn in Magic from the kit's device
-generators, each by one script in layout/ (``make layout``). Every bench of the column
-simulates them extracted (capacitance only). The bias and the word-line driver stay on their
-schematics. The bias is drawn later, together with its fine trim, and the driver once rows on
-its closing edge are written.
+The bias, the source array, the load and the pixel cell are drawn in Magic from the kit's
+device generators, each by one script in layout/ (``make layout``). Every bench of the column
+simulates them extracted (capacitance only). The word-line driver stays on its schematic until
+rows on its closing edge are written.
 
 =============  ===============  =========  ============================  ==========================
 Block          Size (um)        Area um2   DRC, KLayout and Magic        LVS
 =============  ===============  =========  ============================  ==========================
+clema_bias     158.9 x 135.6    21,563     no error                      match, BIASDEV devices
 clema_array    107.9 x 153.9    16,525     no error                      match, 480 devices
 clema_load     14.4 x 31.4      452.5      no error                      match, 2 devices
 clema_cell     10.8 x 10.8      116.6      no error                      match, 5 devices
@@ -315,9 +323,14 @@ clema_patch    32.4 x 32.4      1,049.8    no error                      match, 
 =============  ===============  =========  ============================  ==========================
 
 The figures come from the ``signoff run`` of each block's configuration named under Results.
-The drawn part of one column (array, load and 16 cells) covers 18,844 um2. The pixel pitch is
+One column (bias, array, load and 16 cells) covers 40,406 um2. The pixel pitch is
 10.8 um both ways, so the 16 cells of a column stand 172.8 um tall.
 
+- The bias holds its 86 PMOS units of 4/8 um (the first diode, the fixed copy, the fine
+  trim's three bits and seven segments) on a 7 by 13 grid inside a ring of dummy units,
+  point-symmetric about bit 0 in the centre, the NMOS ratio pairs in rows of 8/16 um fingers
+  with a dummy, the reference source in five fingers and its cascode, and the two 32 by 32 um
+  MIM decoupling caps over the unit grid.
 - The array holds the 31 units and a spare in a 4 by 8 common-centroid grid inside a ring of
   dummy units, at a unit pitch of 7.81 um by 23.31 um.
 - The load holds OUT and DUMMY as 2.85 um res_high_po strips side by side, between two dummy
@@ -332,6 +345,12 @@ The drawn part of one column (array, load and 16 cells) covers 18,844 um2. The p
 .. figure:: clema_array.png
 
    clema_array as drawn by layout/clema_array.tcl.
+
+.. figure:: clema_bias.png
+
+   clema_bias as drawn by layout/clema_bias.tcl: the PMOS unit grid at the top with the two MIM
+   caps over its right part, the reference stack and the switches below it, then the main and
+   the fine NMOS pairs.
 
 .. figure:: clema_patch.png
 
@@ -382,7 +401,9 @@ level on a MOS gate. Clema does neither, for these reasons:
 Not built yet
 -------------
 
-- Layout of the bias and of the word-line driver, which are simulated on their schematics.
-- A per-column gain trim. The chip's array of columns is simulated in the model only (sixteen
-  column models on one set of word lines). The transistor column is one column, with the
-  lumped gates of the other fifteen on each word line.
+- Layout of the word-line driver, which is simulated on its schematic.
+- The chip's array of columns is simulated in the model only (sixteen column models on one set
+  of word lines, each with the gain of one mismatch sample and its trim code). The transistor
+  column is one column, with the lumped gates of the other fifteen on each word line.
+- Fine trim sources that steer into a dump node instead of switching off, which would cut the
+  bias's kick after a code step and the 256-clock hold-off.

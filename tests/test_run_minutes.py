@@ -55,19 +55,50 @@ def test_log_without_start_fails(tmp_path):
     folder = tmp_path / "spec/x/tt"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("x\n")
-    with pytest.raises(BadRun, match="no run.sp"):
+    with pytest.raises(BadRun, match="no run.log.cmd or run.sp"):
         bench_minutes(tmp_path)
 
 
 def test_log_older_than_deck_fails(tmp_path):
     make_run(tmp_path, "spec/x/tt", "run.sp", 100, "run.log", 50)
-    with pytest.raises(BadRun, match="older"):
+    with pytest.raises(BadRun, match="older than its command line"):
         bench_minutes(tmp_path)
 
 
 def test_empty_or_missing_folder_fails(tmp_path):
-    with pytest.raises(BadRun, match="no run folders"):
+    with pytest.raises(BadRun, match="no runs"):
         bench_minutes(tmp_path)
     with pytest.raises(BadRun, match="not a folder"):
         bench_minutes(tmp_path / "none")
     assert run_minutes.main(["run_minutes.py", str(tmp_path / "none")]) == 1
+
+
+def test_fault_wrapper_is_not_counted_twice(tmp_path):
+    wrapper = make_run(tmp_path, "faults/x", "run.log.cmd", 0, "run.log", 600)
+    make_run(wrapper, "run/spec/model/tt", "command.log.cmd", 10, "command.log", 130)
+    assert bench_minutes(tmp_path) == {"faults/x/run/spec/model": [120]}
+
+
+def test_command_with_runs_of_its_own_counts_through_them(tmp_path):
+    command = make_run(tmp_path, "spec/model/tt", "command.log.cmd", 0, "command.log", 200)
+    make_run(command, "dac", "run.sp", 10, "run.log", 70)
+    make_run(command, "column0", "run.sp", 20, "run.log", 140)
+    make_run(tmp_path, "spec/model/ss_cold", "command.log.cmd", 0, "command.log", 90)
+    assert bench_minutes(tmp_path) == {"spec/model": [60, 90, 120]}
+
+
+def test_command_and_its_run_in_one_folder_count_once(tmp_path):
+    folder = make_run(tmp_path, "spec/gain_trim/tt_sample_1", "command.log.cmd", 0, "command.log", 100)
+    for name, when in (("run.sp", 10), ("run.log", 90)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (T0 + when, T0 + when))
+    for name, when in (("post.log.cmd", 95), ("post.log", 96)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (T0 + when, T0 + when))
+    assert bench_minutes(tmp_path) == {"spec/gain_trim": [1, 80]}
+
+
+def test_drc_steps_are_grouped_by_cell(tmp_path):
+    make_run(tmp_path, "cells/clema_bias", "extract.log.cmd", 0, "extract.log", 30)
+    make_run(tmp_path, "cells/clema_bias/drc", "main.log.cmd", 0, "main.log", 60)
+    assert bench_minutes(tmp_path) == {"cells/clema_bias": [30, 60]}

@@ -32,20 +32,22 @@ transmission gate's channel and junctions, which the hold row bounds at 85 C.
 
 | Block | File | Ports |
 |---|---|---|
-| clema_bias | spice/clema_bias.spice | VDD VSS IREF TRIM PBIAS PCASC |
+| clema_bias | spice/clema_bias.spice | VDD VSS IREF TRIM TC0..TC5 PBIAS PCASC |
 | clema_unit | spice/clema_unit.spice | VDD VSS PBIAS PCASC TH OUT DUMMY |
 | clema_array | spice/clema_array.spice | VDD VSS PBIAS PCASC TH0..TH30 OUT DUMMY |
 | clema_load | spice/clema_load.spice | OUT DUMMY VSS |
 | clema_cell | spice/clema_cell.spice | BL WL WLB MIR VDD VSS |
 | clema_wldrv | spice/clema_wldrv.spice | VDD VSS WLE WL WLB |
 | clema_row | spice/clema_row.spice | VDD VSS WLE BL MIR |
-| clema_column | spice/clema_column.spice | VDD VSS IREF TRIM TH0..TH30 WLE0..WLE15 BL MIR0..MIR15 |
-| clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start code code_ready th wle busy |
-| clema_column_model | model/clema_column_model.sv | th wle (real-number model of one column) |
+| clema_column | spice/clema_column.spice | VDD VSS IREF TRIM TC0..TC5 TH0..TH30 WLE0..WLE15 BL MIR0..MIR15 |
+| clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start code trim_we trim_col trim_code code_ready th wle tc busy |
+| clema_column_model | model/clema_column_model.sv | th wle gain tc (real-number model of one column) |
 | clema_patch | spice/clema_patch.spice | BL0..BL2 WL0..WL2 WLB0..WLB2 MIR00..MIR22 VDD VSS (3 x 3 drawn cells, for abutment and coupling) |
 
-IREF is a 10 uA current sunk from the pin. TRIM (0 to 1.2 V) sets the unit current, and
-spice/clema_trim.spice holds the value that `make trim` found at typical. One word-line
+IREF is a 10 uA current sunk from the pin. TRIM (0 to 1.2 V) sets the unit current of every
+column, and spice/clema_trim.spice holds the value that `make trim` found at typical. TC0..TC5
+are each column's own fine gain trim, a 6-bit code that scales its full scale in steps of about
+0.27 % from about 8 % down (code 0) to 8 % up (code 63); code 32 leaves it as TRIM sets it. One word-line
 driver serves a row across all 16 columns, so clema_column holds it once in each clema_row,
 loaded with the gates of the other 15 columns, and the sequencer's COLUMNS parameter gives
 one thermometer lane per column on one row timing.
@@ -59,10 +61,18 @@ th and raises wle[row], which stays high for four clocks (20 ns). The fifth cloc
 requests the next code, so a cell never sees the following code. A frame of 16 cells
 takes 400 ns. rst_n clears th and wle at once, and start while busy is ignored.
 
+The sequencer also holds each column's fine trim code. trim_we writes trim_code into the
+shadow register of column trim_col on a rising edge. The write reaches tc while the sequencer
+is idle, or on the clock that ends the frame when it comes during one, so a frame never sees
+two codes. busy stays high for 256 clocks (1.28 us) after rst_n is released and after each
+applied write, because the bias's full scale takes up to 1.24 us to settle after a code step,
+and start is ignored meanwhile. Reset sets every code to 32.
+
 The sequencer's testbench (benches/sequencer/) drives one column model per lane and checks,
 for frames of random and edge codes at COLUMNS = 1 and 16, that every row stores its own code,
 that code is taken only on code_ready's capture edge, that start while busy is ignored and that
-rst_n in the middle of a frame clears the outputs at once. A reset test fails on any output
+rst_n in the middle of a frame clears the outputs at once. It also writes each column's trim
+register and checks the reset value, a write during a frame and the hold-off. A reset test fails on any output
 bit that is unknown after reset, with every register starting unknown. The stock OpenROAD flow
 (flow/run_flow.sh) synthesizes, places and routes the sequencer with COLUMNS = 16 on sky130hd
 at 200 MHz, and times it at the slow and fast corners with a 5 % derate.
@@ -71,14 +81,17 @@ at 200 MHz, and times it at the slow and fast corners with a 5 % derate.
 
 model/clema_column_model.sv is the column in real numbers, for frames of many columns. A code
 steers M units of current Iu, each with output resistance Rout, into the load RL, so the bit
-line settles to M Iu (RL || Rout/M). A cell follows the bit line with one time constant while
+line settles to M Iu (RL || Rout/M), with Iu scaled by the column's gain and its fine code. A cell follows the bit line with one time constant while
 its word line is high, takes a pedestal that is a line in its voltage when the word line
 falls, and drifts toward the bit line through its leakage while it holds. The command bench
 `model` (scripts/model_bench.py) fits the eight parameters to block runs at each corner,
 writes codes 0 to 31 into the far cell in the model and in the transistor column, and prints
 the worst difference. It then writes a 16 by 16 frame, every code eight times, into sixteen
 column models on one set of word lines driven by the sequencer with COLUMNS = 16
-(model/clema_frame_bench.sv). The fits and first figures are in doc/design_notes.rst.
+(model/clema_frame_bench.sv), each column with the gain of one committed mismatch sample,
+and prints the largest spread of a row's stored levels across the columns before and after
+the trim codes of tests/cases/trim_codes.txt. The fits and first figures are in
+doc/design_notes.rst.
 
 ## Results
 
@@ -132,6 +145,7 @@ is on the pending list. The planted faults were caught:
 | tests/faults/load_dummy_open.patch | the column ties the load's DUMMY pin to the bit line, leaving the array's DUMMY open | model_frame (240 cells at tt) |
 | tests/faults/sequencer_last_row.patch | the sequencer stops asking for codes one row early | sequencer_bench |
 | tests/faults/layout_tail_via.patch | a missing via in the array | LVS |
+| tests/faults/bias_trim_bits.patch | the drawn bias swaps the switch gates of fine-trim bits 0 and 1 | trim_step (clema_bias) |
 
 The settling stretch row was met at 11.4 ns before the cell and the load were drawn. Their
 extracted capacitance on the stored node and the bit line adds about 1.2 ns at ss_cold and
@@ -142,22 +156,23 @@ signoff/pending, which CI prints.
 
 ## Layout
 
-The source array, the load and the pixel cell are drawn by layout/clema_array.tcl,
-layout/clema_load.tcl and layout/clema_cell.tcl from the kit's device generators and built by
-`make layout` into build/layout/. Each has its own configuration of kind analog
-(signoff/clema_array.toml, clema_load.toml and clema_cell.toml) that judges its DRC, LVS and
-locked row on the extracted netlist, and every bench of signoff/clema.toml simulates the three
-extracted. The bias and the word-line driver stay on their schematics: the bias is drawn
-later together with its fine trim, and the driver once rows on its closing edge are written.
+The bias, the source array, the load and the pixel cell are drawn by layout/clema_bias.tcl,
+layout/clema_array.tcl, layout/clema_load.tcl and layout/clema_cell.tcl from the kit's device
+generators and built by `make layout` into build/layout/. Each has its own configuration of
+kind analog (signoff/clema_bias.toml, clema_array.toml, clema_load.toml and clema_cell.toml)
+that judges its DRC, LVS and rows on the extracted netlist, and every bench of
+signoff/clema.toml simulates the four extracted. The word-line driver stays on its schematic
+until rows on its closing edge are written.
 
 | Block | Size | Notes |
 |---|---|---|
+| clema_bias | 158.9 x 135.6 um (21,563 um2) | 86 PMOS units of 4/8 um (first diode, fixed copy, fine-trim bits and segments) in common centroid with dummies, the NMOS ratio pairs, the reference stack, and two 32 x 32 um MIM decoupling caps over the unit grid |
 | clema_array | 107.9 x 153.9 um (16,525 um2) | 31 units and a spare in a 4 by 8 common-centroid grid inside a ring of dummy units |
 | clema_load | 14.4 x 31.4 um (452.5 um2) | OUT and DUMMY as 2.85 um res_high_po strips, 25.08 um long, between dummy strips |
 | clema_cell | 10.8 x 10.8 um (116.6 um2) | pixel tile that abuts on all four sides, devices under the MIM, BL on metal 2, WL and WLB on metal 1 |
 | clema_patch | 32.4 x 32.4 um | 3 x 3 tiles; its DRC and LVS show that the tile abuts, and its bench takes the coupling of three bit lines into the centre cell |
 
-![clema_array](doc/clema_array.png) ![clema_patch](doc/clema_patch.png)
+![clema_array](doc/clema_array.png) ![clema_patch](doc/clema_patch.png) ![clema_bias](doc/clema_bias.png)
 
 ## Use
 
@@ -171,9 +186,13 @@ OPEN means every failing item is on the pending list.
 | `make test` | everything CI runs: builds the co-simulation and every layout, the unit tests, a Yosys check of the RTL at COLUMNS = 1 and 16, `signoff run` on every configuration in signoff/ side by side, and the datasheet's plots under build/datasheet |
 | `signoff sim signoff/clema.toml model --corner tt` | fits the column model at one corner and compares it with the transistor column |
 | `signoff sim signoff/clema.toml sequencer`, `... flow` | the sequencer's testbench and reset test, and its routed flow |
-| `make layout` | draws the array, the load, the cell and the patch in Magic into build/layout/ |
-| `make layout-png` | renders doc/clema_array.png, clema_patch.png and clema_load.png from the built layouts (needs `PYTHON_EXE` with the klayout module) |
+| `make layout` | draws the bias, the array, the load, the cell and the patch in Magic into build/layout/ |
+| `make layout-png` | renders doc/clema_array.png, clema_patch.png, clema_load.png and clema_bias.png from the built layouts (needs `PYTHON_EXE` with the klayout module) |
 | `make trim` | searches TRIM at typical on the drawn column and rewrites spice/clema_trim.spice |
+| `make trim-codes` | searches each mismatch sample's fine code at typical and writes tests/cases/trim_codes.txt (`TRIM_SEED`, `TRIM_SAMPLES` and `TRIM_CODES` choose the draw, the number of samples and the file) |
+| `make trim-column` | searches the fine code of the first samples in the whole column deck, on the bit line's DC span and on the written span |
+| `signoff sim signoff/clema.toml trim_settle --corner tt` | the full scale's settling after fine-code steps, behind the sequencer's hold-off |
+| `python3 scripts/run_minutes.py build/signoff/clema ...` | the run-minutes of a sign-off run, by bench |
 | `make crossings` | the shortest benches at the corners that cross the specification's ranges (benches/crossings.toml), outside CI |
 | `make dac`, `make tailcap` | the DAC's DC transfer (with the unit's margins from the schematic) and its tail capacitance at every corner |
 | `make leakage`, `make tgres`, `make pedestal` | the cell's design sweeps behind doc/design_notes.rst |
