@@ -137,16 +137,25 @@ test: build unit rtl layout signoff datasheet-check
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ runs whole, side by side, and a failed one does not stop the
-# others. The column's configuration holds the longest path, so the drawn blocks' runs take two
-# cores each at a lower priority, which also bounds the memory of all the runs at once (about
-# 0.8 GB a column run). Each log is printed once all have ended.
+# Every configuration in signoff/ runs whole, and a failed one does not stop the others. The
+# column's configuration holds the longest path and takes all cores but SIDE_CORES. The drawn
+# blocks' configurations run one after another beside it on SIDE_CORES, so no more runs start
+# than there are cores: runs that wait for a core lengthen every run's time, and with every
+# block beside the column at two cores each, the blocks' runs were starved until the column
+# ended. Each log is printed once all have ended.
+CORES ?= $(shell nproc)
+SIDE_CORES ?= 2
+COLUMN_CORES := $(shell n=$$(( $(CORES) - $(SIDE_CORES) )); [ $$n -ge 1 ] || n=1; echo $$n)
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: build layout
 	mkdir -p build/logs
-	status=0; pids=; for config in $(CONFIGS); do \
-	  if [ $$config = $(CONFIG) ]; then side=; cores=; else side="nice -n 10"; cores="-j 2"; fi; \
-	  $$side $(SIGNOFF) run $$cores $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	status=0; \
+	$(SIGNOFF) run -j $(COLUMN_CORES) $(CONFIG) > build/logs/$$(basename $(CONFIG) .toml).log 2>&1 & column=$$!; \
+	( side=0; for config in $(SIDE_CONFIGS); do \
+	    $(SIGNOFF) run -j $(SIDE_CORES) $$config > build/logs/$$(basename $$config .toml).log 2>&1 || side=1; \
+	  done; exit $$side ) & blocks=$$!; \
+	wait $$column || status=1; wait $$blocks || status=1; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 pending:

@@ -75,7 +75,10 @@ Xbench vdd 0 iref trim 0 0 0 0 0 vdd in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in1
 set num_threads=1
 option klu
 save v(xbench.mir15)
-tran 100p $&stop_time
+* The step may grow to 500 ps, where the error control allows it: at tt the 32 levels moved by
+* at most 14 uV (0.0005 LSB) against the 100 ps that the default would hold, in 49 s against
+* 118 s.
+tran 100p $&stop_time 0 500p
 let code = start_code
 while code < start_code + code_count
   let moment = 20e-9 + (code - start_code)*25e-9 + 24e-9

@@ -85,9 +85,12 @@ Xbuf30 code30 0 0 vdd vdd th30 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-* Each code flips up to 31 buffers at once. With the default 50 iterations a step the sweep
-* falls back to gmin stepping at most codes, which takes three times as long.
-option itl2=400
+* Newton does not reach the next code's solution from the last one, even in 2000 iterations,
+* and every code ends in gmin stepping, which finds it. So each code tries only 20 iterations
+* before gmin stepping, and the first point goes straight to it: a sample takes 24 s against
+* 85 s with 400 iterations, with the same levels to every printed digit.
+option itl2=20
+option noopiter
 
 * TRANSFER
 * One line a code, codes 0 to 31, into levels.txt in the run folder

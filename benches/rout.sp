@@ -22,13 +22,17 @@ Xtrim vdd 0 tc0 tc1 tc2 tc3 tc4 tc5 bench_trim_middle
 * FORCED OUTPUT
 * Vsense carries the array's current alone, so the load's own current does not enter.
 * The range ends at 1.11 V, the highest full scale of any corner at 85 C (ss_cold, untrimmed).
-* The sweep runs 10 mV past it so that the slope at 1.11 V is not taken one-sided.
+* The sweep runs one step past it so that the slope at 1.11 V is not taken one-sided.
 Vsense array_out out 0
 Vforce out 0 0
 
 .control
 set num_threads=1
-dc vforce 0 1.12 0.005
+* A unit's current moves by parts in 1e7 over a step where its output resistance is high, so
+* the default relative tolerance let the slope change sign at one point (ss_cold, -20 C,
+* 0.32 V). At 1e-6 the slope is smooth, and 18.5 mV steps land on 1.11 V.
+option reltol=1e-6
+dc vforce 0 1.1285 0.0185
 
 * ONE UNIT
 * The current falls as the output rises, so its slope is negative.

@@ -39,7 +39,10 @@ set num_threads=1
 option klu
 set wr_singlescale
 save v(xbench.mir15) v(step) v(vdd)
-tran 20p 105n
+* The step may grow to 100 ps, where the error control allows it: at ss_cold and 85 C the
+* settling times moved by 0.003 ns (13.259 against 13.256 ns up) against the 20 ps that the
+* default would hold, in 14 s against 54 s.
+tran 20p 105n 0 100p
 wrdata settle.txt v(xbench.mir15) v(step)/v(vdd)
 
 * FINAL LEVELS
