@@ -61,7 +61,9 @@ Xbench vdd 0 iref trim tc0_b tc1_b tc2_b tc3_b tc4_b tc5_b th0_b th1_b th2_b th3
 set num_threads=1
 option klu
 * The step is allowed to grow in the hold-off, where only the clock and the bias move.
-tran 50p 1730n 0 250p
+* At tt, 500 ps against 250 ps moved no stored level by more than 3 uV and left the stress
+* figure as it was, in 205 s against 234 s.
+tran 50p 1730n 0 500p
 
 * FRAME READ
 * Slot k starts at the clock edge of 1307.5 ns + k*25 ns. The frame ends at 1707.5 ns.

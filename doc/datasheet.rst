@@ -275,6 +275,105 @@ the same 0.129 LSB, with no DRC error and an LVS match of 480 devices and 37 por
 transfer is taken in one DC sweep of the code, and each sample gave the same levels as 32
 separate operating points.
 
+Column matching and trim
+------------------------
+
+Two columns given one code store different levels, because mismatch between each column's
+reference and its 31 units sets its full scale. Over the 30 fixed-seed samples of bias, array
+and load, all drawn and extracted, the untrimmed DC full scale spreads with a sigma of 1.0 %
+of its mean at -20 C and 0.8 % at 85 C, so two columns can differ by more than 1 LSB at code
+31. Each column's bias therefore holds a fine gain trim: a 6-bit code on pins TC0..TC5 scales
+the reference current in 63 steps of about 0.27 % of full scale, from about 8.4 % down at code
+0 to about 8.1 % up at code 63. Code 32 leaves the full scale where TRIM sets it. TRIM stays
+the chip-wide setting of the unit current, and the fine code is set once a column.
+
+Fine trim (clema_bias, own rows of signoff/clema_bias.toml, 30 samples at tt, ss_cold and
+ff_hot, drawn bias extracted):
+
+========================================  ============  =================  ==========
+Parameter                                 Worst          Limit              Row
+========================================  ============  =================  ==========
+Largest step of the unit current          STEPMAX %     at most 0.3 %      trim_step
+Smallest step (monotonic)                 STEPMIN %     at least 0.01 %    trim_monotonic
+Reach down, code 32 to code 0             DOWN %        at least 8 %       trim_range
+Reach up, code 32 to code 63              UP %          at least 8 %       trim_range_up
+========================================  ============  =================  ==========
+
+Codes found at tt and 27 C, kept at every corner (gain_trim, 30 samples, sigma over mean of
+the DC full scale):
+
+==========  ===================  ===================  ===================  ===================
+Corner      untrimmed -20 C      trimmed -20 C        untrimmed 85 C       trimmed 85 C
+==========  ===================  ===================  ===================  ===================
+tt          1.010 %              0.141 %              0.810 %              0.124 %
+ss_cold     1.019 %              0.151 %              0.814 %              0.114 %
+ff_hot      0.997 %              0.131 %              0.801 %              0.137 %
+sf_cold     0.999 %              0.133 %              0.803 %              0.132 %
+fs_cold     1.020 %              0.151 %              0.816 %              0.115 %
+==========  ===================  ===================  ===================  ===================
+
+The rows trim_spread_cold and trim_spread_hot allow 0.27 % (three sigma is then 0.25 LSB at
+code 31), and trim_error holds every sample's trimmed span at tt within 0.1 LSB of the target:
+the worst is 0.041 LSB. In the model's frame of sixteen columns, with gains and codes taken
+from the same samples, the largest spread of one row's stored levels across the columns falls
+from UNTRIM LSB untrimmed to TRIMMED LSB trimmed at tt.
+
+Register map
+~~~~~~~~~~~~
+
+The sequencer holds one fine code a column and drives it on tc:
+
+================================  =========  ===========================================================
+Pin                               Direction  Description
+================================  =========  ===========================================================
+trim_we                           input      writes trim_code into column trim_col's shadow register on the rising edge
+trim_col[COLUMN_BITS-1:0]         input      column to write, COLUMN_BITS = max(1, clog2(COLUMNS))
+trim_code[5:0]                    input      fine code, 32 leaves the full scale as TRIM sets it
+tc[6*COLUMNS-1:0]                 output     fine code of column c on tc[6c+5:6c], to its TC5..TC0
+busy                              output     also high during the trim hold-off and while a write waits
+================================  =========  ===========================================================
+
+- Reset sets every shadow register and every tc lane to 32.
+- A write goes to the shadow register at once and is applied to tc while the sequencer is
+  idle, or on the clock that ends the frame when it comes during one, so a frame is never
+  written with two codes.
+- busy stays high for 256 clocks (1.28 us) after rst_n is released and after each applied
+  write, and start is ignored meanwhile. The full scale takes up to 1.24 us to settle within
+  0.1 % after a fine-code step (ss_cold and 85 C, design sweep trim_settle), and it overshoots
+  by 11 to 35 % on the way, so no frame may start sooner.
+- Several writes in a row each restart the hold-off when they are applied.
+
+Finding a column's code
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A production test finds each column's code at tt and 27 C, with TRIM at its committed value,
+from the DC span of the column's bit line (code 31 less code 0, word lines closed):
+
+1. Measure the target span once on a reference (the design's is 0.933213 V without mismatch).
+2. For each column, set the code range to 0 to 64 and halve it from 32: measure the span at the
+   middle code, keep the upper half when it is below the target and the lower half otherwise,
+   six times.
+3. Keep whichever of the last two codes lies nearer the target, and store it in the chip's
+   trim memory, from which the system writes it to the sequencer after power-up.
+
+``make trim-codes`` does the same on the simulated samples (the gain_trim bench with
+``--search``) and writes tests/cases/trim_codes.txt, one line a sample with its seed, its
+untrimmed span at tt as a fingerprint, its code and its trimmed span. ``make trim-column``
+searches, in the full column deck, the code on the bit line's DC span and the code on the span
+written into the far cell, for the first four samples. The bit line's code was the written
+span's own in three of them and one step off in the fourth, and the written span at the bit
+line's code lay within 0.06 LSB of its target in all four (design notes, Gain-trim search).
+
+.. figure:: datasheet_trim_transfer.png
+
+   Unit current against fine code, and the step at each code, over 30 samples at tt, ss_cold
+   and ff_hot, with the bias drawn and extracted.
+
+.. figure:: datasheet_trim_spread.png
+
+   DC full scale of the 30 samples at every corner and both temperature ends, untrimmed and
+   with the codes found at tt, each as its deviation from the corner's mean.
+
 Curves
 ------
 

@@ -266,8 +266,14 @@ temperature range from one DC sweep of temperature.
   85 C (0.8823464 and 0.9959889 V trimmed, 0.9091168 and 1.026383 V untrimmed), to every
   printed digit.
 - ``option itl2=400`` did not help the mismatch bench. Its DC sweep still falls into gmin
-  stepping at most codes, and with the kit's compatibility mode an operating point per code
-  was as slow.
+  stepping at every code, and with the kit's compatibility mode an operating point per code
+  was as slow. With the drawn bias a sample took 85 s alone. Newton does not reach the next
+  code's solution from the last one even in 2000 iterations (a scratch sweep of four codes,
+  sample 1 at tt), with the array and load on an ideal bias as well, while gmin stepping
+  always finds it. The bench now gives Newton 20 iterations before gmin stepping and sends
+  the first point straight to it (``option itl2=20``, ``option noopiter``): 24 s a sample,
+  with the same 32 levels to every printed digit. Ramping the lines over a finer sweep made it
+  far slower (9.5 minutes), because every point then needed gmin stepping.
 
 ``make trim-codes`` first runs the deck without mismatch for the target span at code 32, then
 searches 30 samples, and writes tests/cases/trim_codes.txt through scripts/trim_codes.py.

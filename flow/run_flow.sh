@@ -16,8 +16,10 @@ logs=$work/logs/sky130hd/clema_sequencer/base
 export TMPDIR=/tmp
 
 # The sign-off runs every bench with OMP_NUM_THREADS=1, which nproc and OpenROAD honour. The
-# flow starts after the column's simulations, so it is given every core.
+# flow runs beside the gain-trim search's simulations, and on all eight cores it doubled their
+# run time (13 to 16 s a run against 6.6 s alone), so it takes FLOW_CORES threads.
 unset OMP_NUM_THREADS
+export NUM_CORES=${FLOW_CORES:-3}
 
 fail() { echo "run_flow: $*" >&2; exit 1; }
 flow() { make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" "$@"; }

@@ -221,8 +221,10 @@ LINES = [
     ("Full-scale settling to 0.5 LSB", ["settling", "settling_stretch"], "tt", None),
     ("Mismatch INL, untrimmed, 30 samples", ["mismatch_inl"], None, None),
     ("Mismatch DNL, untrimmed, 30 samples", ["mismatch_dnl"], None, None),
+    ("Gain-trim error at tt, 30 samples", ["trim_error"], None, None),
     ("Hold drift at 85 C, 100 us", ["hold"], "tt temp=85", None),
     ("Power at 40 Mcell/s", ["power"], "tt", None),
+    ("Unit output resistance to 1.11 V", ["unit_rout"], "tt temp=85", None),
     ("Device voltage, driver and cell", ["device_stress"], "tt", None),
     ("Pedestal bend", ["pedestal_bend"], "tt", None),
     ("Code 0 stored level", ["pedestal_code0"], "tt", None),
@@ -234,7 +236,7 @@ LINES = [
     ("Sequencer hold slack", ["sequencer_hold_slack"], "tt", "routed layout"),
     ("Sequencer routing violations", ["sequencer_route"], "tt", "routed layout"),
 ]
-DIGITS = {"LSB": 3, "ns": 1, "V": 3, "mV": 1, "mW": 3, "uA": 1}
+DIGITS = {"LSB": 3, "ns": 1, "V": 3, "mV": 1, "mW": 3, "uA": 1, "MOhm": 1}
 
 
 def number(value, unit, digits=None):
