@@ -32,30 +32,30 @@ holds it once in each row, loaded with the gates of the other 15 columns.
 Key parameters
 --------------
 
-=======================  =====  ======  =====  ========  ==============================================
-Parameter                Min    Typ     Max    Unit      Note
-=======================  =====  ======  =====  ========  ==============================================
-Supply VDD               1.62   1.80    1.98   V         analog, drivers and logic on one rail
-Temperature              -20    27      85     C
-Reference IREF                  10             uA        sunk from the IREF pin
-TRIM                     0      0.6114  1.2    V         set once at tt, never re-trimmed at a corner
-Fine trim code TC               32             code      0 to 63 a column, about 0.27 % a step
-Unit current                    10             uA        31 units
-Load                            3              kOhm      res_high_po, with a matched dummy load
-Full scale, written             0.93           V         span V(31) - V(0) of the far cell at tt
-LSB                             30             mV        full scale / 31
-Storage cell                    100            fF        cap_mim_m3_1, plus 20 fF mirror on the bench
+=======================  =====  =======  =====  ========  ==============================================
+Parameter                Min    Typ      Max    Unit      Note
+=======================  =====  =======  =====  ========  ==============================================
+Supply VDD               1.62   1.80     1.98   V         analog, drivers and logic on one rail
+Temperature              -20    27       85     C
+Reference IREF                  10              uA        sunk from the IREF pin
+TRIM                     0      0.6114   1.2    V         set once at tt, never re-trimmed at a corner
+Fine trim code TC               32              code      0 to 63 a column, about 0.27 % a step
+Unit current                    10              uA        31 units
+Load                            3               kOhm      res_high_po, with a matched dummy load
+Full scale, written             0.93            V         span V(31) - V(0) of the far cell at tt
+LSB                             30              mV        full scale / 31
+Storage cell                    100             fF        cap_mim_m3_1, plus 20 fF mirror on the bench
 Cells per column                16
-Sequencer clock                 200            MHz       five clocks a cell
-Write rate                      40             Mcell/s   25 ns a cell, 400 ns a frame of 16 cells
-Pixel pitch                     10.8           um        clema_cell tile, both ways
-Bias area (drawn)               21,563         um2       clema_bias, 158.9 um x 135.6 um
-Array area (drawn)              16,525         um2       clema_array, 107.9 um x 153.9 um
-Load area (drawn)               452.5          um2       clema_load, 14.4 um x 31.4 um
-Cell area (drawn)               116.6          um2       clema_cell, 10.8 um x 10.8 um
-Column area (drawn)             40,406         um2       bias, array, load and 16 cells
-Sequencer area (routed)         76,264         um2       COLUMNS = 16, 276.2 um x 276.2 um die
-=======================  =====  ======  =====  ========  ==============================================
+Sequencer clock                 200             MHz       five clocks a cell
+Write rate                      40              Mcell/s   25 ns a cell, 400 ns a frame of 16 cells
+Pixel pitch                     10.8            um        clema_cell tile, both ways
+Bias area (drawn)               21,563          um2       clema_bias, 158.9 um x 135.6 um
+Array area (drawn)              16,525          um2       clema_array, 107.9 um x 153.9 um
+Load area (drawn)               452.5           um2       clema_load, 14.4 um x 31.4 um
+Cell area (drawn)               116.6           um2       clema_cell, 10.8 um x 10.8 um
+Column area (drawn)             40,406          um2       bias, array, load and 16 cells
+Sequencer area (routed)         102,948         um2       COLUMNS = 16, 320.9 um x 320.9 um die
+=======================  =====  =======  =====  ========  ==============================================
 
 The sign-off corners are:
 
@@ -87,12 +87,14 @@ TRIM           input      analog  0 to 1.2 V       sets the unit current, from s
 TC0..TC5       input      VDD     0 or VDD         the column's fine gain trim code, TC0 its LSB
 TH0..TH30      input      VDD     0 or VDD         thermometer lines, high steers unit i to BL
 WLE0..WLE15    input      VDD     0 or VDD         row enables, high opens the cells of row k
-BL             output     analog  0 to 1.07 V      bit line, the DAC output into the 3 kOhm load
-MIR0..MIR15    output     analog  0 to 1.07 V      stored node of cell k, top plate of its MIM cap
+BL             output     analog  0 to 1.09 V      bit line, the DAC output into the 3 kOhm load
+MIR0..MIR15    output     analog  0 to 1.09 V      stored node of cell k, top plate of its MIM cap
 =============  =========  ======  ===============  =================================================
 
-The BL and MIR range is the written span at the corners, 0.80 V at ff_hot and -20 C to 1.07 V at
-ss_cold and 85 C, because IREF is fixed and the span follows the load resistor.
+The BL and MIR range is the written span at the corners, 0.79 V at ff_hot and -20 C to 1.08 V at
+ss_cold and 85 C with the fine code at 32, because IREF is fixed and the span follows the load
+resistor. A column's fine code takes out its own mismatch, so with the codes found at tt the DC
+span of the 30 samples stays between 1.078 and 1.083 V at ss_cold and 85 C (gain_trim).
 
 clema_sequencer (rtl/clema_sequencer.sv), with parameter COLUMNS (default 1), one thermometer
 lane per column on one row timing:
@@ -122,74 +124,91 @@ asks for the next code, so a cell never sees the following code.
 Results
 -------
 
-The figures below come from the sign-off run in one ``.ci/run`` of commit 2ab8165 on a clean
-clone (``signoff run`` on every configuration in signoff/). The runs of 53a23c4 and 1ad76aa
-printed the same tables. Typical is tt at 27 C, and the hold
-row's typical is tt at 85 C. The settling rows run only at the temperature ends, so settling
-has no typical. Min and max are taken over the five corners, and for INL and settling over
-both temperature ends as well. The view says which netlist the bench simulated. The array,
-the load and the pixel cell are drawn and extracted (Magic, capacitance only), and the bias,
-the word-line driver and the kit buffers are on the schematic with kit models, junction areas
-and the wire loads that no tile holds. The pedestal rows come from one row of 16 cells and its
-driver, with no array. The model rows compare the model, fitted at each corner, with the
-transistor column at that corner. The sequencer rows come from its RTL in Icarus and from its
-routed layout. The table is printed by ``python3 scripts/datasheet.py RUN --table``.
+The figures below come from the sign-off run in one ``.ci/run`` of commit 71e0c2c on a clean
+clone with an empty HOME (``signoff run`` on every configuration in signoff/), which passed
+whole in 22.2 minutes. Typical is tt at 27 C, and the hold and output-resistance rows'
+typical is tt at 85 C. The settling rows run only at the temperature ends, so settling
+has no typical. Min and max are taken over the five corners, and for INL, settling and output
+resistance over both temperature ends as well. The view says which netlist the bench
+simulated. The bias, the array, the load and the pixel cell are drawn and extracted (Magic,
+capacitance only), and the word-line driver and the kit buffers are on the schematic with kit
+models, junction areas and the wire loads that no tile holds. The pedestal rows come from one
+row of 16 cells and its driver, with no array. The model rows compare the model, fitted at
+each corner, with the transistor column at that corner. The sequencer rows come from its RTL
+in Icarus and from its routed layout. The table is printed by ``python3 scripts/datasheet.py
+RUN --table``.
 
-=====================================  =====  =====  =====  ==========================  ==========  =================================  =========================================  ======================
-Parameter                              Min    Typ    Max    Limit                       Unit        Worst at                           View                                       Status
-=====================================  =====  =====  =====  ==========================  ==========  =================================  =========================================  ======================
-Frame errors, 16-code frame            0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted array, load and cell  met
-Written full scale at typical                 0.930         0.915 to 0.945              V           tt, 27 C                           schematic, extracted array, load and cell  met
-Written span, every corner             0.792  0.930  1.081  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted array, load and cell
-Written-cell INL                       0.011  0.011  0.022  at most 0.5 (stretch 0.25)  LSB         ff_hot, 85 C                       schematic, extracted array, load and cell  met
-Full-scale settling to 0.5 LSB         6.4           12.6   at most 20 (stretch 12)     ns          ss_cold, 85 C                      schematic, extracted array, load and cell  met, stretch missed
-Mismatch INL, untrimmed, 30 samples    0.032         0.129  at most 0.5                 LSB         tt sample 23                       schematic, extracted array and load        met
-Mismatch DNL, untrimmed, 30 samples    0.028         0.058  at most 0.5                 LSB         tt sample 17                       schematic, extracted array and load        met
-Hold drift at 85 C, 100 us             0.078  0.113  0.214  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted array, load and cell  met
-Power at 40 Mcell/s                           0.721         at most 1.3                 mW          tt, 27 C                           schematic, extracted array, load and cell  met
-Device voltage, driver and cell        1.681  1.844  2.016  at most 1.98                V           ff_hot, 85 C                       schematic, extracted array, load and cell  missed at ff_hot, 85 C
-Pedestal bend                          0.014  0.018  0.026  at most 0.1                 LSB         ff_hot, 85 C                       schematic, extracted cell                  met
-Code 0 stored level                    2.7    3.3    3.9    at least 0                  mV          ss_cold, -20 C                     schematic, extracted cell                  met
-Model error, written cell              0.4    0.6    0.7    at most 6                   mV          ff_hot, 85 C                       model                                      met
-Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                                      met
-Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                                        met
-Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                                        met
-Sequencer setup slack                         0.119         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                              met
-Sequencer hold slack                          0.123         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                              met
-Sequencer routing violations                  0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout                              met
-=====================================  =====  =====  =====  ==========================  ==========  =================================  =========================================  ======================
+=====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
+Parameter                              Min    Typ    Max    Limit                       Unit        Worst at                           View                                             Status
+=====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
+Frame errors, 16-code frame            0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Written full scale at typical                 0.930         0.915 to 0.945              V           tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Written span, every corner             0.794  0.930  1.078  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted bias, array, load and cell
+Written-cell INL                       0.009  0.010  0.022  at most 0.5 (stretch 0.25)  LSB         ff_hot, 85 C                       schematic, extracted bias, array, load and cell  met
+Full-scale settling to 0.5 LSB         6.2           13.3   at most 20 (stretch 12)     ns          ss_cold, 85 C                      schematic, extracted bias, array, load and cell  met, stretch missed
+Mismatch INL, untrimmed, 30 samples    0.044         0.122  at most 0.5                 LSB         tt sample 1                        schematic, extracted bias, array and load        met
+Mismatch DNL, untrimmed, 30 samples    0.031         0.061  at most 0.5                 LSB         tt sample 14                       schematic, extracted bias, array and load        met
+Gain-trim error at tt, 30 samples      0.000         0.041  at most 0.1                 LSB         tt sample 25                       schematic, extracted bias, array and load        met
+Hold drift at 85 C, 100 us             0.078  0.113  0.214  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted bias, array, load and cell  met
+Power at 40 Mcell/s                           0.776         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Unit output resistance to 1.11 V       12.5   84.9   115.7  at least 50                 MOhm        sf_cold, 85 C                      schematic, extracted bias, array and load        missed at sf_cold, 85 C
+Device voltage, driver and cell        1.672  1.845  2.017  at most 1.98                V           ff_hot, 85 C                       schematic, extracted bias, array, load and cell  missed at ff_hot, 85 C
+Pedestal bend                          0.015  0.022  0.033  at most 0.1                 LSB         ff_hot, 85 C                       schematic, extracted cell                        met
+Code 0 stored level                    2.1    2.7    3.3    at least 0                  mV          ss_cold, -20 C                     schematic, extracted cell                        met
+Model error, written cell              0.1    0.2    0.5    at most 6                   mV          ff_hot, 85 C                       model                                            met
+Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
+Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                                              met
+Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                                              met
+Sequencer setup slack                         0.060         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
+Sequencer hold slack                          0.102         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
+Sequencer routing violations                  0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout                                    met
+=====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
 
-Device voltage is the one row missed. At ff_hot the supply is 1.98 V, the limit itself, so any
-edge that takes a node past a rail fails it. The worst figure is 2.016 V with the drawn blocks,
-as before they were drawn. Read on the schematic cell, it came from the word-line driver's first
-stage 36 mV over VDD, WLE 23 mV over VDD and the bit line 25 mV below VSS at a full-scale
-step. Three recorded attempts brought it from 2.114 V in the first cut, and the row
-stays listed as unmet in signoff/pending. Every other corner stays at or below 1.844 V.
+Two rows are missed. Device voltage: at ff_hot the supply is 1.98 V, the limit itself, so any
+edge that takes a node past a rail fails it. The worst figure is 2.017 V, as before the blocks
+were drawn. Read on the schematic cell, it came from the word-line driver's first stage 36 mV
+over VDD, WLE 23 mV over VDD and the bit line 25 mV below VSS at a full-scale step. Three
+recorded attempts brought it from 2.114 V in the first cut, and the row stays listed as unmet
+in signoff/pending. Every other corner stays at or below 1.845 V. Unit output resistance: near
+the top of the range at 85 C the cascode runs out of headroom, and one unit's output
+resistance falls to 12.5 MOhm at sf_cold, 17.6 at ss_cold and 22.4 at fs_cold, against the
+50 MOhm that the plan budgets; it is met at -20 C at every corner and at 85 C at tt and ff_hot,
+and INL is met everywhere. It stays listed in signoff/pending.
 
 The stretch row on INL (0.25 LSB) is met at every corner and temperature end. The stretch row
-on settling (12 ns) is missed at ss_cold and 85 C by 0.6 ns (12.6 ns), and met everywhere
-else. It was met at 11.4 ns before the cell and the load were drawn. The drawn cell's stored
-node and the drawn bit line carry more capacitance than their schematics and estimates did
-(see the design notes), and the rising step charges the cell through the transmission gate's
-high-resistance zone. A stretch row gates nothing, and this one stays printed as missed.
+on settling (12 ns) is missed at ss_cold and 85 C (13.3 ns) and met everywhere else. Settling
+is now judged against 15 mV from the time the drive crosses half its swing (design review,
+finding 24); the older measure read 12.6 ns at the same corner. A stretch row gates nothing,
+and this one stays printed as missed.
 
 The drawn blocks' own configurations end in SIGNOFF PASS in the same run:
 
-==================  ===========================================  ======  ==========================
-Row (block)         Figure                                       Limit   Worst
-==================  ===========================================  ======  ==========================
-array_mismatch_inl  INL of the extracted array, 30 samples       0.5     0.129 LSB (tt, sample 23)
-cell_hold           one extracted cell, 85 C                     0.5     0.226 LSB (sf_cold)
-patch_hold          centre cell of the patch, three bit lines    0.5     0.228 LSB (sf_cold)
-patch_coupling      three bit lines into the centre cell's MIR   0.4     0.186 fF (sf_cold, 85 C)
-load_full_scale     31 x 10 uA into the extracted load           0.915   0.930 V (tt)
+==================  ===========================================  ========  ==============================
+Row (block)         Figure                                       Limit     Worst
+==================  ===========================================  ========  ==============================
+bias_full_scale     31 x 10 uA through the extracted bias        0.915     0.933 V (tt)
                                                                  -0.945
-==================  ===========================================  ======  ==========================
+trim_step           largest step of the fine trim, 30 samples    0.3 %     0.290 % (ss_cold, sample 6)
+trim_monotonic      smallest step of the fine trim               0.01 %    0.245 % (ss_cold, sample 17)
+trim_range          reach down, code 32 to 0                     8 %       8.41 % (ss_cold, sample 10)
+trim_range_up       reach up, code 32 to 63                      8 %       8.12 % (ss_cold, sample 10)
+array_mismatch_inl  INL of the extracted array, 30 samples       0.5       0.162 LSB (tt, sample 5)
+cell_hold           one extracted cell, 85 C                     0.5       0.244 LSB (sf_cold)
+patch_hold          centre cell of the patch, three bit lines    0.5       0.246 LSB (sf_cold)
+patch_coupling      three bit lines into the centre cell's MIR   0.4       0.184 fF (sf_cold, 85 C)
+load_full_scale     31 x 10 uA into the extracted load           0.915     0.930 V (tt)
+                                                                 -0.945
+==================  ===========================================  ========  ==============================
+
+The array's configuration runs the mismatch bench on the schematic bias and the extracted
+array, and the column's on both extracted, so their draws and worst samples differ (0.162 LSB
+at sample 5 against 0.122 LSB at sample 1).
 
 Outside the sign-off corners, the shortest bench of each block was run once with the drawn
 blocks extracted at the crossings of the specification's ranges (ff at 1.62 V and 85 C with low
 res and cap, ss at 1.62 V with low res and cap, ff at 1.98 V with high res and cap). Every row
-held there except device voltage at 1.98 V (2.020 V at -20 C), as at ff_hot.
+held there except device voltage at 1.98 V (2.020 V at -20 C), as at ff_hot. That run was
+made before the bias was drawn and has not been repeated since; ``make crossings`` repeats it.
 
 Column model
 ------------
@@ -214,18 +233,20 @@ parameters give.
 ==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
 Corner          Iu (uA)  RL (kOhm)  Rout (MOhm)  tau (ns)  pedestal at 0 V (mV)  pedestal slope (mV/V)  G (pA/V)  C (fF)  error (mV)  frame errors
 ==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
-ff_hot, 85 C    11.01    2.652      358.4        2.147     4.481                 -5.773                 4.944     124.5   0.7466      0
-fs_cold, -20 C  9.367    2.939      313          2.423     3.064                 -5.382                 0.003388  137.9   0.6786      0
-sf_cold, -20 C  9.967    2.939      584.3        2.268     3.349                 -3.998                 0.01104   134.4   0.4279      0
-ss_cold, -20 C  9.296    3.331      476          2.686     2.729                 -3.634                 0.00375   149.7   0.5551      0
-tt, 27 C        10.04    3          424.5        2.501     3.662                 -4.641                 0.08324   136.9   0.5535      0
+ff_hot, 85 C    11.08    2.652      353.7        2.14      4.043                 -5.114                 4.944     124.5   0.4611      0
+fs_cold, -20 C  9.267    2.939      321.7        2.409     2.713                 -4.871                 0.003388  137.9   0.3262      0
+sf_cold, -20 C  9.869    2.939      606.3        2.267     2.957                 -3.451                 0.01104   134.4   0.1459      0
+ss_cold, -20 C  9.198    3.331      493.5        2.646     2.308                 -3.081                 0.00375   149.7   0.1381      0
+tt, 27 C        10.04    3          424.8        2.486     3.239                 -4.061                 0.08324   136.9   0.1992      0
 ==============  =======  =========  ===========  ========  ====================  =====================  ========  ======  ==========  ============
 
-The error stays under 0.8 mV, against the 6 mV row, where it was up to 1.8 mV before the
-pedestal bench's bit lines were loaded as the column's are. The fitted time constant of 2.1 to
-2.7 ns leaves a full-scale step 7 to 9 time constants to settle within the 20 ns that the word
-line is open, so no frame cell is off. The leakage conductance is largest at ff_hot (85 C),
-where it gives a hold time constant C/G of about 25 ms.
+The error stays under 0.5 mV, against the 6 mV row. The fitted time constant of 2.1 to 2.6 ns
+leaves a full-scale step 7 to 9 time constants to settle within the 20 ns that the word line
+is open, so no frame cell is off. The leakage conductance is largest at ff_hot (85 C), where it
+gives a hold time constant C/G of about 25 ms. In the frame bench each of the sixteen columns
+takes the gain of one committed mismatch sample and its fine code from
+tests/cases/trim_codes.txt, and the bench prints the largest spread of a row's stored levels
+across the columns with and without the codes (see Column matching and trim).
 
 .. figure:: datasheet_model.png
 
@@ -240,8 +261,12 @@ stores its own code, for frames of edge codes and of fixed-seed random codes. Be
 capture clocks the testbench drives the complement of the code, so a capture on any other edge
 stores a wrong level. It also checks the first code after start, that start while busy is
 ignored, that rst_n in the middle of a frame clears th, wle, busy and code_ready before the
-next clock edge, and that the next start writes a whole frame. The reset test starts every
-register unknown and fails on any output bit that is unknown from reset on.
+next clock edge, and that the next start writes a whole frame. For the trim registers it
+checks that reset sets every tc lane to 32 with busy high, that a write to each column reaches
+its own lane alone, that busy stays high for exactly 256 clocks after each applied write with
+start ignored, that tc never changes within a frame and a write made during one is applied at
+its end, and bursts of writes and writes together with start. The reset test starts every
+register unknown and fails on any output bit, tc included, that is unknown from reset on.
 
 The stock OpenROAD flow (flow/run_flow.sh) takes the sequencer with COLUMNS = 16 through
 synthesis, placement, clock tree and routing on sky130hd at 200 MHz, repairing at the slow
@@ -251,29 +276,35 @@ delays. Inputs and outputs take 2.0 ns of the 5.0 ns period outside the block. r
 to be released by the chip's reset synchronizer on clk, so its release is timed by recovery
 and removal checks.
 
-====================================  ==============================
+====================================  ===================================
 Flow result (COLUMNS = 16)            Value
-====================================  ==============================
-Cells (no taps or fill)               3,019, of which 521 flip-flops
-Die, core                             276.2 x 276.2 um, 71,363 um2 core
-Cell area, utilization                29,337 um2, 41 %
-Worst setup slack                     0.119 ns (slow, code to th)
-Worst hold slack                      0.123 ns (slow, rst_n removal)
+====================================  ===================================
+Instances at the finish               5,028 (the flow's count), 723 flip-flops
+Die                                   320.9 x 320.9 um (102,948 um2)
+Cell area, utilization                40,264 um2, 42 % of the core
+Worst setup slack                     0.060 ns (slow, trim_we to the shadow registers)
+Worst hold slack                      0.102 ns (slow, rst_n removal)
 Routing violations                    0
-====================================  ==============================
+====================================  ===================================
+
+The trim registers added 96 shadow and 96 tc flip-flops, the pending write and the 9-bit
+hold-off counter (202 flip-flops), and the
+setup path that ends nearest its limit is now trim_we into the shadow registers, whose write
+enable fans out to every column. The figures come from the routed flow of the sign-off run
+named under Results; the cell counts and areas from the flow's final metrics.
 
 Mismatch
 --------
 
 The mismatch rows take the DC transfer of bias, array and load, untrimmed, at tt under 30
-fixed-seed samples, with the extracted array. In the same sign-off run the worst INL is 0.129
-LSB (sample 23) and the worst DNL 0.058 LSB (sample 17), against 0.5 LSB. The DC full scale
-spreads from 0.877 to 0.966 V over the samples, mostly from mismatch between the reference and
-the units, which a per-column trim would remove. The array's own configuration
-(``signoff run signoff/clema_array.toml``) holds the same bench as array_mismatch_inl and gave
-the same 0.129 LSB, with no DRC error and an LVS match of 480 devices and 37 ports. The
-transfer is taken in one DC sweep of the code, and each sample gave the same levels as 32
-separate operating points.
+fixed-seed samples, with the bias, the array and the load extracted. In the same sign-off run
+the worst INL is 0.122 LSB (sample 1) and the worst DNL 0.061 LSB (sample 14), against 0.5
+LSB. The DC full scale spreads from 0.917 to 0.953 V over the samples, mostly from mismatch
+between the reference and the units, which the fine trim takes out (next section). The
+array's own configuration (``signoff run signoff/clema_array.toml``) runs the same bench with
+the bias on its schematic, and gave 0.162 LSB, with no DRC error and an LVS match of 480
+devices and 37 ports. The transfer is taken in one DC sweep of the code, and each sample gave
+the same levels as 32 separate operating points.
 
 Column matching and trim
 ------------------------
@@ -293,10 +324,10 @@ ff_hot, drawn bias extracted):
 ========================================  ============  =================  ==========
 Parameter                                 Worst          Limit              Row
 ========================================  ============  =================  ==========
-Largest step of the unit current          STEPMAX %     at most 0.3 %      trim_step
-Smallest step (monotonic)                 STEPMIN %     at least 0.01 %    trim_monotonic
-Reach down, code 32 to code 0             DOWN %        at least 8 %       trim_range
-Reach up, code 32 to code 63              UP %          at least 8 %       trim_range_up
+Largest step of the unit current          0.290 %       at most 0.3 %      trim_step
+Smallest step (monotonic)                 0.245 %       at least 0.01 %    trim_monotonic
+Reach down, code 32 to code 0             8.41 %        at least 8 %       trim_range
+Reach up, code 32 to code 63              8.12 %        at least 8 %       trim_range_up
 ========================================  ============  =================  ==========
 
 Codes found at tt and 27 C, kept at every corner (gain_trim, 30 samples, sigma over mean of
@@ -316,7 +347,8 @@ The rows trim_spread_cold and trim_spread_hot allow 0.27 % (three sigma is then 
 code 31), and trim_error holds every sample's trimmed span at tt within 0.1 LSB of the target:
 the worst is 0.041 LSB. In the model's frame of sixteen columns, with gains and codes taken
 from the same samples, the largest spread of one row's stored levels across the columns falls
-from UNTRIM LSB untrimmed to TRIMMED LSB trimmed at tt.
+from 1.18 LSB untrimmed to 0.075 LSB trimmed at tt (1.07 to 1.21 and 0.068 to 0.076 LSB
+over the five corners, model).
 
 Register map
 ~~~~~~~~~~~~
@@ -378,8 +410,8 @@ Curves
 ------
 
 Each plot is made by ``make datasheet`` (scripts/datasheet.py) from the sign-off run named in
-its footnote, which also gives the view. They come from the run of commit 2ab8165, with the
-array, the load and the cells extracted.
+its footnote, which also gives the view. They come from the run of commit 71e0c2c, with the
+bias, the array, the load and the cells extracted.
 
 .. figure:: datasheet_levels.png
 
@@ -414,7 +446,7 @@ rows on its closing edge are written.
 =============  ===============  =========  ============================  ==========================
 Block          Size (um)        Area um2   DRC, KLayout and Magic        LVS
 =============  ===============  =========  ============================  ==========================
-clema_bias     158.9 x 135.6    21,563     no error                      match, BIASDEV devices
+clema_bias     158.9 x 135.6    21,563     no error                      match, 71 devices
 clema_array    107.9 x 153.9    16,525     no error                      match, 480 devices
 clema_load     14.4 x 31.4      452.5      no error                      match, 2 devices
 clema_cell     10.8 x 10.8      116.6      no error                      match, 5 devices

@@ -221,8 +221,14 @@ segments for the upper three bits                      0.292        0.243       
 long NMOS pairs, 60 : 8 division                       0.293        0.246        8.20
 drawn, fingers 15 x 8 um : 2 x 8 um (extracted)        0.303        0.244        8.30
 drawn, fingers 15 x 8 um : 2 x 7.8 um (extracted)      0.296        0.238        8.10
+as above, compacted (extracted, sign-off run)          0.290        0.245        8.12
 ====================================================  ===========  ===========  ================
 
+- The last row comes from ``signoff run signoff/clema_bias.toml`` in the clean ``.ci/run``
+  named under Run time, at all three corners. The rows with samples of the bias's
+  configuration named no corners until then, and such rows run at typical alone (see
+  failures), so the rows above it were read from ``signoff sim`` runs whose corners this
+  file does not record.
 - The first row comes from the bias bench, through the array and load, without mismatch.
   Groups drawn as single wide devices gave steps from 0.13 to 0.30 % even without mismatch,
   because the models give a 2 um device more current per um than a 64 um one. Every group is
@@ -520,6 +526,33 @@ column to the right and none from the left, 0.185 fF in sum against the budget o
 (3 mV at a full-scale swing on about 123 fF). The first drawing coupled 0.71 fF from its own
 bit line (see failures).
 
+In the patch run of the clean ``.ci/run`` of 71e0c2c, the coupling into the centre cell's
+MIR is 0.177 fF from its own bit line, 6.6 aF from the right one and exactly 0 from the left
+one at tt and 85 C: the extracted patch netlist (``ext2spice cthresh 0``) holds no
+capacitance between BL0 and MIR11 at all, so the zero is Magic's extraction, not the bench.
+
+Bias layout
+-----------
+
+layout/clema_bias.tcl draws the bias from the kit's generators in 158.9 um by 135.6 um
+(21,563 um2). The 86 PMOS units of 4/8 um (twelve of the first diode, eleven of the fixed copy,
+one, two and four for bits 0 to 2, and seven segments of eight) sit on a 7 by 13 grid inside a
+ring of dummy units, point-symmetric about bit 0 in the centre except for three units of the
+fixed copy, whose own centroid is the centre. The NMOS pairs are rows of 8/16 um fingers: the
+fine pair's 15 diode and 2 output fingers with one dummy in two rows of nine, and the main
+pair's 2 and 8 in two rows of five. The reference source is five fingers near the unit's own
+width (see failures), under a 24-finger cascode, and the two 32 by 32 um MIM decoupling caps
+lie over the unit grid. A first placement was larger; compacting it moved the extracted trim
+steps by less than 0.01 %.
+
+From ``signoff run signoff/clema_bias.toml`` in the clean ``.ci/run`` named under Run time
+(30 samples at tt, ss_cold and ff_hot, extracted): no DRC error in KLayout or Magic, LVS match
+(71 devices after parallel merging), largest step 0.290 % (ss_cold), smallest step 0.245 %
+(ss_cold), reach at least 8.41 % down and 8.12 % up (ss_cold), and full scale 0.9329 V at tt
+with the committed TRIM (row bias_full_scale, 0.915 to 0.945 V). The planted fault
+bias_trim_bits, which swaps the switch gates of bits 0 and 1 in the layout script, fails
+trim_step.
+
 Load layout
 -----------
 
@@ -691,6 +724,64 @@ alone open, and SIGNOFF PASS for the array, the cell and the load. With those fi
 ``.ci/run`` of commit 53a23c4 passed whole in 17.6 minutes (1056 s), and of commit 1ad76aa,
 whose layout scripts share their drawing helpers and draw the same GDS, in 19.3 minutes
 (1155 s). Both printed the same sign-off tables as the run of 2ab8165.
+
+Run time with the gain trim
+---------------------------
+
+``scripts/run_minutes.py`` sums the time of every step that a sign-off run leaves a log of
+(each simulation, post-processing, extraction, DRC and LVS, and the runs that a command such
+as the model bench starts), from its command line to its log's end, by bench. Both clean
+``.ci/run`` below ran on this machine (8 cores), in a fresh clone with an empty HOME and the
+system's Python first on PATH, with nothing else running. The run of 9bd9e24 ended in the lock
+check alone, because the lock now holds the bias's limits file, after every simulation had
+run. The run of 71e0c2c passed whole (``rc=0``).
+
+==========================  ==================  ==================
+bench                       9bd9e24 run-min     71e0c2c run-min
+==========================  ==================  ==================
+column                      12.7                19.4
+linearity                   26.5                13.3
+settle                      9.7                 4.6
+mismatch                    9.8                 17.6
+hold                        5.2                 5.0
+model                       46.4                29.5
+rout                        (new)               2.9
+gain_trim                   (new)               26.6
+pedestal, sequencer         0.6                 0.5
+flow                        5.1                 8.0
+faults of the column        16.4                11.1
+array configuration         33.7                27.1
+bias configuration          (new)               12.0
+cell and load               0.6                 0.4
+sum                         166.8               178.3
+wall time                   17.8 min (1070 s)   22.2 min (1332 s)
+==========================  ==================  ==================
+
+The first clean run with the trim (commit 2ebeb72, which had all the new benches but none of
+the changes below) summed 273.3 run-minutes without the array's configuration, which was
+still running 35 minutes after the start with 19 of its 30 samples done. The changes, each measured alone against the same figures:
+
+- The mismatch bench's DC sweep gives Newton 20 iterations before gmin stepping: 24 s a sample
+  against 85 s (see Gain-trim search). The model bench's DAC run uses the same deck.
+- The linearity and settle transients let the step grow to 500 ps and 100 ps where the error
+  control allows it (118 s to 49 s and 54 s to 14 s a run, figures within 14 uV and 0.003 ns),
+  and the column bench to 500 ps (234 s to 205 s, levels within 3 uV).
+- The output-resistance sweep takes 18.5 mV steps at a relative tolerance of 1e-6, which made
+  its slope smooth, in 33 s against 108 s.
+- ``make signoff`` starts no more runs than there are cores: the column's configuration on six
+  and the drawn blocks' configurations one after another on two. Side by side on two cores
+  each, at a lower priority, the blocks' runs were starved until the column ended, and the
+  array's 30 mismatch samples finished last.
+- The flow takes three threads, not eight, beside the gain-trim runs (7.6 and 8.0 minutes of
+  flow, gain_trim from 30.4 to 26.6 run-minutes).
+- Tried and dropped: an ideal reference for the array's own mismatch bench took 29 s a sample,
+  no less than with the bias, because the array itself sends every code into gmin stepping.
+
+No row, corner, sample or fault was dropped; the trim's rows gained the corners that they had
+been missing (see failures). The sum stays 7 % over that of 9bd9e24, most of it the 150
+gain_trim runs of about 10 s each, most of which goes into ngspice reading the kit's models at
+each run's start, and the bias's 180 trim_transfer runs. It stands as unmet
+in signoff/pending. The wall time, 22.2 minutes, is within 30.
 
 Mismatch
 --------

@@ -282,8 +282,9 @@ sequencer as they stood, with hand estimates from the kit's mismatch coefficient
      - serious
      - A ratio stage of its own: a first diode of twelve 4/8 um units, a fixed copy of eleven,
        and 63 units in three binary groups and seven equal segments into a 15 : 1.95 NMOS
-       division. Largest step 0.296 %, smallest 0.238 %, reach at least 8.10 % up and
-       8.33 % down over 30 samples at three corners, extracted.
+       division. Largest step 0.290 %, smallest 0.245 %, reach at least 8.12 % up and
+       8.41 % down over 30 samples at tt, ss_cold and ff_hot, drawn and extracted, in the
+       sign-off run named in the design notes (Run time).
      - own rows trim_step, trim_monotonic, trim_range and trim_range_up on the drawn bias,
        planted fault tests/faults/bias_trim_bits.patch
    * - 20
@@ -320,9 +321,12 @@ sequencer as they stood, with hand estimates from the kit's mismatch coefficient
        spread rows would rerun 300 of them.
      - serious
      - One run a sample and corner reads both temperature ends from one DC temperature sweep,
-       shown equal to runs at each temperature. 150 runs of about 8 s. No fault is aimed at
-       the spread rows.
-     - CI time table in the design notes
+       shown equal to runs at each temperature: 150 runs, 26.6 run-minutes in the clean run of
+       71e0c2c. No fault is aimed at the spread rows. Faster DC and transient benches and a
+       schedule without starved runs bring the whole sign-off to 178.3 run-minutes and 22.2
+       minutes of wall time, against 166.8 and 17.8 for 9bd9e24 on the same machine; the sum
+       stays 7 % over and is listed in signoff/pending.
+     - CI time table in the design notes (Run time with the gain trim)
 
 
 Review of the benches on the drawn cell and load

@@ -269,3 +269,25 @@ deck's own search (32) and so compared two different draws. It now searches, in 
 deck, the code on the bit line's DC span as a production test does and the code on the
 written span, and compares those (design notes, Gain-trim search). The table's fingerprint
 still fails any gain_trim run whose deck draws differently.
+
+Sampled rows at typical alone
+-----------------------------
+
+The rows trim_spread_cold and trim_spread_hot of the column, and trim_step, trim_monotonic,
+trim_range and trim_range_up of the bias, named samples but no corners, and the sign-off ran
+them at tt alone: the first clean ``.ci/run`` with the trim ran 30 gain_trim runs and 30
+trim_transfer runs, not 150 and 90. Each row now names its corners, five for the spread and the
+bias's three for the trim's transfer, and the next run met them all.
+
+Planted column slip no longer seen by the model's frame
+-------------------------------------------------------
+
+The planted fault load_dummy_open ties the load's DUMMY pin to the bit line, so the array's
+DUMMY node floats and every unit steered off starves. It was caught by model_frame (240 cells
+at tt) because the faulted column's fitted settling time constant was 18.8 ns. With the drawn
+bias, whose reference runs at four times its old current, the starved units recover in a
+fitted 4.4 ns, the model of the faulted column writes its frame within 0.5 LSB, and the fault
+passes model_frame at every corner. The model row itself sees the slip (464 mV against 6 mV at
+tt), and so would full_scale_tt, but the case was planted against model_frame. It stays in as
+a listed miss in signoff/pending.
+

@@ -263,7 +263,7 @@ def table_rows(values, specs, run, temps):
 
         least, typical, greatest, worst_where = summary(entries, typical_where, bound)
         failed = [where for name in names if not specs[name].get("stretch") for where, value, _ in values.get(name, []) if not met(specs[name], value)]
-        status = f"missed at {where_text(failed[0], temps)}" if failed else "met"
+        status = f"missed at {where_text(worst_where if worst_where in failed else failed[0], temps)}" if failed else "met"
         if not failed and stretch and not all(met(stretch[0], value) for name in names for _, value, _ in values.get(name, [])):
             status = "met, stretch missed"
         single = len(entries) == 1

@@ -95,61 +95,78 @@ doc/design_notes.rst.
 
 ## Results
 
-From the `signoff run` of every configuration in one `.ci/run` of commit 2ab8165 on a clean
-clone with an empty HOME and the system's Python first on PATH (8 cores, 18.0 minutes). Its
-last step, the datasheet plots, failed and is fixed since (doc/failures.rst). The same
-`.ci/run` of commit 1ad76aa passed whole in 19.3 minutes, with the same tables as printed. The array, the load and the pixel cell are drawn,
-and every bench simulates them extracted (capacitance only). The bias, the word-line drivers
-and the kit buffers are on their schematics (kit models, junction areas, and the wire loads
-that no tile holds, taken from the drawn tiles). The pedestal rows come from one row of 16
-cells and its driver, with no array.
+From the `signoff run` of every configuration in one `.ci/run` of commit 71e0c2c on a clean
+clone with an empty HOME and the system's Python first on PATH (8 cores, 22.2 minutes, passed
+whole). The bias, the array, the load and the pixel cell are drawn, and every bench simulates
+them extracted (capacitance only). The word-line drivers and the kit buffers are on their
+schematics (kit models, junction areas, and the wire loads that no tile holds, taken from the
+drawn tiles). The pedestal rows come from one row of 16 cells and its driver, with no array.
+The trim rows' samples are the 30 fixed-seed mismatch samples of bias, array and load.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| function_tt (cells off the frame's endpoint line by more than 0.5 LSB) | 0 | 0 | tt |
+| function_tt (cells off the frame's endpoint line by more than 0.5 LSB) | 0 | 0 | tt, after a trim write of code 0 |
 | function | 0 | 0 at every corner | all five corners |
 | full_scale_tt (written span V(31) - V(0)) | 0.915 to 0.945 V | 0.930 V | tt |
-| inl_tt | 0.5 LSB | 0.011 LSB | tt |
+| inl_tt | 0.5 LSB | 0.010 LSB | tt |
 | inl | 0.5 LSB | 0.022 LSB | ff_hot, 85 C (worst of 10) |
 | inl_stretch | 0.25 LSB | 0.022 LSB, met | ff_hot, 85 C |
-| settling | 20 ns | 12.6 ns | ss_cold, 85 C (worst of 10) |
-| settling_stretch | 12 ns | 12.6 ns, missed (gates nothing) | ss_cold, 85 C; met at the other 9 |
-| mismatch_inl | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
-| mismatch_dnl | 0.5 LSB | 0.058 LSB | tt, worst of 30 samples |
+| settling | 20 ns | 13.3 ns | ss_cold, 85 C (worst of 10) |
+| settling_stretch | 12 ns | 13.3 ns, missed (gates nothing) | ss_cold, 85 C; met at the other 9 |
+| mismatch_inl | 0.5 LSB | 0.122 LSB | tt, worst of 30 samples |
+| mismatch_dnl | 0.5 LSB | 0.061 LSB | tt, worst of 30 samples |
 | hold | 0.5 LSB | 0.214 LSB | sf_cold, 85 C (worst of 5) |
-| power | 1.3 mW | 0.721 mW | tt |
-| device_stress (own row) | 1.98 V | 2.016 V, missed | ff_hot |
-| pedestal_bend (own row) | 0.1 LSB | 0.026 LSB | ff_hot (worst of 5) |
-| pedestal_code0 (own row) | 0 mV or more | +2.7 mV | ss_cold (lowest of 5) |
-| model (model against the transistor column, every code) | 6 mV | 0.75 mV | ff_hot (worst of 5) |
+| power | 1.3 mW | 0.776 mW | tt |
+| device_stress (own row) | 1.98 V | 2.017 V, missed | ff_hot |
+| unit_rout (own row, one unit up to 1.11 V) | 50 MOhm or more | 12.5 MOhm, missed | sf_cold, 85 C; missed also at ss_cold and fs_cold at 85 C, met at the other 7 |
+| pedestal_bend (own row) | 0.1 LSB | 0.033 LSB | ff_hot (worst of 5) |
+| pedestal_code0 (own row) | 0 mV or more | +2.1 mV | ss_cold (lowest of 5) |
+| trim_error (own row, code table at tt) | 0.1 LSB | 0.041 LSB | tt, worst of 30 samples |
+| trim_spread_cold (own row, trimmed sigma/mean at -20 C) | 0.27 % | 0.151 % (untrimmed 1.020 %) | fs_cold (worst of 5) |
+| trim_spread_hot (own row, trimmed sigma/mean at 85 C) | 0.27 % | 0.137 % (untrimmed 0.801 %) | ff_hot (worst of 5) |
+| model (model against the transistor column, every code) | 6 mV | 0.46 mV | ff_hot (worst of 5) |
 | model_frame (16 by 16 frame in the model) | 0 cells | 0 at every corner | all five corners |
 | sequencer_bench | 0 checks | 0 | RTL, COLUMNS = 1 and 16 |
 | sequencer_reset | 0 outputs | 0 | RTL, COLUMNS = 1 and 16 |
-| sequencer_setup_slack | 0 ns or more | 0.119 ns | routed, ss 100 C 1.60 V Liberty, 5 % derate |
-| sequencer_hold_slack | 0 ns or more | 0.123 ns | routed, ss 100 C 1.60 V Liberty, 5 % derate |
+| sequencer_setup_slack | 0 ns or more | 0.060 ns | routed, slow Liberty, 5 % derate |
+| sequencer_hold_slack | 0 ns or more | 0.102 ns | routed, slow Liberty, 5 % derate |
 | sequencer_route | 0 | 0 | routed, COLUMNS = 16 |
-| array_mismatch_inl (clema_array) | 0.5 LSB | 0.129 LSB | tt, worst of 30 samples |
-| cell_hold (clema_cell) | 0.5 LSB | 0.226 LSB | sf_cold, 85 C (worst of 5) |
-| patch_hold (own row, clema_patch) | 0.5 LSB | 0.228 LSB | sf_cold, 85 C (worst of 5) |
-| patch_coupling (own row, clema_patch; budget 0.4 fF) | 0.4 fF | 0.186 fF | sf_cold, 85 C (worst of 5) |
+| bias_full_scale (clema_bias) | 0.915 to 0.945 V | 0.933 V | tt |
+| trim_step (own row, clema_bias) | 0.3 % | 0.290 % | ss_cold, worst of 90 (30 samples at 3 corners) |
+| trim_monotonic (own row, clema_bias) | 0.01 % or more | 0.245 % | ss_cold |
+| trim_range, trim_range_up (own rows, clema_bias) | 8 % or more | 8.41 % down, 8.12 % up | ss_cold |
+| array_mismatch_inl (clema_array) | 0.5 LSB | 0.162 LSB | tt, worst of 30 samples |
+| cell_hold (clema_cell) | 0.5 LSB | 0.244 LSB | sf_cold, 85 C (worst of 5) |
+| patch_hold (own row, clema_patch) | 0.5 LSB | 0.246 LSB | sf_cold, 85 C (worst of 5) |
+| patch_coupling (own row, clema_patch; budget 0.4 fF) | 0.4 fF | 0.184 fF | sf_cold, 85 C (worst of 5) |
 | load_full_scale (clema_load) | 0.915 to 0.945 V | 0.930 V | tt |
 
-The array, cell and load configurations end in SIGNOFF PASS, each with no DRC error in KLayout
-or Magic and an LVS match (array 480 devices and 37 ports, load 2 and 3, cell 5 and 6, patch
-45 and 20). The column configuration ends in SIGNOFF OPEN: device_stress, the one failing item,
-is on the pending list. The planted faults were caught:
+In the model's frame of sixteen columns, each with the gain of one mismatch sample, the largest
+spread of a row's stored levels across the columns is 1.18 LSB untrimmed and 0.075 LSB with
+the committed codes at tt.
+
+The sum of the sign-off's run-minutes is 178.3, against 166.8 for commit 9bd9e24 on the same
+machine (doc/design_notes.rst, Run time with the gain trim); that 7 % stands in
+signoff/pending as unmet.
+
+The bias, array, cell and load configurations end in SIGNOFF PASS, each with no DRC error in
+KLayout or Magic and an LVS match (bias 71 devices, array 480 devices and 37 ports, load 2 and
+3, cell 5 and 6, patch 45 and 20). The column configuration ends in SIGNOFF OPEN: device_stress,
+unit_rout and the planted fault load_dummy_open, the failing items, are on the pending list.
+The planted faults:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/cell_dummy_phase.patch | the drawn cell's dummy PMOS gated by WLB, in phase with the PMOS | pedestal_bend, 0.19 to 0.57 LSB |
-| tests/faults/load_dummy_open.patch | the column ties the load's DUMMY pin to the bit line, leaving the array's DUMMY open | model_frame (240 cells at tt) |
+| tests/faults/cell_dummy_phase.patch | the drawn cell's dummy PMOS gated by WLB, in phase with the PMOS | pedestal_bend |
+| tests/faults/load_dummy_open.patch | the column ties the load's DUMMY pin to the bit line, leaving the array's DUMMY open | not caught by model_frame since the bias was drawn (0 cells; listed miss in signoff/pending); the model row sees it, 464 mV at tt |
 | tests/faults/sequencer_last_row.patch | the sequencer stops asking for codes one row early | sequencer_bench |
 | tests/faults/layout_tail_via.patch | a missing via in the array | LVS |
 | tests/faults/bias_trim_bits.patch | the drawn bias swaps the switch gates of fine-trim bits 0 and 1 | trim_step (clema_bias) |
 
 The settling stretch row was met at 11.4 ns before the cell and the load were drawn. Their
 extracted capacitance on the stored node and the bit line adds about 1.2 ns at ss_cold and
-85 C (doc/design_notes.rst).
+85 C, and the repaired measure (15 mV from half the drive's swing) reads 13.3 ns there
+(doc/design_notes.rst).
 
 Figures not yet met, and every part of the specification not built yet, stand in
 signoff/pending, which CI prints.
