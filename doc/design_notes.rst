@@ -730,32 +730,40 @@ Run time with the gain trim
 
 ``scripts/run_minutes.py`` sums the time of every step that a sign-off run leaves a log of
 (each simulation, post-processing, extraction, DRC and LVS, and the runs that a command such
-as the model bench starts), from its command line to its log's end, by bench. Both clean
+as the model bench starts), from its command line to its log's end, by bench. Every clean
 ``.ci/run`` below ran on this machine (8 cores), in a fresh clone with an empty HOME and the
-system's Python first on PATH, with nothing else running. The run of 9bd9e24 ended in the lock
-check alone, because the lock now holds the bias's limits file, after every simulation had
-run. The run of 71e0c2c passed whole (``rc=0``).
+system's Python first on PATH, with nothing else running, in the order 9bd9e24 (A, 02:03),
+71e0c2c (C, 03:59), 4f2431b (D, 04:29) and 9bd9e24 again (B, 04:51). The runs of 9bd9e24
+ended in the lock check alone, because the lock now holds the bias's limits file, after every
+simulation had run. C and D passed whole; D differs from C only in docs, the datasheet
+script's status text and signoff/pending, and printed the same figures.
 
-==========================  ==================  ==================
-bench                       9bd9e24 run-min     71e0c2c run-min
-==========================  ==================  ==================
-column                      12.7                19.4
-linearity                   26.5                13.3
-settle                      9.7                 4.6
-mismatch                    9.8                 17.6
-hold                        5.2                 5.0
-model                       46.4                29.5
-rout                        (new)               2.9
-gain_trim                   (new)               26.6
-pedestal, sequencer         0.6                 0.5
-flow                        5.1                 8.0
-faults of the column        16.4                11.1
-array configuration         33.7                27.1
-bias configuration          (new)               12.0
-cell and load               0.6                 0.4
-sum                         166.8               178.3
-wall time                   17.8 min (1070 s)   22.2 min (1332 s)
-==========================  ==================  ==================
+==========================  ========  ========  ========  ========
+bench, run-minutes          A         B         C         D
+==========================  ========  ========  ========  ========
+column                      12.7      8.0       19.4      15.2
+linearity                   26.5      16.5      13.3      9.6
+settle                      9.7       9.1       4.6       3.3
+mismatch                    9.8       11.2      17.6      12.4
+hold                        5.2       5.4       5.0       3.9
+model                       46.4      42.4      29.5      20.4
+rout                        (new)     (new)     2.9       2.5
+gain_trim                   (new)     (new)     26.6      20.4
+pedestal, sequencer         0.7       0.7       0.6       0.5
+flow                        5.1       5.2       8.0       6.6
+faults of the column        16.4      18.0      11.1      9.2
+array configuration         33.7      29.5      27.1      18.0
+bias configuration          (new)     (new)     12.0      10.3
+cell and load               0.5       0.3       0.3       0.4
+sum                         166.8     146.2     178.3     132.6
+wall time, minutes          17.8      17.0      22.2      17.7
+==========================  ========  ========  ========  ========
+
+Two runs of one tree differ by 12 to 26 % in their sum on this machine, nearly evenly over the
+benches, so the machine's own speed moved between runs. Over two runs each, the sum is 156.5
+run-minutes before and 155.5 after, and in the pair made back to back (D then B) 132.6
+against 146.2; the difference is well inside the spread between runs, so the trim's work is
+paid for, no more. Every clean run took under 30 minutes.
 
 The first clean run with the trim (commit 2ebeb72, which had all the new benches but none of
 the changes below) summed 273.3 run-minutes without the array's configuration, which was
@@ -772,16 +780,16 @@ still running 35 minutes after the start with 19 of its 30 samples done. The cha
   and the drawn blocks' configurations one after another on two. Side by side on two cores
   each, at a lower priority, the blocks' runs were starved until the column ended, and the
   array's 30 mismatch samples finished last.
-- The flow takes three threads, not eight, beside the gain-trim runs (7.6 and 8.0 minutes of
-  flow, gain_trim from 30.4 to 26.6 run-minutes).
+- The flow takes three threads, not eight, beside the gain-trim runs (7.6 minutes of flow on
+  eight threads in the clean run of 1d49326, 8.0 on three in C; gain_trim 30.4 and 26.6
+  run-minutes).
 - Tried and dropped: an ideal reference for the array's own mismatch bench took 29 s a sample,
   no less than with the bias, because the array itself sends every code into gmin stepping.
 
 No row, corner, sample or fault was dropped; the trim's rows gained the corners that they had
-been missing (see failures). The sum stays 7 % over that of 9bd9e24, most of it the 150
-gain_trim runs of about 10 s each, most of which goes into ngspice reading the kit's models at
-each run's start, and the bias's 180 trim_transfer runs. It stands as unmet
-in signoff/pending. The wall time, 22.2 minutes, is within 30.
+been missing (see failures). The new work is mostly the 150 gain_trim runs of about 10 s each,
+most of which goes into ngspice reading the kit's models at each run's start, and the bias's
+180 trim_transfer runs.
 
 Mismatch
 --------

@@ -284,7 +284,7 @@ sequencer as they stood, with hand estimates from the kit's mismatch coefficient
        and 63 units in three binary groups and seven equal segments into a 15 : 1.95 NMOS
        division. Largest step 0.290 %, smallest 0.245 %, reach at least 8.12 % up and
        8.41 % down over 30 samples at tt, ss_cold and ff_hot, drawn and extracted, in the
-       sign-off run named in the design notes (Run time).
+       sign-off run named in the design notes (Run time with the gain trim).
      - own rows trim_step, trim_monotonic, trim_range and trim_range_up on the drawn bias,
        planted fault tests/faults/bias_trim_bits.patch
    * - 20
@@ -303,7 +303,9 @@ sequencer as they stood, with hand estimates from the kit's mismatch coefficient
      - serious
      - Each entry carries its untrimmed span at tt as a fingerprint, checked every run to
        0.02 %. A missing seed or a stale fingerprint fails by name. Bias, array and load come
-       first in every seeded deck.
+       first in the gain_trim deck, but a column deck at the same seed draws differently
+       (failures), so the table is read by the gain_trim bench and the model alone, and the
+       column deck checks its own search (``make trim-column``).
      - gain_trim bench at tt, tests/test_gain_trim.py
    * - 22
      - A trim write followed at once by start corrupts the first cells, because PBIAS settles
@@ -323,9 +325,9 @@ sequencer as they stood, with hand estimates from the kit's mismatch coefficient
      - One run a sample and corner reads both temperature ends from one DC temperature sweep,
        shown equal to runs at each temperature: 150 runs, 26.6 run-minutes in the clean run of
        71e0c2c. No fault is aimed at the spread rows. Faster DC and transient benches and a
-       schedule without starved runs bring the whole sign-off to 178.3 run-minutes and 22.2
-       minutes of wall time, against 166.8 and 17.8 for 9bd9e24 on the same machine; the sum
-       stays 7 % over and is listed in signoff/pending.
+       schedule without starved runs bring the whole sign-off to 155.5 run-minutes over two
+       clean runs, against 156.5 for two runs of 9bd9e24 on the same machine (132.6 against
+       146.2 back to back), in under 23 minutes a run.
      - CI time table in the design notes (Run time with the gain trim)
 
 
@@ -362,8 +364,8 @@ drawn cell's extracted netlist were read against their rows.
      - moderate
      - dac_margin.sp reads the committed TRIM. An own row holds the unit's output resistance
        from the DC transfer of the extracted array, up to 1.11 V, at every corner and both
-       temperature ends. It is unmet at 85 C at ss_cold, sf_cold and fs_cold and at sf_cold
-       -20 C, and stands in signoff/pending.
+       temperature ends. It is unmet at 85 C at ss_cold, sf_cold and fs_cold (12.5 MOhm at
+       worst, sf_cold), met at -20 C everywhere, and stands in signoff/pending.
      - own row unit_rout
    * - 27
      - The pedestal bench loaded every level with 0.8 pF, but 0.43 pF of it is the tails of

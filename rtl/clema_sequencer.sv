@@ -18,7 +18,7 @@ module clema_sequencer #(
 );
 
   localparam int         SLOT_CLOCKS = 5;
-  localparam int         HOLD_CLOCKS = 256;  // bias settling after a code change, 1.2 us to 0.1 %
+  localparam int         HOLD_CLOCKS = 256;  // full scale within 0.1 % of its new level 1.24 us after a code change at worst
   localparam int         HOLD_BITS = $clog2(HOLD_CLOCKS + 1);
   localparam logic [5:0] TRIM_MIDDLE = 6'd32;
 

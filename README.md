@@ -145,9 +145,10 @@ In the model's frame of sixteen columns, each with the gain of one mismatch samp
 spread of a row's stored levels across the columns is 1.18 LSB untrimmed and 0.075 LSB with
 the committed codes at tt.
 
-The sum of the sign-off's run-minutes is 178.3, against 166.8 for commit 9bd9e24 on the same
-machine (doc/design_notes.rst, Run time with the gain trim); that 7 % stands in
-signoff/pending as unmet.
+Over two clean runs each on this machine, the sign-off's runs add up to 155.5 run-minutes,
+against 156.5 for commit 9bd9e24 before the trim (doc/design_notes.rst, Run time with the gain
+trim). Two runs of one tree differ by up to a quarter here, so the two are equal within that.
+The clean run of 4f2431b, which printed the same figures as that of 71e0c2c, took 17.7 minutes.
 
 The bias, array, cell and load configurations end in SIGNOFF PASS, each with no DRC error in
 KLayout or Magic and an LVS match (bias 71 devices, array 480 devices and 37 ports, load 2 and
@@ -200,7 +201,7 @@ OPEN means every failing item is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | runs the column bench at typical and prints the stored frame |
-| `make test` | everything CI runs: builds the co-simulation and every layout, the unit tests, a Yosys check of the RTL at COLUMNS = 1 and 16, `signoff run` on every configuration in signoff/ side by side, and the datasheet's plots under build/datasheet |
+| `make test` | everything CI runs: builds the co-simulation and every layout, the unit tests, a Yosys check of the RTL at COLUMNS = 1 and 16, `signoff run` on every configuration in signoff/ (the column's on all cores but two, the drawn blocks' one after another on the other two; `CORES` and `SIDE_CORES` set them), and the datasheet's plots under build/datasheet |
 | `signoff sim signoff/clema.toml model --corner tt` | fits the column model at one corner and compares it with the transistor column |
 | `signoff sim signoff/clema.toml sequencer`, `... flow` | the sequencer's testbench and reset test, and its routed flow |
 | `make layout` | draws the bias, the array, the load, the cell and the patch in Magic into build/layout/ |
