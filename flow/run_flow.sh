@@ -16,8 +16,8 @@ logs=$work/logs/sky130hd/clema_sequencer/base
 export TMPDIR=/tmp
 
 # The sign-off runs every bench with OMP_NUM_THREADS=1, which nproc and OpenROAD honour. The
-# flow runs beside the gain-trim search's simulations, and on all eight cores it doubled their
-# run time (13 to 16 s a run against 6.6 s alone), so it takes FLOW_CORES threads.
+# flow runs beside the column's other simulations, which hold six cores of eight, so it takes
+# FLOW_CORES threads rather than every core.
 unset OMP_NUM_THREADS
 export NUM_CORES=${FLOW_CORES:-3}
 

@@ -21,7 +21,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import BadData  # noqa: E402
-from measure.trim import FINE_CODES, nearest_code, read_table  # noqa: E402
+from measure.trim import FINE_CODES, MIDDLE_CODE, STEPS, nearest_code, read_table  # noqa: E402
 from scripts.gain_trim import read_spans  # noqa: E402
 from scripts.model_bench import RunFailed, assemble, check_log  # noqa: E402
 from scripts.trim import TARGET  # noqa: E402
@@ -78,8 +78,9 @@ def control(line_target):
 
 
 def lsb_error(written, code, target=TARGET):
-    """Written span at a code off the target, in LSB of the target's 31 steps."""
-    return (written[code] - target) / (target / 31)
+    """Written span at a code off the target, in LSB of the target, signed (measure.trim.error_lsb
+    gives its size alone)."""
+    return (written[code] - target) / (target / STEPS)
 
 
 def main(argv=None):
@@ -108,7 +109,7 @@ def main(argv=None):
             raise RunFailed(f"code {line_code} was not written")
         print(f"line_code = {line_code}")
         print(f"written_code = {written_code}")
-        print(f"line_span_middle_v = {line.get(32, float('nan')):.8g}")
+        print(f"line_span_middle_v = {line.get(MIDDLE_CODE, float('nan')):.8g}")
         print(f"written_span_v = {written[line_code]:.8g}")
         print(f"written_error_lsb = {lsb_error(written, line_code):.4g}")
     except (BadData, RunFailed, OSError, KeyError) as problem:
