@@ -1,4 +1,4 @@
-Clema column: the sequencer trims the column, writes a 16-code frame into it, then every cell is read
+Clema column: the sequencer trims the column, then writes one 16-code frame at each write rate, every cell read after each frame
 
 .include spice/clema_trim.spice
 .include benches/column_bench.spice
@@ -10,7 +10,8 @@ Vtrim trim 0 {trim_v}
 
 * CLOCK AND RESET
 * The source writes trim code 0 into the column in the first clock after reset and starts the
-* frame itself once the 48-clock hold-off that follows has ended.
+* first frame (40 Mcell/s) itself once the hold-off that follows has ended, then a frame at
+* 66.7 Mcell/s and one at 50 Mcell/s, each four clocks after the one before.
 Vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 Rclk clk_source clk 50
 Vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -63,23 +64,50 @@ option klu
 * The step is allowed to grow in the hold-off, where only the clock and the bias move.
 * At tt, 500 ps against 250 ps moved no stored level by more than 3 uV and left the stress
 * figure as it was, in 205 s against 234 s.
-tran 50p 1730n 0 500p
+tran 50p 1710n 0 500p
+
+* FRAME TIMES
+* Each frame starts where row 0's word line rises. A frame's cells are read 2 ns before the next
+* frame's first word line, and the last frame's 12.5 ns after its own end.
+meas tran start40 when v(wle0_b)=0.9 rise=1
+meas tran start67 when v(wle0_b)=0.9 rise=2
+meas tran start50 when v(wle0_b)=0.9 rise=3
+let read40 = start67 - 2n
+let read67 = start50 - 2n
+let read50 = start50 + 16*20n + 12.5n
+* A read past the run's end would find nothing and leave the last value standing, so it spoils
+* the files instead and the measure fails.
+if read50 > 1709n
+  echo "the last frame ends after the run" >> frame_50.txt
+end
 
 * FRAME READ
-* Slot k starts at the clock edge of 1307.5 ns + k*25 ns. The frame ends at 1707.5 ns.
 compose frame values 0 31 0 31 16 15 1 30 8 23 4 27 2 29 12 19
 let row = 0
 while row < 16
   let code = frame[$&row]
-  meas tran stored find v(xbench.mir$&row) at=1720n
+  meas tran stored find v(xbench.mir$&row) at=$&read40
   echo "$&row $&code $&stored" >> frame.txt
+  meas tran stored find v(xbench.mir$&row) at=$&read67
+  echo "$&row $&code $&stored" >> frame_fast.txt
+  meas tran stored find v(xbench.mir$&row) at=$&read50
+  echo "$&row $&code $&stored" >> frame_50.txt
   let row = row + 1
 end
 
 * POWER
-meas tran supply avg i(vdd) from=1307.5n to=1707.5n
-let power = -supply*v(vdd)[0]*1e3
+* Supply power over the 40 Mcell/s frame and over the 66.7 Mcell/s frame, each from the clock
+* before its first word line
+let from40 = start40 - 5n
+let to40 = from40 + 16*25n
+let from67 = start67 - 5n
+let to67 = from67 + 16*15n
+meas tran supply40 avg i(vdd) from=$&from40 to=$&to40
+meas tran supply67 avg i(vdd) from=$&from67 to=$&to67
+let power = -supply40*v(vdd)[0]*1e3
+let power_fast = -supply67*v(vdd)[0]*1e3
 echo "power_mw = $&power"
+echo "power_fast_mw = $&power_fast"
 
 * DEVICE STRESS
 * Worst |Vgs|, |Vgd| or |Vds| of every word-line driver and cell device over the frame.

@@ -1,4 +1,4 @@
-* Clema DAC source and cascode margins at full scale
+* Clema DAC source and on-switch margins at full scale
 .include spice/clema_bias.spice
 .include benches/drivers.spice
 .include spice/clema_array.spice
@@ -27,9 +27,11 @@ set num_threads=1
 * Runs with --schematic only, since extraction renames these devices and nodes.
 * Every unit carries the same current here, so unit 0 stands for all.
 op
-let margin_source_mv = 1e3 * (v(vdd) - v(xarray.xunit0.source) - @m.xarray.xunit0.xmsource.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_cascode_mv = 1e3 * (v(xarray.xunit0.source) - v(xarray.xunit0.tail) - @m.xarray.xunit0.xmcascode.msky130_fd_pr__pfet_01v8[vdsat])
-print margin_source_mv margin_cascode_mv
+let margin_source_mv = 1e3 * (v(vdd) - v(xarray.xunit0.tail) - @m.xarray.xunit0.xmsource.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_switch_mv = 1e3 * (v(xarray.xunit0.tail) - v(out) - @m.xarray.xunit0.xmout.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let switch_vdsat_mv = 1e3 * @m.xarray.xunit0.xmout.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let full_scale_v = v(out)
+print margin_source_mv margin_switch_mv switch_vdsat_mv full_scale_v
 .endc
 
 .end

@@ -12,10 +12,13 @@ Vtrim trim 0 {trim_v}
 * Codes start_code to start_code + code_count - 1 are written, code k on the bit line during
 * slot k - start_code, so thermometer line i rises at the start of slot i + 1 - start_code.
 * Lines below the first code rise at the start of the run.
-.param slot=25n first=20n
+.param slot=25n first=20n open_time=19.9n read_time=24n
 .param start_code=0 code_count=32
 .csparam start_code={start_code}
 .csparam code_count={code_count}
+.csparam first={first}
+.csparam slot={slot}
+.csparam read_time={read_time}
 .csparam stop_time={first + code_count*slot + 10n}
 Vin0 in0 0 pulse(0 {vdd} {max(0, first + (1 - start_code)*slot)} 100p 100p 1 2)
 Vin1 in1 0 pulse(0 {vdd} {max(0, first + (2 - start_code)*slot)} 100p 100p 1 2)
@@ -49,8 +52,10 @@ Vin28 in28 0 pulse(0 {vdd} {max(0, first + (29 - start_code)*slot)} 100p 100p 1 
 Vin29 in29 0 pulse(0 {vdd} {max(0, first + (30 - start_code)*slot)} 100p 100p 1 2)
 Vin30 in30 0 pulse(0 {vdd} {max(0, first + (31 - start_code)*slot)} 100p 100p 1 2)
 
-* FAR CELL OPEN FOR 20 NS OF EVERY SLOT
-Vwin15 win15 0 pulse(0 {vdd} {first} 100p 100p 19.9n {slot})
+* FAR CELL OPEN IN EVERY SLOT
+* The pulse is open_time high between 100 ps edges, so the edges' midpoints are 100 ps further
+* apart (20 ns for 19.9n).
+Vwin15 win15 0 pulse(0 {vdd} {first} 100p 100p {open_time} {slot})
 Vwin0 win0 0 0
 Vwin1 win1 0 0
 Vwin2 win2 0 0
@@ -81,7 +86,7 @@ save v(xbench.mir15)
 tran 100p $&stop_time 0 500p
 let code = start_code
 while code < start_code + code_count
-  let moment = 20e-9 + (code - start_code)*25e-9 + 24e-9
+  let moment = first + (code - start_code)*slot + read_time
   meas tran stored find v(xbench.mir15) at=$&moment
   echo "$&code $&stored" >> levels.txt
   let code = code + 1

@@ -38,12 +38,23 @@ Xbench vdd 0 iref trim 0 0 0 0 0 vdd step step step step step step step step ste
 set num_threads=1
 option klu
 set wr_singlescale
-save v(xbench.mir15) v(step) v(vdd)
+save v(xbench.mir15) v(step) v(vdd) v(xbench.xcolumn.pcasc)
 * The step may grow to 100 ps, where the error control allows it: at ss_cold and 85 C the
 * settling times moved by 0.003 ns (13.259 against 13.256 ns up) against the 20 ps that the
 * default would hold, in 14 s against 54 s.
 tran 20p 105n 0 100p
 wrdata settle.txt v(xbench.mir15) v(step)/v(vdd)
+
+* PCASC EXCURSION
+* Every switch gate that turns on at the up step dumps its charge into PCASC. The peak is held
+* to half the sources' least margin, and the rest is read where the 15 ns slot closes the word
+* line, 12.5 ns after the step.
+meas tran pcasc_base find v(xbench.xcolumn.pcasc) at=9.9n
+meas tran pcasc_top max v(xbench.xcolumn.pcasc) from=10n to=30n
+meas tran pcasc_closing find v(xbench.xcolumn.pcasc) at=22.6n
+let pcasc_peak_mv = 1e3*(pcasc_top - pcasc_base)
+let pcasc_close_mv = 1e3*(pcasc_closing - pcasc_base)
+print pcasc_peak_mv pcasc_close_mv
 
 * FINAL LEVELS
 * Codes 0 and 31 at DC with the word line open, so a slow bias tail cannot hide in the

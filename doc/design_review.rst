@@ -378,3 +378,65 @@ drawn cell's extracted netlist were read against their rows.
 Noted for the next step (28): the up step at ss_cold and 85 C is one pole of about 4 ns,
 because the bit line carries the 31 units' tail nodes up through the on switches. A smaller
 cascode or a switch that is itself the cascode is the settling step after the trim.
+
+Review of the faster column
+---------------------------
+
+The plan for the faster column (the steering switch as the cascode, and write modes of 50 and
+66.7 Mcell/s) was reviewed by hand against the kit's model cards before any circuit changed.
+Finding 28 above is the reason for the step. Finding 34 belongs to the drawn word-line driver,
+which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 29
+     - Every gate that turns on is pulled down to PCASC, so every code step puts charge into
+       PCASC with one sign, about 0.5 pC at a full-scale step with our switch. A 10 uA diode
+       cannot take it, PCASC climbs and the sources leave saturation.
+     - serious
+     - PCASC is driven by a sink stage in the bias: a low-Vt pair compares PCASC with the
+       clean replica level and steers its tail into a 5 to 1 mirror that sinks from PCASC,
+       against five unit currents that pull it up. PCASC carries 4 pF of MIM and 8 pF of PMOS
+       gate. The excursion limit is half the sources' least margin (58 mV of 117 mV). The
+       stage is a loop, so its start-up and its step response have rows.
+     - own rows pcasc_excursion (settle bench), pcasc_startup and pcasc_overshoot (pcasc
+       bench), every corner and both temperature ends; power_fast
+   * - 30
+     - At ss, 1.62 V, 85 C and a 1.11 V bit line the stack has 0.51 V, and the old 1.5/0.35
+       switch needs about 0.3 V of Vdsat.
+     - serious
+     - The switch is pfet_01v8_lvt 7/0.5 (Vdsat 0.19 V there). Its output resistance with
+       the 15/1 source still falls short of 50 MOhm; three sizes were tried and the row stands
+       in signoff/pending with its best figure.
+     - own row unit_rout (pending); ``make dac`` (dac_margin, margins in the design notes)
+   * - 31
+     - The drivers' pull-down has its source at PCASC and its body at VSS, so body effect
+       leaves it little drive where PCASC is high.
+     - moderate
+     - Each pull-down is a transmission gate to PCASC (low-Vt NMOS and a PMOS), because the
+       NMOS alone took 13 ns to pull the switch on at fs_cold and -20 C. The tail level is set
+       from VDD (see the design notes), so PCASC sits 0.55 to 1.14 V, and the pull-down turns
+       the switch on within 0.5 ns of the drive's mid-swing at ss_cold.
+     - rows settling, settling_stretch and settling_fast; device_stress (pending)
+   * - 32
+     - The cell's gate is a second pole near 2 ns at the top codes cold, so two poles need
+       about 10 ns to 1/62 and a 10 ns word line cannot hold at the slowest corner.
+     - moderate
+     - In the 3-clock slot the word line closes on the falling clock edge, 12.5 ns after it
+       opens and 2.5 ns before the next code. settling_fast holds 11 ns.
+     - rows settling_fast and function_fast; the sequencer bench (slot timing at every rate);
+       the routed flow (falling-edge close timed)
+   * - 33
+     - The fast verdict would rest on the model's own frame, a one-pole fit, because the
+       model's agreement row runs only at the 25 ns slot.
+     - minor
+     - The model bench also writes every code into the transistor column and the model at the
+       15 ns slot with the word line open 12.5 ns.
+     - own rows model_fast and model_frame_fast

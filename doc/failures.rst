@@ -291,3 +291,50 @@ passes model_frame at every corner. The model row itself sees the slip (464 mV a
 tt), and so would full_scale_tt, but the case was planted against model_frame. It stays in as
 a listed miss in signoff/pending.
 
+
+Cascode level set from VSS
+--------------------------
+
+The plan set the tail's level from VSS, as a resistor copy of the full scale (a unit current in
+a res_high_po, 1.23 to 1.41 times the span), so that PCASC would stay low at 1.98 V and the
+drivers' NMOS pull-down would keep its gate drive. On the schematic, at the corner's own full
+scale, the switch's margin went negative at 85 C (-22 mV at ss_cold, -57 mV at fs_cold) while
+the source kept 0.19 to 0.3 V, and the unit_rout row forces 1.11 V at every corner, well above
+tt's and ff's own span, so a level that follows the span cannot hold it. A PMOS follower on
+PCASC, the first sink that we tried, also needs its gate one more Vsg below PCASC, which is
+below VSS at ss and -20 C (its shift diode's NMOS sink sat at 53 mV at sf_cold and starved).
+The tail level is now set from VDD: a replica diode of about a seventh of the switch's W/L, fed
+by a unit current, puts every tail the source's Vdsat plus about 0.1 V below VDD. The drive
+problem that the plan avoided is solved in the driver instead (next note).
+
+NMOS pull-down too weak at fs_cold
+----------------------------------
+
+With PCASC near 0.8 V, the drivers' low-Vt NMOS pull-down (source at PCASC, body at VSS) took
+13 ns to pull the on switch's gate down at fs_cold and -20 C, while the dummy's gate rose in
+1.5 ns. Both switches were off together, the tail rose to VDD and the source left saturation,
+and the up step settled in 28.7 ns. Each pull-down is now a transmission gate to PCASC, with a
+PMOS gated by the complementary line beside the NMOS, and the same step settles in 6.4 ns.
+
+PCASC's first jump and its creep
+--------------------------------
+
+With 4 pF on PCASC the full-scale up step lifted PCASC by 100 to 142 mV, and its recovery
+through the sink (time constant near 10 ns) carried the tails with it. The current that their
+capacitance returned left the far cell 2 to 6 mV above its final level 20 ns after the step.
+With 8 pF of PMOS gate added, the jump is 43 to 62 mV and the cell is within 1.3 mV of its final
+level at 20 ns at every corner.
+
+Slow fine trim at 85 C
+----------------------
+
+After the dump switches went in, a fine-code step still took up to 830 ns to settle within
+0.1 % on the schematic. The fine diode was fifteen 8/16 fingers (1,900 um2 of gate), which at
+the end codes runs on a few uA and settled in hundreds of ns. With fifteen 2/4 fingers (and the
+fine mirror 1.95/4) the cold corners settled in 75 ns, but 85 C still took 250 to 500 ns. There
+the first dump diode, four fingers where the fine diode has fifteen, let the off sources'
+drains move by 0.2 V at every code change, which kicked the first diode's gate (IREF) by about
+1 mV, and the units followed it for a few hundred ns. A keep-alive unit into each diode changed
+nothing measurable. The dump diode is now a copy of the fine diode, and the worst step settles
+in 68 ns on the schematic. The keep-alive units stay, so that neither diode carries no current
+at a code end.

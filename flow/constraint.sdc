@@ -1,8 +1,9 @@
 source /opt/signoff/sdc.tcl
 
 set period 5.0
-set inputs  [get_ports {rst_n start code[*] trim_we trim_col[*] trim_code[*]}]
-set outputs [get_ports {code_ready busy th[*] wle[*] tc[*]}]
+set inputs     [get_ports {rst_n start rate[*] code[*] trim_we trim_col[*] trim_code[*]}]
+set outputs    [get_ports {code_ready busy th[*] tc[*]}]
+set word_lines [get_ports {wle[*]}]
 
 # CLOCK
 create_clock -name clk -period $period [get_ports clk]
@@ -36,3 +37,15 @@ set_input_delay {*}$outside -max [expr {0.4 * $period}] $inputs
 set_input_delay {*}$outside -min 0.1 $inputs
 set_output_delay {*}$outside -max [expr {0.4 * $period}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
+
+# WORD-LINE CLOSE
+# In the three-clock slot (rate 2) a falling-edge register closes the word line half a
+# period before the edge that loads the next code. The close must reach the cells by that
+# edge, so the row drivers get 1.0 ns, not 2.0 ns, for a falling wle, and the close has
+# 1.5 ns in the block. A rising wle keeps the full budget.
+set_output_delay {*}$outside -rise -max [expr {0.4 * $period}] $word_lines
+set_output_delay {*}$outside -fall -max [expr {0.2 * $period}] $word_lines
+set_output_delay {*}$outside -min 0.0 $word_lines
+# The falling-edge mask is released a clock after it was set, when the rising-edge register
+# has already dropped the row, so its release never raises a word line.
+set_false_path -fall_from [get_clocks clk] -rise_to $word_lines

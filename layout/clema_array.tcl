@@ -1,12 +1,16 @@
 # SIZES
-# w is the total width as in spice/clema_unit.spice, nf the drawn fingers (w / nf on the 5 nm grid)
-set source_w 15;    set source_l 1;     set source_nf 1
-set cascode_w 20;   set cascode_l 0.5;  set cascode_nf 2
-set switch_w 1.5;   set switch_l 0.35;  set switch_nf 1
-set nout_w 0.42;    set nout_l 1;       set nout_nf 1
-set pout_w 0.42;    set pout_l 0.5;     set pout_nf 1
-set ndummy_w 0.84;  set ndummy_l 0.15;  set ndummy_nf 1
-set pdummy_w 0.42;  set pdummy_l 0.5;   set pdummy_nf 1
+# w and l as in spice/clema_unit.spice, nf the drawn fingers (w / nf on the 5 nm grid). The
+# drivers are single fingers.
+set source_w 15;        set source_l 1;         set source_nf 1
+set switch_w 5;         set switch_l 0.35;      set switch_nf 2
+set ninvert_w 0.42;     set ninvert_l 0.15
+set pinvert_w 0.84;     set pinvert_l 0.15
+set pout_w 0.42;        set pout_l 0.5
+set nout_w 1;           set nout_l 0.15
+set pout_down_w 1;      set pout_down_l 0.15
+set pdummy_w 0.42;      set pdummy_l 0.5
+set ndummy_w 1;         set ndummy_l 0.15
+set pdummy_down_w 1;    set pdummy_down_l 0.15
 
 # THERMOMETER ORDER
 # TH index of every slot, bottom row first, left to right, S for the spare. Units 2m and 2m+1
@@ -22,12 +26,15 @@ set order {
 set margin 0.2
 set riser_width 0.5
 set riser_clearance 0.9
+set lane_pitch 0.42
 set track_width 0.5
 set track_pitch 0.9
 set vdd_rail_width 2.0
 set vdd_strap_width 6.0
 set net_strap_width 1.0
 set strap_pitch 1.8
+set link_gap 0.8;       # facing gate contacts on one gate line
+set joint_gap 0.5;      # facing contact columns on one net
 
 # HELPERS
 source [file join [file dirname [info script]] draw.tcl]
@@ -89,14 +96,25 @@ proc put {name x y} {
     dict set geometry $name y [grid $y]
 }
 
+# Places on a device are snapped to the grid. A via centred half a step off it can lose a step
+# of width in rounding, and via1_draw and its kin then paint nothing.
 proc field {name key} {global geometry; return [dict get $geometry $name $key]}
-proc column {name i} {expr {[field $name x] + [field $name first] + $i * [field $name pitch]}}
-proc gate {name j} {expr {[field $name x] + [field $name first] + ($j + 0.5) * [field $name pitch]}}
-proc low {name} {expr {[field $name y] + [field $name low]}}
-proc high {name} {expr {[field $name y] + [field $name high]}}
-proc pad {name} {expr {[field $name y] + [field $name pad]}}
-proc right {name} {expr {[field $name x] + [field $name width]}}
-proc middle {name} {expr {([low $name] + [high $name]) / 2.0}}
+proc column {name i} {grid [expr {[field $name x] + [field $name first] + $i * [field $name pitch]}]}
+proc gate {name j} {grid [expr {[field $name x] + [field $name first] + ($j + 0.5) * [field $name pitch]}]}
+proc low {name} {grid [expr {[field $name y] + [field $name low]}]}
+proc high {name} {grid [expr {[field $name y] + [field $name high]}]}
+proc pad {name} {grid [expr {[field $name y] + [field $name pad]}]}
+proc top {name} {grid [expr {[field $name y] + [field $name height]}]}
+proc right {name} {grid [expr {[field $name x] + [field $name width]}]}
+proc middle {name} {grid [expr {([low $name] + [high $name]) / 2.0}]}
+
+# Single finger with its gate on x, by its gate contact or the low end of its columns
+proc put_by_pad {name x y} {
+    put $name [expr {$x - [field $name first] - 0.5 * [field $name pitch]}] [expr {$y - [field $name pad]}]
+}
+proc put_by_low {name x y} {
+    put $name [expr {$x - [field $name first] - 0.5 * [field $name pitch]}] [expr {$y - [field $name low]}]
+}
 
 # Metal 1 across the gate contacts of every finger
 proc gate_bar {name} {
@@ -105,16 +123,28 @@ proc gate_bar {name} {
         [expr {[gate $name [expr {[field $name nf] - 1}]] + $half}] [expr {[pad $name] + 0.115}]
 }
 
-# Metal 2 strap over the contact columns of one parity, with a via on each, out to x = reach
-proc strap {name parity y {reach ""}} {
-    set xs {}
-    for {set i $parity} {$i <= [field $name nf]} {incr i 2} {
-        via1 [column $name $i] $y
-        lappend xs [column $name $i]
-    }
-    if {$reach ne ""} {lappend xs $reach}
-    set xs [lsort -real $xs]
-    rect m2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.18}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.18}]
+# Straight wires, vertical metal 1 as wide as a contact column and the rest as a via landing
+proc hline {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - 0.13}] [expr {max($x1, $x2)}] [expr {$y + 0.13}]
+}
+proc vline {layer x y1 y2} {
+    set half [expr {$layer eq "m1" ? 0.115 : 0.13}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Metal 1 from a contact column sideways onto a metal 2 lane
+proc stub {x1 x2 y} {
+    hline m1 $x1 $x2 $y
+    via1 $x2 $y
+}
+
+proc via12 {x y} {via1 $x $y; via2 $x $y}
+
+# Metal 2 strap over the contact columns of one parity, with a via on each
+proc strap {name parity y} {
+    for {set i $parity} {$i <= [field $name nf]} {incr i 2} {via1 [column $name $i] $y}
+    set last [expr {$parity + ([field $name nf] - $parity) / 2 * 2}]
+    hline m2 [column $name $parity] [column $name $last] $y
 }
 
 # TILE
@@ -125,215 +155,230 @@ select top cell
 edit
 snap internal
 
+if {$switch_nf % 2} {error "the switches are drawn with an even number of fingers, drains inside"}
 fet source sky130_fd_pr__pfet_01v8 $source_w $source_l $source_nf 1 0
-fet cascode sky130_fd_pr__pfet_01v8 $cascode_w $cascode_l $cascode_nf 1 0
-fet dummy sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $switch_nf 0 1
 fet out sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $switch_nf 0 1
-fet pout sky130_fd_pr__pfet_01v8 $pout_w $pout_l $pout_nf 0 1
-fet pdummy sky130_fd_pr__pfet_01v8 $pdummy_w $pdummy_l $pdummy_nf 0 1
-fet nout sky130_fd_pr__nfet_01v8 $nout_w $nout_l $nout_nf 1 0
-fet ndummy sky130_fd_pr__nfet_01v8 $ndummy_w $ndummy_l $ndummy_nf 1 0
-foreach name {dummy out pout pdummy nout ndummy} {
-    if {[field $name nf] != 1} {error "$name: the switch and driver wiring is drawn for one finger"}
-}
+fet dummy sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $switch_nf 1 0
+fet ninvert sky130_fd_pr__nfet_01v8 $ninvert_w $ninvert_l 1 1 0
+fet nout sky130_fd_pr__nfet_01v8_lvt $nout_w $nout_l 1 1 0
+fet ndummy sky130_fd_pr__nfet_01v8_lvt $ndummy_w $ndummy_l 1 1 0
+fet pinvert sky130_fd_pr__pfet_01v8 $pinvert_w $pinvert_l 1 1 0
+fet pout sky130_fd_pr__pfet_01v8 $pout_w $pout_l 1 0 1
+fet pdummy sky130_fd_pr__pfet_01v8 $pdummy_w $pdummy_l 1 1 0
+fet pout_down sky130_fd_pr__pfet_01v8 $pout_down_w $pout_down_l 1 0 1
+fet pdummy_down sky130_fd_pr__pfet_01v8 $pdummy_down_w $pdummy_down_l 1 1 0
 
-# Rows from the bottom: VSS tap, NMOS drivers, channel, small PMOS, VDD tap, source and cascode,
-# second VDD tap
-set y_vss 0.5
-set n_low [expr {$y_vss + 0.55}]
-foreach name {nout ndummy} {put $name [field $name x] [expr {$n_low - [field $name low]}]}
-set n_pad_top [expr {max([pad nout], [pad ndummy]) + 0.115}]
-set y_drive_out [expr {$n_pad_top + 0.3}]
-set y_drive_dummy [expr {$y_drive_out + 0.6}]
-set p_pad [expr {$y_drive_dummy + 0.5}]
-foreach name {pout pdummy dummy out} {put $name [field $name x] [expr {$p_pad - [field $name pad]}]}
-set small_top [expr {max([high pout], [high pdummy], [high dummy], [high out])}]
-set y_vdd [expr {$small_top + 0.6}]
-set big_low [expr {$y_vdd + 0.6}]
-foreach name {source cascode} {put $name [field $name x] [expr {$big_low - [field $name low]}]}
-set big_pad_top [expr {max([pad source], [pad cascode]) + 0.19}]
-
-# Columns from the left: TH riser, two inverters, dummy and out switches
+# Columns from the left: TH riser, thb and PCASC lanes, PMOS drivers on one gate line,
+# drive_out and drive_dummy lanes, source, supply column. The switches stand over the PMOS
+# drivers. Each metal 2 lane keeps a lane pitch from the metal 2 of other nets' vias.
 set x_th [expr {$margin + $riser_width / 2.0}]
-set left [expr {$x_th + $riser_width / 2.0 + 0.35}]
-foreach {n p} {nout pout ndummy pdummy} {
-    set half [expr {max([field $n width], [field $p width]) / 2.0}]
-    set x_gate [expr {$left + $half}]
-    foreach name [list $n $p] {put $name [expr {$x_gate - [field $name first] - 0.5 * [field $name pitch]}] [field $name y]}
-    set x_output [expr {$x_gate + max([field $n pad_half], [field $p pad_half], [field $n pitch] / 2.0, [field $p pitch] / 2.0) + 0.3}]
-    dict set inverter $n [list $x_gate $x_output]
-    set left [expr {max($x_output + 0.415, [right $n], [right $p])}]
+set x_thb [expr {$x_th + $lane_pitch}]
+set x_pcasc [expr {$x_thb + $lane_pitch}]
+set half_pitch 0
+foreach name {pinvert pout pdummy pout_down pdummy_down} {
+    set half_pitch [expr {max($half_pitch, [field $name pitch] / 2.0)}]
 }
-put dummy $left [field dummy y]
-put out [right dummy] [field out y]
-# The source shifts right far enough for its gate riser to clear the TH riser
-put source [expr {max($margin, $x_th + $riser_clearance - [field source first] - 0.5 * [field source pitch])}] [field source y]
-put cascode [expr {[right source] + 0.3}] [field cascode y]
-set x_tail [expr {([column dummy 1] + [column out 0]) / 2.0}]
+set x_driver [grid [expr {$x_pcasc + $lane_pitch + $half_pitch}]]
+set x_drive_out [expr {$x_driver + $half_pitch + $lane_pitch}]
+set x_drive_dummy [expr {$x_drive_out + $lane_pitch}]
+set stack_width [expr {max([field out width], [field dummy width])}]
+set x_source [expr {max($x_drive_dummy + 0.18 + 0.14 + 0.115 - [field source first], $margin + $stack_width)}]
+set x_stack [expr {$x_source - $stack_width}]
+set x_pbias [grid [expr {$x_source + [field source first] + ($source_nf / 2 + 0.5) * [field source pitch]}]]
+set x_supply [expr {$x_pbias + $riser_clearance}]
+set tile_width [grid [expr {max($x_supply + 0.3, $x_source + [field source width]) + $margin}]]
 
-# RISERS
-# Every pin reaches its metal 4 track on a metal 3 riser, and the array picks the track with one
-# via3. PBIAS and PCASC rise from the gate contact farthest from the fixed risers.
-proc clearance {x} {
-    global riser
-    set nearest 1e9
-    dict for {name other} $riser {set nearest [expr {min($nearest, abs($x - $other))}]}
-    return $nearest
+# Rows from the bottom: VSS tap, PCASC line, NMOS drivers under the TH and thb lines, VDD tap,
+# PMOS drivers, out and dummy switches, upper VDD tap. The source's top is level with the
+# switches' top.
+set y_vss 0.5
+set y_pcasc [expr {$y_vss + 0.25 + 0.14 + 0.13}]
+set n_low [expr {$y_pcasc + 0.13 + 0.14}]
+set y_npad 0
+foreach name {ninvert nout ndummy} {
+    set y_npad [expr {max($y_npad, $n_low - [field $name low] + [field $name pad])}]
 }
-dict set riser th $x_th
-dict set riser out [column out 1]
-dict set riser dummy [column dummy 0]
-foreach {name device} {pbias source pcasc cascode} {
-    set best -1
-    for {set j 0} {$j < [field $device nf]} {incr j} {
-        if {$best < 0 || [clearance [gate $device $j]] > [clearance $best]} {set best [gate $device $j]}
-    }
-    if {[clearance $best] < $riser_clearance} {error "$name: no gate contact clear of the other risers"}
-    dict set riser $name $best
-}
+set y_thb [expr {$y_npad + 0.13 + 0.14 + 0.13}]
 
-# The supply column takes the widest gap between risers, or goes right of them all
-set xs [lsort -real [dict values $riser]]
-set x_supply [expr {[lindex $xs end] + $riser_clearance}]
-set widest 0
-for {set i 1} {$i < [llength $xs]} {incr i} {
-    set gap [expr {[lindex $xs $i] - [lindex $xs [expr {$i - 1}]]}]
-    if {$gap > $widest && $gap >= 2 * $riser_clearance} {
-        set widest $gap
-        set x_supply [expr {[lindex $xs $i] - $gap / 2.0}]
-    }
+# NMOS drivers
+put_by_pad ninvert [expr {$x_thb - 0.5 * [field ninvert pitch]}] $y_npad
+put_by_pad ndummy [expr {$x_drive_dummy - 0.5 * [field ndummy pitch]}] $y_npad
+put nout [expr {max([right ninvert] + 0.27, $x_pcasc + $lane_pitch - [field nout first] - [field nout pitch])}] \
+    [expr {$y_npad - [field nout pad]}]
+if {[right nout] + 0.27 > [field ndummy x]} {error "nout runs into ndummy"}
+if {[gate nout 0] + [field nout pad_half] + 0.14 > [gate ndummy 0] - 0.115} {
+    error "the TH line runs into the thb line at ndummy's gate"
 }
-if {abs($x_supply - $x_tail) < $riser_clearance} {error "the supply column lands on the tail wire"}
-set tile_width [expr {max([right cascode], [right out], $x_supply + 0.3) + $margin}]
+set n_high 0
+foreach name {ninvert nout ndummy} {set n_high [expr {max($n_high, [high $name])}]}
+set y_vdd [expr {max($y_thb + 0.13 + 0.14 + 0.25, $n_high + 0.34 + 0.385)}]
+
+# PMOS drivers
+# Each pair of facing gate contacts shares a gate net, and each pair of facing column ends a
+# source net.
+put_by_low pinvert $x_driver [expr {$y_vdd + 0.205 + 0.27}]
+put_by_pad pout $x_driver [expr {[pad pinvert] + $link_gap}]
+put_by_low pdummy $x_driver [expr {[high pout] + $joint_gap}]
+put_by_pad pout_down $x_driver [expr {[pad pdummy] + $link_gap}]
+put_by_low pdummy_down $x_driver [expr {[high pout_down] + $joint_gap}]
+set y_th_link [expr {[pad pinvert] + $link_gap / 2.0}]
+set y_vdd_joint [expr {[high pout] + $joint_gap / 2.0}]
+set y_thb_link [expr {[pad pdummy] + $link_gap / 2.0}]
+set y_pcasc_joint [expr {[high pout_down] + $joint_gap / 2.0}]
+
+# Switches and source
+# A short switch is raised, and the dummy switch lifted off it, so that the OUT and DUMMY
+# tracks on their drain columns keep two pitches from the VSS shield, each other and PBIAS.
+set y_shield [grid [expr {$y_vdd + $vdd_rail_width / 2.0 + 0.3 + $track_width / 2.0 + \
+    [llength [lindex $order 0]] * $track_pitch}]]
+set y [expr {max([pad pdummy_down] + $link_gap - [field out pad], \
+    $y_vdd + 0.6 + [field source height] - [field out height] - [field dummy height], \
+    $y_shield + 2 * $track_pitch - ([field out low] + [field out high]) / 2.0)}]
+put out $x_stack $y
+set y_out_track [expr {$y + ([field out low] + [field out high]) / 2.0}]
+put dummy $x_stack [expr {max([top out], $y_out_track + 2 * $track_pitch - [field dummy low] - 0.13)}]
+set y_dummy_track [expr {max([low dummy] + 0.13, $y_out_track + 2 * $track_pitch)}]
+put source $x_source [expr {max([top dummy] - [field source height], \
+    $y_dummy_track + 3 * $track_pitch - [field source pad])}]
+set x_switch [column out [expr {$switch_nf / 2}]]
+set y_junction [grid [expr {([high out] + [low dummy]) / 2.0}]]
+if {$x_drive_out < [gate out 0] || $x_drive_out > [gate out [expr {$switch_nf - 1}]] + [field out pad_half]} {
+    error "the drive_out lane misses the out switch's gate contact"
+}
+if {[low dummy] - [high out] < 0.26 + 2 * 0.14} {error "no room for the tail bar between the switches"}
 
 # WELLS AND TAPS
-# A second VDD tap above the source keeps every PMOS within 15 um of a tap (LU.3)
-set y_top [expr {$big_pad_top + 0.5}]
-set nwell_low [expr {max([high nout], [high ndummy]) + 0.4}]
-set nwell_high [expr {max($y_top + 0.385, [field source y] + [field source height], [field cascode y] + [field cascode height])}]
-foreach name {pout pdummy dummy out} {
-    if {[field $name y] < $nwell_low} {error "$name: its well reaches below the tile's well"}
-}
+set y_top [expr {max([pad source], [pad dummy]) + 0.19 + 0.5}]
+set nwell_low [expr {$n_high + 0.34}]
+set nwell_high [expr {max($y_top + 0.385, [top source], [top dummy])}]
 rect nwell 0 $nwell_low $tile_width $nwell_high
 tap p 0 $tile_width $y_vss
 tap n 0 $tile_width $y_vdd
 tap n 0 $tile_width $y_top
 
-# INVERTERS
-# Each output leaves its drain sideways, because a drain column run straight on would pass
-# too close to the gate contact.
-foreach {n p} {nout pout ndummy pdummy} {
-    lassign [dict get $inverter $n] x_gate x_output
-    rect m1 [expr {[column $n 0] - 0.115}] $y_vss [expr {[column $n 0] + 0.115}] [low $n]
-    rect m1 [expr {[column $p 0] - 0.115}] [high $p] [expr {[column $p 0] + 0.115}] $y_vdd
-    rect m1 [expr {$x_gate - 0.115}] [expr {[pad $n] - 0.115}] [expr {$x_gate + 0.115}] [expr {[pad $p] + 0.115}]
-    rect m1 [column $n 1] [low $n] [expr {$x_output + 0.115}] [high $n]
-    rect m1 [column $p 1] [low $p] [expr {$x_output + 0.115}] [high $p]
-    rect m1 [expr {$x_output - 0.115}] [expr {[middle $n] - 0.115}] [expr {$x_output + 0.115}] [expr {[middle $p] + 0.115}]
-}
-lassign [dict get $inverter nout] x_gate_out x_drive_out
-lassign [dict get $inverter ndummy] x_gate_dummy x_drive_dummy
+# NMOS DRIVERS
+# Sources on the PCASC line
+hline m1 $x_pcasc [column ndummy 0] $y_pcasc
+foreach name {nout ndummy} {vline m1 [column $name 0] $y_pcasc [low $name]}
+via12 $x_pcasc $y_pcasc
+vline m1 [column ninvert 0] $y_vss [low ninvert]
 
-# TH from its riser to the first inverter
-rect m1 [expr {$x_th - 0.13}] [expr {$y_drive_dummy - 0.13}] [expr {$x_gate_out + 0.115}] [expr {$y_drive_dummy + 0.13}]
-via1 $x_th $y_drive_dummy
-via2 $x_th $y_drive_dummy
+# Gates
+via12 $x_th $y_npad
+hline m1 $x_th [expr {[gate nout 0] + [field nout pad_half]}] $y_npad
+hline m1 $x_thb [gate ndummy 0] $y_thb
+via1 $x_thb $y_thb
+vline m1 [gate ndummy 0] $y_thb $y_npad
 
-# drive_out to the second inverter and, over its output, to the out switch
-rect m1 [expr {$x_drive_out - 0.115}] [expr {$y_drive_out - 0.13}] [expr {$x_gate_dummy + 0.115}] [expr {$y_drive_out + 0.13}]
-via1 $x_gate_dummy $y_drive_out
-via1 [gate out 0] $y_drive_out
-rect m2 [expr {$x_gate_dummy - 0.13}] [expr {$y_drive_out - 0.18}] [expr {[gate out 0] + 0.13}] [expr {$y_drive_out + 0.18}]
-rect m1 [expr {[gate out 0] - 0.13}] [expr {$y_drive_out - 0.13}] [expr {[gate out 0] + 0.13}] [pad out]
+# Drains up to their lanes
+via1 [column ninvert 1] [middle ninvert]
+via1 [column ndummy 1] [middle ndummy]
+via1 [column nout 1] [middle nout]
+vline m2 [column nout 1] [middle nout] $y_thb
+hline m2 [column nout 1] $x_drive_out $y_thb
 
-# drive_dummy to the dummy switch
-rect m1 [expr {$x_drive_dummy - 0.115}] [expr {$y_drive_dummy - 0.13}] [expr {[gate dummy 0] + 0.13}] [expr {$y_drive_dummy + 0.13}]
-rect m1 [expr {[gate dummy 0] - 0.13}] [expr {$y_drive_dummy - 0.13}] [expr {[gate dummy 0] + 0.13}] [pad dummy]
+# PMOS DRIVERS
+# pinvert
+vline m1 [column pinvert 1] $y_vdd [low pinvert]
+stub [column pinvert 0] $x_thb [middle pinvert]
+vline m1 $x_driver [pad pinvert] [pad pout]
+hline m1 $x_th $x_driver $y_th_link
+via12 $x_th $y_th_link
 
-# SOURCE AND CASCODE
-# Even columns of the source are its VDD side, odd columns of the cascode its tail side
-for {set i 0} {$i <= $source_nf} {incr i 2} {
-    rect m1 [expr {[column source $i] - 0.115}] $y_vdd [expr {[column source $i] + 0.115}] [low source]
-}
+# Pull-ups, with VDD from the plate
+rect m1 [expr {min([column pout 0], [column pdummy 0]) - 0.115}] [high pout] \
+    [expr {max([column pout 0], [column pdummy 0]) + 0.115}] [low pdummy]
+via12 [column pdummy 0] $y_vdd_joint
+stub [column pout 1] $x_drive_out [middle pout]
+stub [column pdummy 1] $x_drive_dummy [middle pdummy]
+vline m1 $x_driver [pad pdummy] [pad pout_down]
+stub $x_driver $x_thb $y_thb_link
+
+# Pull-downs to PCASC
+rect m1 [expr {min([column pout_down 0], [column pdummy_down 0]) - 0.115}] [high pout_down] \
+    [expr {max([column pout_down 0], [column pdummy_down 0]) + 0.115}] [low pdummy_down]
+stub [column pout_down 0] $x_pcasc $y_pcasc_joint
+stub [column pout_down 1] $x_drive_out [middle pout_down]
+stub [column pdummy_down 1] $x_drive_dummy [middle pdummy_down]
+hline m1 $x_th $x_driver [pad pdummy_down]
+via12 $x_th [pad pdummy_down]
+
+# Lanes
+vline m2 $x_thb [middle ninvert] $y_thb_link
+vline m2 $x_pcasc $y_pcasc $y_pcasc_joint
+vline m2 $x_drive_out $y_thb [pad out]
+vline m2 $x_drive_dummy [middle ndummy] [pad dummy]
+
+# SWITCHES AND SOURCE
+# Gates
+gate_bar out
+gate_bar dummy
+via1 $x_drive_out [pad out]
+hline m2 $x_drive_dummy [gate dummy [expr {$switch_nf - 1}]] [pad dummy]
+via1 [gate dummy [expr {$switch_nf - 1}]] [pad dummy]
 gate_bar source
-gate_bar cascode
-set y_source_net [expr {min([high source], [high cascode]) - 0.3}]
-strap source 1 $y_source_net
-strap cascode 0 $y_source_net [column source 1]
-set y_tail_big [expr {$big_low + 0.3}]
-set y_tail_small [expr {$small_top - 0.3}]
-strap cascode 1 $y_tail_big $x_tail
-via1 [column dummy 1] $y_tail_small
-via1 [column out 0] $y_tail_small
-rect m2 [expr {[column dummy 1] - 0.13}] [expr {$y_tail_small - 0.18}] [expr {[column out 0] + 0.13}] [expr {$y_tail_small + 0.18}]
-rect m2 [expr {$x_tail - 0.18}] $y_tail_small [expr {$x_tail + 0.18}] $y_tail_big
 
-# PINS AND SUPPLY COLUMN
-set y_pin_switch [expr {[low out] + 0.3}]
-foreach {name y} [list pbias [pad source] pcasc [pad cascode] out $y_pin_switch dummy $y_pin_switch] {
-    via1 [dict get $riser $name] $y
-    via2 [dict get $riser $name] $y
-}
-foreach y [list $y_vss $y_vdd $y_top] {
-    via1 $x_supply $y
-    via2 $x_supply $y
-    centred $x_supply $y 0.6 0.6
-    paint m3
-}
+# Tail on the even columns
+for {set i 0} {$i <= $switch_nf} {incr i 2} {vline m1 [column out $i] [high out] [low dummy]}
+hline m1 [column out 0] [column source 0] $y_junction
+if {$source_nf > 1} {strap source 0 $y_junction}
+for {set i 1} {$i <= $source_nf} {incr i 2} {vline m1 [column source $i] $y_vdd [low source]}
 
 # TRACKS
-# Metal 4 over each tile row. The TH tracks lie between the VDD rail and a VSS shield, where no
-# analog riser reaches, and OUT and DUMMY lie below the TH contact on either side of the VSS rail.
-# PCASC and PBIAS lie near their gate contacts, under a VDD shield that keeps PBIAS away from the
-# next row's DUMMY.
+# Metal 4 over each tile row. PCASC lies below the TH contact, and the TH tracks lie between
+# the VDD rail and a VSS shield. OUT and DUMMY cross the switches on their drain columns, at
+# least two pitches from each other and from the shield and PBIAS.
 set th_tracks {}
 for {set k 0} {$k < [llength [lindex $order 0]]} {incr k} {lappend th_tracks th$k}
-set track [dict create]
-set y [expr {$margin + $track_width / 2.0}]
-foreach name {dummy vss out} {
-    dict set track $name $y
-    set y [expr {$y + $track_pitch}]
-}
-if {[dict get $track out] + $track_width / 2.0 + 0.4 > $y_drive_dummy - $riser_width / 2.0} {
-    error "the OUT track runs under the TH contact"
+set track [dict create vss [expr {$margin + $track_width / 2.0}]]
+dict set track pcasc [expr {[dict get $track vss] + $track_pitch}]
+if {[dict get $track pcasc] + $track_width / 2.0 + 0.3 > $y_vdd - $vdd_rail_width / 2.0} {
+    error "the PCASC track runs into the VDD rail"
 }
 dict set track vdd $y_vdd
 set y [expr {$y_vdd + $vdd_rail_width / 2.0 + 0.3 + $track_width / 2.0}]
 foreach name [concat $th_tracks vss_shield] {
-    dict set track $name $y
+    dict set track $name [grid $y]
     set y [expr {$y + $track_pitch}]
 }
-if {$y > [pad cascode]} {error "the PCASC contact lies among the TH tracks"}
-dict set track pcasc [pad cascode]
-dict set track pbias [expr {[pad source] - $track_pitch}]
 dict set track vdd_shield [pad source]
-if {[pad cascode] + $track_pitch > [dict get $track pbias]} {error "the PBIAS track runs too close to PCASC"}
+dict set track pbias [expr {[pad source] - $track_pitch}]
+dict set track out [middle out]
+dict set track dummy [grid [expr {max([low dummy] + 0.13, ([middle out] + [dict get $track pbias]) / 2.0)}]]
+foreach {name low high} [list out [dict get $track vss_shield] [dict get $track dummy] \
+        dummy [dict get $track out] [dict get $track pbias]] {
+    set y [dict get $track $name]
+    if {$y < $low + 2 * $track_pitch || $y > $high - 2 * $track_pitch} {
+        error "the [string toupper $name] track comes within two pitches of its neighbours"
+    }
+}
+if {[dict get $track out] > [high out] - 0.13 || [dict get $track dummy] > [high dummy] - 0.13} {
+    error "the OUT or DUMMY track misses its drain column"
+}
 
-# Supply column to the rails and the VDD shield
-rect m3 [expr {$x_supply - 0.3}] $y_vss [expr {$x_supply + 0.3}] [expr {[dict get $track vss] + 0.2}]
-rect m3 [expr {$x_supply - 0.3}] $y_vdd [expr {$x_supply + 0.3}] $y_top
-foreach name {vss vdd vdd_shield} {via3 $x_supply [dict get $track $name]}
-
-# The TH tracks pass over the source and cascode gates, so a VDD plate on metal 3 lies between.
-# It is wider than 3 um and keeps 0.4 um from other metal 3 (met3.3d).
-rect m3 [expr {$x_th + $riser_width / 2.0 + 0.4}] [expr {[dict get $track th0] - $track_width / 2.0}] \
-    [expr {$x_supply + 0.3}] [expr {[dict get $track [lindex $th_tracks end]] + $track_width / 2.0}]
-
-# The plate must keep clear of the TH riser, so a metal 2 shield on the source's VDD column
-# covers the rest of the source gate along the riser
-set y1 [low source]
-set y2 [expr {[dict get $track vss_shield] + $riser_width / 2.0}]
-rect m2 [expr {[column source 0] - 0.13}] $y1 [expr {[gate source 0] + $source_l / 2.0 + 0.1}] $y2
-foreach name_track $th_tracks {via1 [column source 0] [dict get $track $name_track]}
-
-# Each riser spans its contact and the tracks it may take, its own and the one of a dummy unit
-set contact [dict create th $y_drive_dummy out $y_pin_switch dummy $y_pin_switch \
-    pcasc [pad cascode] pbias [pad source]]
-set reach [dict create th [concat $th_tracks vss_shield] out {out vss} dummy {dummy vss} \
-    pcasc {pcasc vss_shield} pbias {pbias vdd_shield}]
+# RISERS
+# Every pin reaches its metal 4 track on metal 3, and the array picks the track with one via3.
+# The TH, PCASC and PBIAS risers also span the track of a dummy unit. OUT and DUMMY get only a
+# landing under their own track, so that no riser adds to the bit line, and the array ties
+# them to VSS in dummy units.
+set riser [dict create th $x_th pcasc $x_pcasc pbias $x_pbias out $x_switch dummy $x_switch]
+set contact [dict create th $y_npad pcasc $y_pcasc pbias [pad source] \
+    out [dict get $track out] dummy [dict get $track dummy]]
+set reach [dict create th [concat $th_tracks vss_shield] pcasc {pcasc vss} \
+    pbias {pbias vdd_shield} out out dummy dummy]
+for {set i 1} {$i < $switch_nf} {incr i 2} {
+    via1 [column out $i] [dict get $track out]
+    via1 [column dummy $i] [dict get $track dummy]
+}
+foreach name {out dummy} {
+    hline m2 [column $name 1] [column $name [expr {$switch_nf - 1}]] [dict get $track $name]
+}
+via1 $x_pbias [pad source]
+foreach name {pbias out dummy} {via2 [dict get $riser $name] [dict get $contact $name]}
 dict for {name x} $riser {
     set ys [list [dict get $contact $name]]
     foreach name_track [dict get $reach $name] {lappend ys [dict get $track $name_track]}
+    if {$name eq "th"} {lappend ys $y_th_link [pad pdummy_down]}
     set ys [lsort -real $ys]
     dict set span $name [list [lindex $ys 0] [lindex $ys end]]
     rect m3 [expr {$x - $riser_width / 2.0}] [expr {[lindex $ys 0] - $riser_width / 2.0}] \
@@ -344,7 +389,7 @@ dict for {name x} $riser {
 dict for {name_track y} $track {
     dict for {name range} $span {
         lassign $range y1 y2
-        if {$y < $y1 || $y > $y2} continue
+        if {$y < $y1 - $track_width || $y > $y2 + $track_width} continue
         set analog_track [expr {$name_track in {pbias pcasc out dummy}}]
         if {($name eq "th" && $analog_track) || ($name ne "th" && $name_track in $th_tracks)} {
             error "the $name riser crosses the $name_track track"
@@ -352,11 +397,31 @@ dict for {name_track y} $track {
     }
 }
 
+# SUPPLY COLUMN AND PLATE
+foreach y [list $y_vss $y_vdd $y_top] {
+    via12 $x_supply $y
+    centred $x_supply $y 0.6 0.6
+    paint m3
+}
+rect m3 [expr {$x_supply - 0.3}] [expr {$y_vss - 0.3}] [expr {$x_supply + 0.3}] [expr {[dict get $track vss] + 0.2}]
+rect m3 [expr {$x_supply - 0.3}] $y_vdd [expr {$x_supply + 0.3}] $y_top
+foreach name {vss vdd vdd_shield} {via3 $x_supply [dict get $track $name]}
+
+# The TH tracks pass over the drivers and the source, so a VDD plate on metal 3 lies between.
+# It is wider than 3 um and keeps 0.4 um from other metal 3 (met3.3d).
+set plate [list [expr {$x_th + $riser_width / 2.0 + 0.4}] [expr {[dict get $track th0] - $track_width / 2.0}] \
+    [expr {$x_supply + 0.3}] [expr {[dict get $track [lindex $th_tracks end]] + $track_width / 2.0}]]
+rect m3 {*}$plate
+lassign $plate x1 y1 x2 y2
+if {[column pdummy 0] - 0.19 < $x1 || $y_vdd_joint - 0.165 < $y1 || $y_vdd_joint + 0.165 > $y2} {
+    error "the pull-ups' VDD via misses the plate"
+}
+
 # The tile is tall enough to keep the wells of neighbouring rows 1.27 um apart (nwell.2a) and the
-# next row's DUMMY track clear of the VDD shield
-set tile_height [expr {max($y_top + 0.6, $nwell_high - $nwell_low + 1.3, \
-    [dict get $track vdd_shield] + $track_width / 2.0 + 0.3 - $margin)}]
-puts "tile $tile_width x $tile_height um"
+# next row's VSS track clear of the VDD shield
+set tile_height [grid [expr {max($y_top + 0.6, $nwell_high - $nwell_low + 1.3, \
+    [dict get $track vdd_shield] + $track_width / 2.0 + 0.3 - $margin)}]]
+puts [format "tile %.2f x %.2f um" $tile_width $tile_height]
 
 # ARRAY
 cellname create clema_array
@@ -427,9 +492,9 @@ for {set row 0} {$row < $rows + 2} {incr row} {
     set ring [expr {$slot_row < 0 || $slot_row >= $rows}]
 
     # Net of each track
-    set net [dict create dummy dummy out out vss_shield vss pcasc pcasc vdd_shield vdd pbias pbias]
+    set net [dict create pcasc pcasc out out dummy dummy vss_shield vss pbias pbias vdd_shield vdd]
     if {$ring} {
-        set net [dict create dummy vss out vss vss_shield vss pcasc vss vdd_shield vdd pbias vdd]
+        set net [dict create pcasc vss out vss dummy vss vss_shield vss pbias vdd vdd_shield vdd]
     }
     for {set k 0} {$k < $columns} {incr k} {
         set index [expr {$ring ? "S" : [lindex $order $slot_row $k]}]
@@ -463,7 +528,8 @@ for {set row 0} {$row < $rows + 2} {incr row} {
         if {[string match TH* $target]} {label_port $target metal4 [expr {$x1 + 0.25}] $y}
     }
 
-    # Riser to track vias. Dummy units take VDD on the source gate and VSS on every other pin.
+    # Riser to track vias. Dummy units take VDD on the source gate and VSS on every other pin,
+    # OUT and DUMMY on one metal 3 strip down to the VSS shield.
     for {set col 0} {$col < $columns + 2} {incr col} {
         set x0 [expr {$x_array + $col * $tile_width}]
         set k [expr {$col - 1}]
@@ -471,7 +537,11 @@ for {set row 0} {$row < $rows + 2} {incr row} {
         if {$unit} {
             set choice [dict create pbias pbias pcasc pcasc out out dummy dummy th th$k]
         } else {
-            set choice [dict create pbias vdd_shield pcasc vss_shield out vss dummy vss th vss_shield]
+            set choice [dict create pbias vdd_shield pcasc vss th vss_shield]
+            set x [expr {$x0 + $x_switch}]
+            rect m3 [expr {$x - $riser_width / 2.0}] [expr {$y0 + [dict get $track vss_shield] - $riser_width / 2.0}] \
+                [expr {$x + $riser_width / 2.0}] [expr {$y0 + [dict get $track dummy] + $riser_width / 2.0}]
+            via3 $x [expr {$y0 + [dict get $track vss_shield]}]
         }
         dict for {pin name} $choice {
             via3 [expr {$x0 + [dict get $riser $pin]}] [expr {$y0 + [dict get $track $name]}]
@@ -489,6 +559,6 @@ label_port OUT metal3 [dict get $strap out] $y_label
 label_port DUMMY metal3 [dict get $strap dummy] $y_label
 
 select top cell
-puts "array [expr {$x_vdd_right + $vdd_strap_width / 2.0}] x [expr {$y_bus_top + $vdd_strap_width / 2.0}] um"
+puts [format "array %.2f x %.2f um" [expr {$x_vdd_right + $vdd_strap_width / 2.0}] [expr {$y_bus_top + $vdd_strap_width / 2.0}]]
 gds write clema_array
 quit -noprompt

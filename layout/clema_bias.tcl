@@ -2,47 +2,58 @@
 # Device, w, l and fingers of each drawn device (w / nf a finger). Parallel devices add up to
 # the sizes of spice/clema_bias.spice.
 set prototypes {
-    unit_p   {sky130_fd_pr__pfet_01v8 4 8 1}
-    unit_n   {sky130_fd_pr__nfet_01v8 8 16 1}
-    fine_out {sky130_fd_pr__nfet_01v8 7.8 16 1}
-    coarse   {sky130_fd_pr__nfet_01v8_lvt 20 1 2}
-    copy_n   {sky130_fd_pr__nfet_01v8 8 2 1}
-    inv_n    {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
-    inv_p    {sky130_fd_pr__pfet_01v8 0.84 0.15 1}
-    source_a {sky130_fd_pr__pfet_01v8 15.55 1 1}
-    source_b {sky130_fd_pr__pfet_01v8 15.56 1 1}
-    cascode  {sky130_fd_pr__pfet_01v8 311.04 1 24}
-    copy_p   {sky130_fd_pr__pfet_01v8 15 1 1}
-    diode_p  {sky130_fd_pr__pfet_01v8 2 1 1}
-    switch05 {sky130_fd_pr__pfet_01v8 0.5 0.15 1}
-    switch1  {sky130_fd_pr__pfet_01v8 1 0.15 1}
-    switch2  {sky130_fd_pr__pfet_01v8 2 0.15 1}
-    switch4  {sky130_fd_pr__pfet_01v8 4 0.15 1}
+    unit_p    {sky130_fd_pr__pfet_01v8 4 8 1}
+    unit_n    {sky130_fd_pr__nfet_01v8 8 16 1}
+    fine_n    {sky130_fd_pr__nfet_01v8 2 4 1}
+    fine_out  {sky130_fd_pr__nfet_01v8 1.95 4 1}
+    sink_n    {sky130_fd_pr__nfet_01v8 2 0.5 1}
+    coarse    {sky130_fd_pr__nfet_01v8_lvt 20 1 2}
+    copy_n    {sky130_fd_pr__nfet_01v8 8 2 1}
+    inv_n     {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+    inv_p     {sky130_fd_pr__pfet_01v8 0.84 0.15 1}
+    source_a  {sky130_fd_pr__pfet_01v8 15.55 1 1}
+    source_b  {sky130_fd_pr__pfet_01v8 15.56 1 1}
+    replica_a {sky130_fd_pr__pfet_01v8_lvt 12.96 0.35 1}
+    replica_b {sky130_fd_pr__pfet_01v8_lvt 12.96 0.35 1}
+    mirror_p  {sky130_fd_pr__pfet_01v8 15 1 1}
+    pair_p    {sky130_fd_pr__pfet_01v8_lvt 8 0.5 1}
+    clean_p   {sky130_fd_pr__pfet_01v8_lvt 1.5 0.7 1}
+    gate_cap  {sky130_fd_pr__pfet_01v8 320 6 8}
+    switch05  {sky130_fd_pr__pfet_01v8 0.5 0.15 1}
+    switch1   {sky130_fd_pr__pfet_01v8 1 0.15 1}
+    switch2   {sky130_fd_pr__pfet_01v8 2 0.15 1}
+    switch4   {sky130_fd_pr__pfet_01v8 4 0.15 1}
 }
 set resistors {gate_r 2 coarse_r 45}
-set cap_side 32
+set cap_sides {PCASC 32 PBIAS 32 clean 16}
 
 # UNIT ORDER
-# The 86 PMOS units on a 7 x 13 grid inside a ring of dummy units, bottom row first: F first
-# diode, M fixed copy, b0 to b2 the binary bits, s1 to s7 the segments, - a dummy. The grid is
-# point-symmetric about the centre slot (bit 0) except for three units of the fixed copy, whose
-# own centroid is the centre, and the three dummies opposite them.
+# The 88 PMOS units on a 7 x 13 grid inside a ring of dummy units, bottom row first: F first
+# diode, M fixed copy, b0 to b2 the binary bits, s1 to s7 the segments, kf and kd the keep-alive
+# units of the fine and dump diodes, - a dummy. The grid is point-symmetric about the centre
+# slot (bit 0) except for three units of the fixed copy, whose own centroid is the centre, the
+# three dummies opposite them, and the two keep-alive units in opposite corners.
 set unit_order {
-    { -  s7 s3  M s4  F s7  M s5  - s4  F  F}
+    {kf s7 s3  M s4  F s7  M s5  - s4  F  F}
     {s5  F s2 s5  M s5 s4 s6 s1 s6 s3  M s6}
     {s1 s6 s3 s7 s1 b2 b2  F s2  F s4 s7 s2}
     { -  s1 s2 s3  M b1 b0 b1  M s3 s2 s1  M}
     {s2 s7 s4  F s2  F b2 b2 s1 s7 s3 s6 s1}
     {s6  M s3 s6 s1 s6 s4 s5  M s5 s2  F s5}
-    { F  F s4  M s5  M s7  F s4  - s3 s7  -}
+    { F  F s4  M s5  M s7  F s4  - s3 s7 kd}
 }
 set unit_net {F IREF M main b0 tap0 b1 tap1 b2 tap2 s1 segment1 s2 segment2 s3 segment3
-    s4 segment4 s5 segment5 s6 segment6 s7 segment7}
+    s4 segment4 s5 segment5 s6 segment6 s7 segment7 kf fine kd dump}
 
 # NMOS PAIRS
-# w = 8 units, D the diode and S the output of each pair, X a dummy. The fine pair's 15 + 2 units
-# and one dummy fill two rows of nine; the main pair's 2 + 8 fill two rows of five.
-set fine_order {{D D S D X D D D D} {D D D D D D S D D}}
+# D the diode and S the output of each pair, X a dummy. The fine diode's 15 units and the dump
+# diode's 15 (P) interleave in two rows of sixteen, point-symmetric about the middle but for one
+# D and one P that face each other across it, with the two fine outputs beside the middle. The
+# main pair's 2 + 8 units of w = 8 fill two rows of five.
+set fine_order {
+    {X D P D P D P D S D P D P D P D P X}
+    {X P D P D P D P P S D P D P D P D X}
+}
 set main_order {{S D S S S} {S S S D S}}
 
 # WIRING
@@ -151,32 +162,40 @@ dict for {key l} $resistors {resistor $key $l}
 
 set pitch_n [expr {[field unit_n width] + $gap}]
 set pitch_p [expr {[field unit_p width] + $gap}]
+set pitch_fine [expr {[field fine_n width] + $gap}]
+set grid_rows [llength $unit_order]
+set grid_columns [llength [lindex $unit_order 0]]
 set rows {}
 
-# Fine pair
+# Fine and dump diodes
 foreach order $fine_order {
     set items {}
     set column 0
     foreach slot $order {
-        set x [expr {$margin + $column * $pitch_n}]
+        set x [expr {$margin + $column * $pitch_fine}]
         switch $slot {
-            D {lappend items [list unit_n fine VSS fine $x]}
+            D {lappend items [list fine_n fine VSS fine $x]}
+            P {lappend items [list fine_n dump VSS dump $x]}
             S {lappend items [list fine_out fine VSS reference $x]}
-            X {lappend items [list unit_n VSS VSS VSS $x]}
+            X {lappend items [list fine_n VSS VSS VSS $x]}
         }
         incr column
     }
     lappend rows [dict create kind n items $items grid 0]
 }
 
-# Main pair under the last five columns, and left of it the cascode gate sinks, the gate
-# resistor, the code inverters and the coarse trim
+# Main pair under the right end of the unit grid, and left of it the coarse trim, then the
+# cascode level's mirror, the gate resistor, the code inverters and the PCASC sinks
 set side_items {
-    {{copy_n copy VSS copy} {copy_n copy VSS PCASC} {gate_r "" reference PBIAS}
-     {inv_n TC0 VSS tcb0} {inv_n TC1 VSS tcb1} {inv_n TC2 VSS tcb2}
-     {inv_n TC3 VSS tcb3} {inv_n TC4 VSS tcb4} {inv_n TC5 VSS tcb5}}
     {{coarse TRIM coarse_source IREF} {coarse_r "" coarse_source VSS}}
+    {{copy_n copy VSS copy} {copy_n copy VSS clean} {gate_r "" reference PBIAS}
+     {inv_n TC0 VSS tcb0} {inv_n TC1 VSS tcb1} {inv_n TC2 VSS tcb2}
+     {inv_n TC3 VSS tcb3} {inv_n TC4 VSS tcb4} {inv_n TC5 VSS tcb5}
+     {sink_n sense VSS PCASC} {sink_n sense VSS PCASC} {sink_n sense VSS sense}
+     {sink_n sense VSS PCASC} {sink_n sense VSS PCASC} {sink_n sense VSS PCASC}
+     {sink_n spill VSS spill}}
 }
+set x_main [expr {$margin + ($grid_columns + 2) * $pitch_p - 5 * $pitch_n}]
 foreach order $main_order side $side_items {
     set items {}
     set x $margin
@@ -184,9 +203,9 @@ foreach order $main_order side $side_items {
         lappend items [concat $item $x]
         set x ""
     }
-    set column 4
+    set column 0
     foreach slot $order {
-        set x [expr {$margin + $column * $pitch_n}]
+        set x [expr {$x_main + $column * $pitch_n}]
         set drain [expr {$slot eq "D" ? "main" : "reference"}]
         lappend items [list unit_n main VSS $drain $x]
         incr column
@@ -194,34 +213,47 @@ foreach order $main_order side $side_items {
     lappend rows [dict create kind n items $items grid 0]
 }
 
-# Reference stack, cascode gate diode, PMOS of the inverters and the trim switches
-# The source (77.76 um) is five single fingers near the unit's own 15 um, and the copy one of
-# 15 um. The models' current density depends on finger width: 9.72 um fingers lowered the
-# full scale by 6 %.
+# Reference stack, cascode level, PCASC sink stage and gate capacitor, code inverters
+# The source (77.76 um) is five single fingers near the unit's own 15 um, and each mirror
+# branch one of 15 um. The models' current density depends on finger width: 9.72 um fingers
+# lowered the full scale by 6 %.
 set items [list [list source_a PBIAS VDD source $margin]]
 foreach key {source_a source_b source_a source_a} {lappend items [list $key PBIAS VDD source ""]}
-lappend items {cascode PCASC source reference ""} {copy_p PBIAS VDD copy ""} {diode_p PCASC VDD PCASC ""}
+lappend items {replica_a clean source reference ""} {replica_b clean source reference ""}
+lappend items {mirror_p PBIAS VDD copy ""} {clean_p clean VDD clean ""}
+lappend items {mirror_p PBIAS VDD pair_tail ""} {pair_p clean pair_tail sense ""} \
+    {pair_p PCASC pair_tail spill ""} {mirror_p PBIAS VDD pair_tail ""}
+for {set k 0} {$k < 5} {incr k} {lappend items {mirror_p PBIAS VDD PCASC ""}}
+lappend items {gate_cap PCASC VDD VDD ""}
 for {set k 0} {$k < 6} {incr k} {lappend items [list inv_p TC$k VDD tcb$k ""]}
+lappend rows [dict create kind p items $items grid 0]
 
-# Switches have the tap or segment side on the left column
+# Steering switches to the fine node, gated by the inverted code, and dump switches gated by
+# the code itself, each with the tap or segment side on the left column
+set items {}
 foreach {size gate from to} {
     switch05 tcb0 tap0 fine   switch1 tcb1 tap1 fine   switch2 tcb2 tap2 fine
+    switch05 TC0 tap0 dump   switch1 TC1 tap1 dump   switch2 TC2 tap2 dump
     switch4 tcb5 segment1 fine   switch4 tcb4 segment1 fine   switch4 tcb3 segment1 fine
+    switch4 TC5 segment1 segment1_p   switch4 TC4 segment1_p segment1_q   switch4 TC3 segment1_q dump
     switch4 tcb5 segment2 fine   switch4 tcb4 segment2 fine
+    switch4 TC5 segment2 segment2_p   switch4 TC4 segment2_p dump
     switch4 tcb5 segment3 fine   switch4 tcb4 segment3 segment3_x   switch4 tcb3 segment3_x fine
+    switch4 TC5 segment3 segment3_p   switch4 TC4 segment3_p dump   switch4 TC3 segment3_p dump
     switch4 tcb5 segment4 fine
+    switch4 TC5 segment4 dump
     switch4 tcb5 segment5 segment5_x   switch4 tcb4 segment5_x fine   switch4 tcb3 segment5_x fine
+    switch4 TC5 segment5 dump   switch4 TC4 segment5 segment5_p   switch4 TC3 segment5_p dump
     switch4 tcb5 segment6 segment6_x   switch4 tcb4 segment6_x fine
-    switch4 tcb5 segment7 segment7_x   switch4 tcb4 segment7_x segment7_y
-    switch4 tcb3 segment7_y fine
+    switch4 TC5 segment6 dump   switch4 TC4 segment6 dump
+    switch4 tcb5 segment7 segment7_x   switch4 tcb4 segment7_x segment7_y   switch4 tcb3 segment7_y fine
+    switch4 TC5 segment7 dump   switch4 TC4 segment7 dump   switch4 TC3 segment7 dump
 } {
-    lappend items [list $size $gate $from $to ""]
+    lappend items [list $size $gate $from $to [expr {[llength $items] ? "" : $margin}]]
 }
 lappend rows [dict create kind p items $items grid 0]
 
 # Unit grid in its dummy ring
-set grid_rows [llength $unit_order]
-set grid_columns [llength [lindex $unit_order 0]]
 for {set row -1} {$row <= $grid_rows} {incr row} {
     set items {}
     for {set column -1} {$column <= $grid_columns} {incr column} {
@@ -412,8 +444,8 @@ foreach row $placed {
 }
 
 # CAPACITOR PLACES
-# Both capacitors sit at the right of the unit grid, whose wiring stays below metal 3, on one
-# metal 3 plate that joins the VDD strap at its left.
+# The capacitors sit side by side at the right of the unit grid, whose wiring stays below
+# metal 3, on one metal 3 plate that joins the VDD strap at its left.
 set x_rows 0
 foreach row $placed {set x_rows [expr {max($x_rows, [dict get $row right])}]}
 set grid_low ""
@@ -423,15 +455,22 @@ foreach row $placed {
     if {$grid_low eq ""} {set grid_low [dict get $row rail]}
     set grid_high [dict get $row top]
 }
-set y1 [expr {($grid_low + $grid_high) / 2.0 - $cap_side / 2.0 - 1.0}]
-set y2 [expr {$y1 + $cap_side}]
+set cap_high 0
+set cap_width -1.2
+foreach side [dict values $cap_sides] {
+    set cap_high [expr {max($cap_high, $side)}]
+    set cap_width [expr {$cap_width + $side + 1.2}]
+}
+set y1 [expr {($grid_low + $grid_high) / 2.0 - $cap_high / 2.0 - 1.0}]
+set y2 [expr {$y1 + $cap_high}]
 if {$y1 - 0.4 < $grid_low || $y2 + 2.5 > $grid_high} {error "capacitors overhang the unit grid"}
 set x_right [expr {$x_rows - 0.5}]
-set x_plate [expr {$x_right - 2 * $cap_side - 1.4}]
+set x_plate [expr {$x_right - $cap_width - 0.2}]
 
 # BUS
 # Every net that leaves its row, and every port, has a metal 3 strap over the rows, left of
-# the plate. From the right: VDD, which the plate joins, PBIAS, PCASC, VSS and the rest.
+# the plate. From the right: VDD, which the plate joins, PBIAS, VSS, PCASC and the rest. The
+# supply straps flank PBIAS to keep PCASC's jumps from coupling onto it.
 set ports {VDD VSS IREF TRIM TC0 TC1 TC2 TC3 TC4 TC5 PBIAS PCASC}
 set row_count [dict create]
 foreach key [dict keys $reach] {
@@ -447,14 +486,12 @@ set strap [dict create]
 set x_vdd [expr {$x_plate + 0.1 - $supply_width / 2.0}]
 dict set strap VDD $x_vdd
 set x [expr {$x_vdd - $supply_width / 2.0 - 0.45 - $strap_width / 2.0}]
-foreach net {PBIAS PCASC} {
-    dict set strap $net $x
-    set x [expr {$x - $strap_pitch}]
-}
+dict set strap PBIAS $x
+set x [expr {$x - $strap_pitch}]
 set x_vss [expr {$x + $strap_width / 2.0 - 0.1 - $supply_width / 2.0}]
 dict set strap VSS $x_vss
 set x [expr {$x_vss - $supply_width / 2.0 - 0.45 - $strap_width / 2.0}]
-foreach net [lreverse $bus_nets] {
+foreach net [concat PCASC [lreverse $bus_nets]] {
     dict set strap $net $x
     set x [expr {$x - $strap_pitch}]
 }
@@ -477,7 +514,9 @@ dict for {key xs} $reach {
 }
 
 # WELLS AND RAILS
-# A rail meets its strap through a via 1 and a via 2 side by side.
+# A rail meets its strap through a via 1 and a via 2 side by side. Every rail runs the whole
+# width, because the top of a 20 um device past the end of a short row above would otherwise
+# lie more than 15 um from a tap (LU.3).
 set p_low 1e9
 set p_high 0
 set p_right 0
@@ -485,9 +524,8 @@ foreach row $placed {
     set kind [dict get $row kind]
     set y_rail [dict get $row rail]
     set x_supply [dict get $strap [supply $kind]]
-    set x_end [expr {max([dict get $row right] + 0.5, $x_supply + $supply_width / 2.0)}]
-    tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$margin - 0.5}] [expr {[dict get $row right] + 0.5}] \
-        $x_end $y_rail
+    set x_end [expr {max($x_rows + 0.5, $x_supply + $supply_width / 2.0)}]
+    tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$margin - 0.5}] [expr {$x_rows + 0.5}] $x_end $y_rail
     set quarter [expr {$supply_width / 4.0}]
     centred [expr {$x_supply - $quarter}] $y_rail [expr {$quarter * 2 - 0.2}] 0.26
     paint via1
@@ -505,27 +543,29 @@ foreach row $placed {
 rect nwell [expr {$margin - 1.2}] $p_low $p_right $p_high
 
 # CAPACITORS
-# Each top plate leaves on metal 4 for its strap, the right one over the top of the left one.
+# Each top plate leaves on metal 4 for its strap: PCASC's over the top of the others, PBIAS's
+# across the space above the smaller clean capacitor, and clean's straight out.
 set x2 $x_right
-set x1 [expr {$x2 - $cap_side}]
 set y_lead [expr {$y2 + 1.2}]
-foreach net {PCASC PBIAS} {
-    rect mimcap $x1 $y1 $x2 $y2
-    rect mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect m4 [expr {$x1 + 0.195}] [expr {$y1 + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
+foreach {net side} $cap_sides {
+    set x1 [expr {$x2 - $side}]
+    set y_top [expr {$y1 + $side}]
+    rect mimcap $x1 $y1 $x2 $y_top
+    rect mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y_top - 0.2}]
+    rect m4 [expr {$x1 + 0.195}] [expr {$y1 + 0.195}] [expr {$x2 - 0.195}] [expr {$y_top - 0.195}]
     set x_net [dict get $strap $net]
-    if {$net eq "PBIAS"} {
-        set y_landing [expr {($y1 + $y2) / 2.0}]
-        rect m4 [expr {$x_net - 0.4}] [expr {$y_landing - 0.5}] [expr {$x1 + 1.0}] [expr {$y_landing + 0.5}]
-    } else {
-        set y_landing $y_lead
-        rect m4 [expr {$x1 + 0.5}] [expr {$y2 - 1.0}] [expr {$x1 + 1.5}] [expr {$y_landing + 0.5}]
-        rect m4 [expr {$x_net - 0.4}] [expr {$y_landing - 0.5}] [expr {$x1 + 1.5}] [expr {$y_landing + 0.5}]
+    switch $net {
+        PCASC {
+            set y_landing $y_lead
+            rect m4 [expr {$x1 + 0.5}] [expr {$y_top - 1.0}] [expr {$x1 + 1.5}] [expr {$y_landing + 0.5}]
+        }
+        PBIAS {set y_landing [expr {$y1 + ([dict get $cap_sides clean] + $side) / 2.0}]}
+        default {set y_landing [expr {$y1 + $side / 2.0}]}
     }
+    rect m4 [expr {$x_net - 0.4}] [expr {$y_landing - 0.5}] [expr {$x1 + 1.5}] [expr {$y_landing + 0.5}]
     via3 $x_net $y_landing
     dict lappend span $net $y_landing
-    set x1 [expr {$x1 - $cap_side - 1.2}]
-    set x2 [expr {$x2 - $cap_side - 1.2}]
+    set x2 [expr {$x1 - 1.2}]
 }
 rect m3 $x_plate [expr {$y1 - 0.2}] [expr {$x_right + 0.2}] [expr {$y2 + 0.2}]
 

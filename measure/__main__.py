@@ -10,7 +10,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     kinds = parser.add_subparsers(dest="kind", required=True)
     kinds.add_parser("levels", help="lines 'code volts' for codes 0 to 31").add_argument("file")
-    kinds.add_parser("frame", help="lines 'row code volts'").add_argument("file")
+    frame = kinds.add_parser("frame", help="lines 'row code volts'")
+    frame.add_argument("file")
+    frame.add_argument("--also", action="append", default=[], metavar="NAME=FILE",
+                       help="another frame's file, printed as frame_errors_NAME")
     kinds.add_parser("hold", help="lines 'code written end' for codes 0 and 31").add_argument("file")
     settle = kinds.add_parser("settle", help="wrdata columns 'time cell drive'")
     settle.add_argument("file")
@@ -24,8 +27,15 @@ def main(argv=None):
             inl, dnl, span = linearity(read_levels(args.file))
             print(f"inl_lsb = {inl:.6g}\ndnl_lsb = {dnl:.6g}\nfull_scale_v = {span:.6g}")
         elif args.kind == "frame":
-            cells = [(row[1], row[2]) for row in _rows(args.file, 3)]
-            print(f"frame_errors = {frame_errors(cells)}")
+            figures = [("frame_errors", args.file)]
+            for pair in args.also:
+                name, separator, path = pair.partition("=")
+                if not separator or not name.replace("_", "").isalnum() or not path:
+                    raise BadData(f"--also {pair}: needs NAME=FILE")
+                figures.append((f"frame_errors_{name}", path))
+            for figure, path in figures:
+                cells = [(row[1], row[2]) for row in _rows(path, 3)]
+                print(f"{figure} = {frame_errors(cells)}")
         elif args.kind == "hold":
             rows = {row[0]: row[1:] for row in _rows(args.file, 3)}
             if sorted(rows) != [0, 31] or len(_rows(args.file, 3)) != 2:

@@ -4,11 +4,7 @@
 
 module clema_codes_bench;
 
-  localparam real FIRST_NS = 20.0;
-  localparam real SLOT_NS  = 25.0;
-  localparam real OPEN_NS  = 19.9;   // word line high, from the slot start
-  localparam real READ_NS  = 24.0;   // stored value read, from the slot start
-  localparam int  FAR_ROW  = 15;
+  localparam int FAR_ROW = 15;
 
   logic [30:0] th  = '0;
   logic [15:0] wle = '0;
@@ -16,15 +12,39 @@ module clema_codes_bench;
 
   clema_column_model `CLEMA_MODEL_FIT column (.th, .wle, .gain(1.0), .tc(6'd32));
 
+  // SLOT TIMING
+  // The deck's own values unless plusargs set them, all in ns from the slot start
+  // except first, the start of the first slot.
+  real   slot_ns  = 25.0;
+  real   first_ns = 20.0;
+  real   open_ns  = 19.9;  // word line high
+  real   read_ns  = 24.0;  // stored value read
+  string path     = "model_levels.txt";
+
+  task automatic take_plusargs();
+    void'($value$plusargs("slot_ns=%f", slot_ns));
+    void'($value$plusargs("first_ns=%f", first_ns));
+    void'($value$plusargs("open_ns=%f", open_ns));
+    void'($value$plusargs("read_ns=%f", read_ns));
+    void'($value$plusargs("levels=%s", path));
+    if (!(first_ns >= 0.0 && open_ns > 0.0 && open_ns < read_ns && read_ns < slot_ns))
+      $fatal(1, "slot %.3f ns, open %.3f ns, read %.3f ns: the read must follow the close inside the slot",
+             slot_ns, open_ns, read_ns);
+    $display("codes slot %.3f ns, first %.3f ns, open %.3f ns, read %.3f ns", slot_ns, first_ns, open_ns, read_ns);
+  endtask
+
   initial begin
-    levels = $fopen("model_levels.txt", "w");
+    take_plusargs();
+    levels = $fopen(path, "w");
+    if (levels == 0)
+      $fatal(1, "%s cannot be written", path);
     for (int code = 0; code < 32; code++) begin
-      #(FIRST_NS + code * SLOT_NS - $realtime);
+      #(first_ns + code * slot_ns - $realtime);
       th           = 31'((64'd1 << code) - 1);
       wle[FAR_ROW] = 1'b1;
-      #(OPEN_NS);
+      #(open_ns);
       wle[FAR_ROW] = 1'b0;
-      #(READ_NS - OPEN_NS);
+      #(read_ns - open_ns);
       $fdisplay(levels, "%0d %.7f", code, column.read_cell(FAR_ROW));
     end
     $fclose(levels);

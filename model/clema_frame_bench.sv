@@ -13,6 +13,7 @@ module clema_frame_bench;
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b0;
   logic                  start = 1'b0;
+  logic [1:0]            rate;
   logic [5*COLUMNS-1:0]  code;
   logic                  trim_we = 1'b0;
   logic [3:0]            trim_col = '0;
@@ -26,9 +27,24 @@ module clema_frame_bench;
   always #(PERIOD / 2) clk = ~clk;
 
   clema_sequencer #(.COLUMNS(COLUMNS)) sequencer (
-    .clk, .rst_n, .start, .code, .trim_we, .trim_col, .trim_code,
+    .clk, .rst_n, .start, .rate, .code, .trim_we, .trim_col, .trim_code,
     .code_ready, .th, .wle, .tc, .busy
   );
+
+  // WRITE RATE
+  // +rate=N picks the slot of every frame (0 and 3 five clocks, 1 four, 2 three).
+  int slot_clocks;
+
+  initial begin
+    int value;
+    if (!$value$plusargs("rate=%d", value))
+      value = 0;
+    if (value < 0 || value > 3)
+      $fatal(1, "rate %0d is not 0 to 3", value);
+    rate        = 2'(value);
+    slot_clocks = (value == 1) ? 4 : (value == 2) ? 3 : 5;
+    $display("frame rate %0d, %0d clocks a slot", value, slot_clocks);
+  end
 
   // TRIM TABLE
   // Lines: comments starting with '#', one 'target_span_v = V', then one
@@ -144,10 +160,11 @@ module clema_frame_bench;
 
   // STEPS
   // Every wait is bounded, so a broken sequencer ends the run instead of hanging it.
+  // The bound follows the sequencer's own trim hold-off.
   task automatic wait_ready();
     int clocks;
     clocks = 0;
-    while (busy !== 1'b0 && clocks < 1024) begin
+    while (busy !== 1'b0 && clocks < 4 * sequencer.HOLD_CLOCKS) begin
       @(negedge clk);
       clocks++;
     end
@@ -155,12 +172,20 @@ module clema_frame_bench;
       $fatal(1, "the sequencer stayed busy");
   endtask
 
-  // A frame takes 81 clocks from start, and the trim hold-off 256 clocks after reset.
+  // busy falls one clock and sixteen slots after the edge that takes start.
+  // The trim hold-off after reset comes before the first frame.
   task automatic write_frame();
+    int clocks;
     wait_ready();
     start = 1'b1;
     @(negedge clk) start = 1'b0;
-    wait_ready();
+    clocks = 0;
+    while (busy !== 1'b0 && clocks <= 1 + ROWS * slot_clocks) begin
+      @(negedge clk);
+      clocks++;
+    end
+    if (clocks != 1 + ROWS * slot_clocks)
+      $fatal(1, "a frame at rate %0d took %0d clocks, not %0d", rate, clocks, 1 + ROWS * slot_clocks);
     @(negedge clk);
     lanes_read = 0;
     ->read_cells;
@@ -186,18 +211,22 @@ module clema_frame_bench;
   // FRAME AND FLAT FIELDS
   initial begin
     int    file;
-    string path;
+    string path, frame_path;
     real   untrimmed_lsb, trimmed_lsb;
 
     if (!$value$plusargs("trim_codes=%s", path))
       path = "tests/cases/trim_codes.txt";
     read_trim_table(path);
+    if (!$value$plusargs("frame=%s", frame_path))
+      frame_path = "frame.txt";
 
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     write_frame();
 
-    file = $fopen("frame.txt", "w");
+    file = $fopen(frame_path, "w");
+    if (file == 0)
+      $fatal(1, "%s cannot be written", frame_path);
     $fdisplay(file, "# lsb_v %.7f", lsb_v);
     for (int r = 0; r < ROWS; r++)
       for (int c = 0; c < COLUMNS; c++)

@@ -6,6 +6,7 @@ module clema_sequencer #(
   input  logic                   clk,
   input  logic                   rst_n,
   input  logic                   start,
+  input  logic [1:0]             rate,   // slot length, taken with start
   input  logic [5*COLUMNS-1:0]   code,
   input  logic                   trim_we,
   input  logic [COLUMN_BITS-1:0] trim_col,
@@ -17,14 +18,18 @@ module clema_sequencer #(
   output logic                   busy
 );
 
-  localparam int         SLOT_CLOCKS = 5;
-  localparam int         HOLD_CLOCKS = 256;  // full scale within 0.1 % of its new level 1.24 us after a code change at worst
+  localparam int         HOLD_CLOCKS = 128;  // full scale within 0.1 % of its new level 367 ns after a code change at worst
   localparam int         HOLD_BITS = $clog2(HOLD_CLOCKS + 1);
   localparam logic [5:0] TRIM_MIDDLE = 6'd32;
 
-  logic [2:0] phase;   // clock within the slot, 0 while the word line opens
-  logic [3:0] row;     // next row to load
-  logic       frame;   // a frame is being written
+  logic [2:0]  remaining;    // clocks left in the slot, 0 in its code-request clock
+  logic [2:0]  reload;       // remaining after the capture edge, slot clocks less one
+  logic        late_close;   // word line closes on the falling edge of the request clock
+  logic [3:0]  row;          // next row to load
+  logic        frame;        // a frame is being written
+  logic [15:0] row_open;     // word line raised on the capture edge
+  logic [15:0] row_closing;  // row to close on the next falling edge
+  logic [15:0] row_closed;   // mask of a row closed on a falling edge
   logic [HOLD_BITS-1:0] settle;  // hold-off clocks left after a trim change
 
   // CONTROL
@@ -38,7 +43,7 @@ module clema_sequencer #(
 
   assign busy   = frame || pending || settle != '0;
   assign accept = start && !busy;
-  assign ending = frame && phase == 3'(SLOT_CLOCKS - 1) && !code_ready;
+  assign ending = frame && remaining == '0 && !code_ready;
   assign apply  = pending && (!frame || ending);
 
   // THERMOMETER DECODE
@@ -50,43 +55,78 @@ module clema_sequencer #(
         th_next[31*c + i] = (code[5*c +: 5] > 5'(i));
   end
 
+  // SLOT LENGTH
+  // The rate is taken only with an accepted start, so a frame never mixes slots.
+  function automatic logic [2:0] slot_reload(input logic [1:0] value);
+    case (value)
+      2'd1:    return 3'd3;  // four clocks, 50 Mcell/s
+      2'd2:    return 3'd2;  // three clocks, 66.7 Mcell/s
+      default: return 3'd4;  // five clocks, 40 Mcell/s
+    endcase
+  endfunction
+
   // SLOT SEQUENCE
   // code_ready is registered, so it is raised one clock ahead of the edge
   // that captures the code. The row counter wraps to 0 after the last row,
-  // which is what ends the frame.
+  // which is what ends the frame. In the three-clock slot the word line
+  // stays up through the request clock and is cut in its middle below.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      frame      <= 1'b0;
-      code_ready <= 1'b0;
-      phase      <= '0;
-      row        <= '0;
-      wle        <= '0;
-      th         <= '0;
+      frame       <= 1'b0;
+      code_ready  <= 1'b0;
+      remaining   <= '0;
+      reload      <= slot_reload(2'd0);
+      late_close  <= 1'b0;
+      row         <= '0;
+      row_open    <= '0;
+      row_closing <= '0;
+      th          <= '0;
     end else if (!frame) begin
       if (accept) begin
         frame      <= 1'b1;
         code_ready <= 1'b1;
-        phase      <= 3'(SLOT_CLOCKS - 1);
+        remaining  <= '0;
+        reload     <= slot_reload(rate);
+        late_close <= (rate == 2'd2);
         row        <= '0;
       end
-    end else if (phase == 3'(SLOT_CLOCKS - 1)) begin
-      code_ready <= 1'b0;
-      phase      <= '0;
+    end else if (remaining == '0) begin
+      code_ready  <= 1'b0;
+      remaining   <= reload;
+      row_closing <= '0;
       if (code_ready) begin
-        th  <= th_next;
-        wle <= 16'd1 << row;
-        row <= row + 4'd1;
+        th       <= th_next;
+        row_open <= 16'd1 << row;
+        row      <= row + 4'd1;
       end else begin
-        frame <= 1'b0;
+        row_open <= '0;
+        frame    <= 1'b0;
       end
     end else begin
-      phase <= phase + 3'd1;
-      if (phase == 3'(SLOT_CLOCKS - 2)) begin
-        wle        <= '0;
+      remaining <= remaining - 3'd1;
+      if (remaining == 3'd1) begin
+        if (late_close)
+          row_closing <= row_open;
+        else
+          row_open <= '0;
         code_ready <= (row != '0);
       end
     end
   end
+
+  // FALLING-EDGE CLOSE
+  // In the three-clock slot the open row is masked from the falling edge in
+  // the middle of the request clock. The mask is set while row_open holds the
+  // row and released one clock later, after row_open has dropped it, so the
+  // two inputs of a gate never change together and wle cannot glitch.
+  // The mask has no reset, because row_open already clears wle at once and
+  // the mask takes the cleared row_closing on the next falling edge. A reset
+  // pin would add a recovery check on the falling edge, which the 2.0 ns
+  // input budget of rst_n leaves 0.5 ns to meet.
+  always_ff @(negedge clk)
+    row_closed <= row_closing;
+
+  assign wle = row_open & ~row_closed;
 
   // TRIM SHADOW
   logic [6*COLUMNS-1:0] shadow;

@@ -96,12 +96,13 @@ def bench_view(run, bench):
 
 
 def provenance(run):
+    """Names the run by its configuration and the commit it ran on, never by a folder of this machine."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = ""
-    tree = f", tree at {commit}" if commit else ""
-    return f"Made by scripts/datasheet.py from the sign-off run in {run}{tree}."
+    at = f" at commit {commit}" if commit else " outside a git tree"
+    return f"Made by scripts/datasheet.py from the sign-off run of signoff/{Path(run).name}.toml{at}."
 
 
 # MEASUREMENTS
@@ -633,18 +634,18 @@ def main(argv=None):
             print_model_table(args.run)
             return 0
         temps = corner_temps()
-        data = [(plot_levels, load_levels(args.run, temps)), (plot_settle, load_settle(args.run, temps)),
-                (plot_hold, load_hold(args.run, temps)), (plot_mismatch, load_mismatch(args.run)),
-                (plot_model, load_model(args.run, temps)), (plot_gain_trim, load_gain_trim(args.run)),
-                (plot_trim_transfer, load_trim_transfer(args.bias))]
+        data = [(plot_levels, args.run, load_levels(args.run, temps)), (plot_settle, args.run, load_settle(args.run, temps)),
+                (plot_hold, args.run, load_hold(args.run, temps)), (plot_mismatch, args.run, load_mismatch(args.run)),
+                (plot_model, args.run, load_model(args.run, temps)), (plot_gain_trim, args.run, load_gain_trim(args.run)),
+                (plot_trim_transfer, args.bias, load_trim_transfer(args.bias))]
     except BadData as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
     plt = pyplot()
     Path(args.output).mkdir(parents=True, exist_ok=True)
-    for plot, loaded in data:
-        plot(plt, args.run, loaded, args.output)
+    for plot, run, loaded in data:
+        plot(plt, run, loaded, args.output)
     return 0
 
 

@@ -27,6 +27,12 @@ COLUMN_RUNS = 4                         # the column's codes are written in this
 # this many of its runs go side by side.
 RUNS_AT_ONCE = 3
 CODE_RANGE = re.compile(r"^\.param start_code=0 code_count=32$", re.MULTILINE)
+COLUMN_TIMING = re.compile(r"^\.param slot=25n first=20n open_time=19\.9n read_time=24n$", re.MULTILINE)
+# Three-clock slot of the sequencer's rate 2, in ns: slot, first slot start, word line open
+# and read moment. The word line closes 2.5 ns before the next code, and the pulse width is
+# 100 ps short of that like the deck's 19.9 ns for 20 ns.
+FAST_TIMING = (15.0, 20.0, 12.4, 14.0)
+FAST_RATE = 2
 # Gains and trim codes of the frame's 16 columns, unless CLEMA_TRIM_CODES names another table
 TRIM_CODES = "tests/cases/trim_codes.txt"
 
@@ -106,11 +112,35 @@ def codes_of(text, start_code, count):
     return text
 
 
-def start(deck, folder, codes=None):
+def check_timing(slot, first, open_time, read_time):
+    """Refuses a slot whose read moment is not after the word line closes and inside the slot."""
+    if not (first >= 0 and 0 < open_time < read_time < slot):
+        raise RunFailed(f"slot {slot:g} ns, first {first:g} ns, open {open_time:g} ns and read at "
+                        f"{read_time:g} ns: the read must follow the close inside the slot")
+
+
+def timing_of(text, slot, first, open_time, read_time):
+    """The column deck's text set to the slot timing, in ns."""
+    check_timing(slot, first, open_time, read_time)
+    line = f".param slot={slot:g}n first={first:g}n open_time={open_time:g}n read_time={read_time:g}n"
+    text, found = COLUMN_TIMING.subn(line, text)
+    if found != 1:
+        raise RunFailed(f"the column deck holds {found} slot timings to set, not one")
+    return text
+
+
+def timing_plusargs(slot, first, open_time, read_time):
+    check_timing(slot, first, open_time, read_time)
+    return [f"+slot_ns={slot:g}", f"+first_ns={first:g}", f"+open_ns={open_time:g}", f"+read_ns={read_time:g}"]
+
+
+def start(deck, folder, codes=None, timing=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = assemble(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     if codes is not None:
         text = codes_of(text, *codes)
+    if timing is not None:
+        text = timing_of(text, *timing)
     (folder / "run.sp").write_text(text)
     log = open(folder / "run.log", "w")
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -130,13 +160,13 @@ def finish(process, folder):
 
 
 def run_all(runs, work, limit=RUNS_AT_ONCE):
-    """Run (name, deck, codes) in the order given, limit at a time, and return the logs by name."""
+    """Run (name, deck, codes, timing) in the order given, limit at a time, and return the logs by name."""
     waiting, running, logs = list(runs), {}, {}
     try:
         while waiting or running:
             while waiting and len(running) < limit:
-                name, deck, codes = waiting.pop(0)
-                running[name] = start(deck, work / name, codes)
+                name, deck, codes, timing = waiting.pop(0)
+                running[name] = start(deck, work / name, codes, timing)
             for name, process in list(running.items()):
                 if process.poll() is not None:
                     logs[name] = finish(running.pop(name), work / name)
@@ -199,39 +229,89 @@ def fit(work, logs):
     }
 
 
+def write_parameters(work, parameters):
+    """The fitted parameters as the model's overrides, in the header that the model's benches include."""
+    overrides = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
+    (work / "clema_model_params.svh").write_text(f"`define CLEMA_MODEL_FIT #({overrides})\n")
+
+
+# COMPARISON
+
+def column_runs(prefix, timing=None):
+    """The transistor column's runs, codes 0 to 31 split in COLUMN_RUNS ranges."""
+    count = CODES // COLUMN_RUNS
+    return [(f"{prefix}{index}", COLUMN_DECK, (index * count, count), timing) for index in range(COLUMN_RUNS)]
+
+
+def written_error(work, runs, model_name, column_name):
+    """Worst model-against-transistor difference of the written codes, and its code.
+
+    The runs' levels are gathered in code order into column_name.
+    """
+    try:
+        levels = "".join((work / name / "levels.txt").read_text() for name, *_ in runs)
+    except OSError as error:
+        raise BadData(f"{error.filename}: {error.strerror}") from None
+    (work / column_name).write_text(levels)
+    return model_error(read_levels(work / model_name), read_levels(work / column_name))
+
+
+def model_codes(work, name, levels, timing=None):
+    """Runs the model's codes bench into the file levels, at the deck's own timing unless given."""
+    plusargs = [f"+levels={levels}"]
+    if timing is not None:
+        plusargs += timing_plusargs(*timing)
+    log = icarus(work, ["model/clema_column_model.sv", "model/clema_codes_bench.sv"], name, plusargs)
+    if timing is not None:
+        taken = re.findall(r"^codes slot (\S+) ns, first (\S+) ns, open (\S+) ns, read (\S+) ns$", log, re.MULTILINE)
+        if len(taken) != 1 or any(abs(float(value) - wanted) > 1e-6 for value, wanted in zip(taken[0], timing)):
+            raise RunFailed(f"the codes bench did not take the timing {timing}, see {name}.log")
+    return levels
+
+
+def frame_figures(work, name, table, rate):
+    """Cells off their level, and the untrimmed and trimmed flat spreads, of one frame at rate."""
+    log = icarus(work, ["rtl/clema_sequencer.sv", "model/clema_column_model.sv", "model/clema_frame_bench.sv"],
+                 name, [f"+trim_codes={table}", f"+rate={rate}", f"+frame={name}.txt"])
+    if len(re.findall(rf"^frame rate {rate}, ", log, re.MULTILINE)) != 1:
+        raise RunFailed(f"the frame bench did not run at rate {rate}, see {name}.log")
+    frame = model_frame_errors(*read_frame(work / f"{name}.txt"))
+    return frame, printed(log, "flat_spread_untrimmed_lsb"), printed(log, "flat_spread_trimmed_lsb")
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
     work.mkdir(parents=True, exist_ok=True)
-    count = CODES // COLUMN_RUNS
-    # the transistor column is the longest part, so its runs start first
-    columns = [(f"column{index}", COLUMN_DECK, (index * count, count)) for index in range(COLUMN_RUNS)]
-    blocks = [(name, deck, None) for name, deck in
+    # Runs start longest first, so the short block runs fill the end: the column's at the
+    # 25 ns slot (40 to 60 s each at tt), at the 15 ns slot (32 to 44 s), then the blocks.
+    columns = column_runs("column")
+    fast_columns = column_runs("column_fast", FAST_TIMING)
+    blocks = [(name, deck, None, None) for name, deck in
               (("settle", SETTLE_DECK), ("dac", DAC_DECK), ("pedestal", PEDESTAL_DECK), ("cell", CELL_DECK))]
     try:
-        logs = run_all(columns + blocks, work)
+        logs = run_all(columns + fast_columns + blocks, work)
         parameters = fit(work, logs)
-        overrides = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
-        (work / "clema_model_params.svh").write_text(f"`define CLEMA_MODEL_FIT #({overrides})\n")
+        write_parameters(work, parameters)
 
-        icarus(work, ["model/clema_column_model.sv", "model/clema_codes_bench.sv"], "codes")
-        levels = "".join((work / name / "levels.txt").read_text() for name, _, _ in columns)
-        (work / "column_levels.txt").write_text(levels)
-        error, code = model_error(read_levels(work / "model_levels.txt"), read_levels(work / "column_levels.txt"))
+        error, code = written_error(work, columns, model_codes(work, "codes", "model_levels.txt"),
+                                    "column_levels.txt")
+        fast_error, fast_code = written_error(work, fast_columns,
+                                              model_codes(work, "codes_fast", "model_levels_fast.txt", FAST_TIMING),
+                                              "column_levels_fast.txt")
 
         table = Path(os.environ.get("CLEMA_TRIM_CODES", ROOT / TRIM_CODES)).resolve()
-        log = icarus(work, ["rtl/clema_sequencer.sv", "model/clema_column_model.sv", "model/clema_frame_bench.sv"],
-                     "frame", [f"+trim_codes={table}"])
-        lsb, cells = read_frame(work / "frame.txt")
-        frame = model_frame_errors(lsb, cells)
-        untrimmed = printed(log, "flat_spread_untrimmed_lsb")
-        trimmed = printed(log, "flat_spread_trimmed_lsb")
+        frame, untrimmed, trimmed = frame_figures(work, "frame", table, 0)
+        fast_frame, fast_untrimmed, fast_trimmed = frame_figures(work, "frame_fast", table, FAST_RATE)
     except (BadData, RunFailed, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 
     print(f"error_mv = {error * 1e3:.6g}")
     print(f"error_code = {code}")
+    print(f"error_fast_mv = {fast_error * 1e3:.6g}")
+    print(f"error_fast_code = {fast_code}")
     print(f"frame_errors = {frame}")
+    print(f"frame_errors_fast = {fast_frame}")
     print(f"unit_current_ua = {parameters['UNIT_CURRENT_A'] * 1e6:.6g}")
     print(f"load_kohm = {parameters['LOAD_OHM'] / 1e3:.6g}")
     print(f"unit_rout_mohm = {parameters['UNIT_ROUT_OHM'] / 1e6:.6g}")
@@ -242,6 +322,8 @@ def main():
     print(f"cell_capacitance_ff = {parameters['CELL_CAPACITANCE_F'] * 1e15:.6g}")
     print(f"flat_spread_untrimmed_lsb = {untrimmed:.6g}")
     print(f"flat_spread_trimmed_lsb = {trimmed:.6g}")
+    print(f"flat_spread_untrimmed_lsb_fast = {fast_untrimmed:.6g}")
+    print(f"flat_spread_trimmed_lsb_fast = {fast_trimmed:.6g}")
     return 0
 
 

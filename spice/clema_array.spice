@@ -4,9 +4,9 @@
 
 * Instances follow the drawn tiles, row by row from the bottom and left to right. Units 2m and
 * 2m+1 sit point-symmetric about the centre of the 4 x 8 slots. The ring around the slots and
-* the spare are dummy units with their source gate at VDD, so they carry no current. Their
-* cascode gate is at VSS, so the node between source and cascode is held at VSS through the
-* cascode and the dummy switch and does not float.
+* the spare are dummy units with their source gate at VDD, so they carry no current. With TH
+* and PCASC at VSS their dummy switch is on, so the tail is held low through it and does not
+* float.
 
 * RING BELOW
 Xring0 VDD VSS VDD VSS VSS VSS VSS clema_unit

@@ -160,3 +160,10 @@ def test_trim_transfer_with_a_missing_code_fails(tmp_path):
     (folder / "transfer.txt").write_text("".join(f"{code} {100 + code - 32}\n" for code in range(63)))
     with pytest.raises(BadData, match="0 to 63"):
         datasheet.load_trim_transfer(tmp_path)
+
+
+def test_provenance_names_configuration_and_commit_not_a_folder():
+    text = datasheet.provenance("/some/machine/build/signoff/clema_bias")
+    assert "signoff/clema_bias.toml" in text
+    assert "/some/machine" not in text and "build/signoff" not in text
+    assert "commit " in text or "outside a git tree" in text

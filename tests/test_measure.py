@@ -100,6 +100,31 @@ def test_frame_without_full_scale_fails():
         measure.frame_errors(rows)
 
 
+def write_frame(path, offsets):
+    path.write_text("".join(f"{row} {code} {volts:.6f}\n" for row, (code, volts) in enumerate(frame(offsets))))
+    return path
+
+
+def test_frame_command_prints_each_rate(tmp_path):
+    slow = write_frame(tmp_path / "frame.txt", {})
+    fast = write_frame(tmp_path / "frame_fast.txt", {5: -0.7 * 0.03})
+    middle = write_frame(tmp_path / "frame_50.txt", {4: 0.6 * 0.03, 9: -0.6 * 0.03})
+    done = subprocess.run([sys.executable, "-m", "measure", "frame", str(slow), "--also", f"fast={fast}",
+                           "--also", f"50={middle}"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split("\n")[:3] == ["frame_errors = 0", "frame_errors_fast = 1", "frame_errors_50 = 2"]
+
+
+@pytest.mark.parametrize("also", ["fast", "=x", "fa st=x", "fast=missing.txt", "fast=garbled"])
+def test_frame_command_fails_on_bad_or_missing_frames(tmp_path, also):
+    slow = write_frame(tmp_path / "frame.txt", {})
+    (tmp_path / "garbled").write_text("0 0 0.01\n1 31 x\n")
+    also = also.replace("garbled", str(tmp_path / "garbled")).replace("missing.txt", str(tmp_path / "missing.txt"))
+    done = subprocess.run([sys.executable, "-m", "measure", "frame", str(slow), "--also", also],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "error:" in done.stderr
+
+
 # SETTLING
 
 FINALS = (0.0, 0.93)

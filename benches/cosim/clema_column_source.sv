@@ -44,28 +44,40 @@ module clema_column_source (
   // Code 0 is written in the first clock after reset. It is the larger step
   // from the middle (-8.6 % against +8.3 % for code 63), and it lowers the
   // unit current, so the LSB that the frame is judged by is the narrowest.
-  // start follows in the first clock after the hold-off.
+  // The same frame is then written at 40, 66.7 and 50 Mcell/s, each frame
+  // started GAP_CLOCKS after the one before has ended, so the bench can read
+  // every cell between frames.
   localparam logic [5:0] TRIM_CODE = 6'd0;
+  localparam int         FRAMES = 3;
+  localparam int         GAP_CLOCKS = 4;
+  localparam logic [5:0] RATES = {2'd1, 2'd2, 2'd0};  // frame k at [2*k +: 2]
 
-  logic written, started;
-  logic trim_we, start;
+  logic       written;
+  logic [1:0] started;   // frames started so far
+  logic [2:0] idle;      // clocks since busy fell
+  logic       trim_we, start;
+  logic [1:0] rate;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       written <= 1'b0;
-      started <= 1'b0;
+      started <= '0;
+      idle    <= '0;
     end else begin
       written <= 1'b1;
+      idle    <= (busy || start) ? '0 : idle + 3'(idle != 3'(GAP_CLOCKS));
       if (start)
-        started <= 1'b1;
+        started <= started + 2'd1;
     end
   end
 
   assign trim_we = !written;
-  assign start   = written && !busy && !started;
+  assign start   = written && !busy && started < 2'(FRAMES)
+                   && (started == '0 || idle == 3'(GAP_CLOCKS));
+  assign rate    = RATES[2*started +: 2];
 
   clema_sequencer sequencer (
-    .clk, .rst_n, .start, .code, .trim_we, .trim_col(1'b0), .trim_code(TRIM_CODE),
+    .clk, .rst_n, .start, .rate, .code, .trim_we, .trim_col(1'b0), .trim_code(TRIM_CODE),
     .code_ready, .th, .wle, .tc, .busy
   );
 

@@ -6,17 +6,17 @@ module sequencer_bench #(
 );
 
   localparam realtime PERIOD = 5.0;
-  localparam int      SLOT_CLOCKS = 5;
-  localparam int      OPEN_CLOCKS = 4;
+  localparam realtime SAMPLE_NS = 0.75 * PERIOD;   // monitor sample after the rising edge
+  localparam realtime EXACT_NS = 0.0005;           // edge times agree to the ps
   localparam int      ROWS = 16;
-  localparam realtime FRAME_NS = ROWS * SLOT_CLOCKS * PERIOD;
-  localparam int      HOLD_CLOCKS = 256;
+  localparam realtime FRAME_NS = ROWS * 5 * PERIOD;  // longest frame
   localparam int      COLUMN_BITS = (COLUMNS > 1) ? $clog2(COLUMNS) : 1;
   localparam logic [6*COLUMNS-1:0] MIDDLE_TC = {COLUMNS{6'd32}};
 
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b0;
   logic                  start = 1'b0;
+  logic [1:0]            rate = 2'd0;
   logic [5*COLUMNS-1:0]  code;
   logic                  trim_we = 1'b0;
   logic [COLUMN_BITS-1:0] trim_col = '0;
@@ -30,9 +30,30 @@ module sequencer_bench #(
   always #(PERIOD / 2) clk = ~clk;
 
   clema_sequencer #(.COLUMNS(COLUMNS)) sequencer (
-    .clk, .rst_n, .start, .code, .trim_we, .trim_col, .trim_code,
+    .clk, .rst_n, .start, .rate, .code, .trim_we, .trim_col, .trim_code,
     .code_ready, .th, .wle, .tc, .busy
   );
+
+  // SLOT TIMING
+  function automatic int slot_clocks_of(input logic [1:0] value);
+    case (value)
+      2'd1:    return 4;
+      2'd2:    return 3;
+      default: return 5;
+    endcase
+  endfunction
+
+  function automatic realtime open_ns_of(input logic [1:0] value);
+    case (value)
+      2'd1:    return 15.0;
+      2'd2:    return 12.5;
+      default: return 20.0;
+    endcase
+  endfunction
+
+  function automatic bit same_time(input realtime a_ns, input realtime b_ns);
+    return a_ns - b_ns < EXACT_NS && b_ns - a_ns < EXACT_NS;
+  endfunction
 
   // SCOREBOARD
   int checks = 0;
@@ -122,10 +143,41 @@ module sequencer_bench #(
     end
   end
 
+  // EDGE TIMES
+  // Every word-line transition is counted, so a glitch shows even when no
+  // sample falls on it.
+  realtime rise_ns [ROWS], fall_ns [ROWS];
+  realtime request_ns, th_ns, tc_ns;
+  int      wle_edges [ROWS];
+
+  for (genvar r = 0; r < ROWS; r++) begin : word_lines
+    always @(wle[r]) begin
+      if (wle[r] === 1'b1)
+        rise_ns[r] = $realtime;
+      else
+        fall_ns[r] = $realtime;
+      wle_edges[r]++;
+    end
+  end
+
+  always @(posedge code_ready) request_ns = $realtime;
+  always @(th) th_ns = $realtime;
+  always @(tc) tc_ns = $realtime;
+
+  // FRAME RATE
+  // The bench's own copy of the rate that the sequencer should have taken,
+  // from the edge that accepts start.
+  logic [1:0] frame_rate = 2'd0;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1 && start === 1'b1 && busy === 1'b0)
+      frame_rate <= rate;
+
   // OUTPUT MONITOR
-  // Samples every output in the middle of the clock.
-  // A frame is taken to end one clock after the first clock in it with
-  // neither a word line nor a code request.
+  // Samples every output three quarters into the clock, after a word line
+  // that closes on the falling edge has closed. A frame is taken to end one
+  // clock after the first clock in it with neither a word line nor a code
+  // request.
   bit                    monitor_on = 1'b0;
   bit                    frame_on, frame_closing;
   bit                    trim_waiting = 1'b0;  // a trim write waits for the frame's end
@@ -134,8 +186,14 @@ module sequencer_bench #(
   logic [6*COLUMNS-1:0]  last_tc;
   logic                  last_code_ready, last_busy;
   int                    open_clocks, slot_clocks, slots, frames_started;
-  realtime               first_open_ns;
+  int                    slot_length;  // clocks a slot in this frame
+  realtime               first_open_ns, open_length_ns, edge_ns;
   string                 message;
+
+  task automatic clear_edges();
+    for (int r = 0; r < ROWS; r++)
+      wle_edges[r] = 0;
+  endtask
 
   task automatic restart_monitor();
     last_wle        = wle;
@@ -148,10 +206,18 @@ module sequencer_bench #(
     slots           = 0;
     frame_on        = 1'b0;
     frame_closing   = 1'b0;
+    clear_edges();
     monitor_on      = 1'b1;
   endtask
 
-  always @(negedge clk) if (monitor_on) begin
+  always @(posedge clk) begin
+    #(SAMPLE_NS);
+    if (monitor_on)
+      monitor_clock();
+  end
+
+  task automatic monitor_clock();
+    edge_ns = $realtime - SAMPLE_NS;
     slot_clocks++;
 
     check($countones(wle) <= 1 && !$isunknown(wle),
@@ -163,10 +229,15 @@ module sequencer_bench #(
     // frame start
     if (code_ready && !frame_on) begin
       check(!last_busy, "frame started while busy was high");
+      for (int r = 0; r < ROWS; r++)
+        check(wle_edges[r] == 0, $sformatf("wle[%0d] moved %0d times between frames", r, wle_edges[r]));
+      clear_edges();
       frames_started++;
-      slots         = 0;
-      frame_on      = 1'b1;
-      frame_closing = 1'b0;
+      slots          = 0;
+      slot_length    = slot_clocks_of(frame_rate);
+      open_length_ns = open_ns_of(frame_rate);
+      frame_on       = 1'b1;
+      frame_closing  = 1'b0;
     end
 
     // word line opens
@@ -177,8 +248,26 @@ module sequencer_bench #(
       if (slots == 0)
         first_open_ns = $realtime;
       else
-        check(slot_clocks == SLOT_CLOCKS,
+        check(slot_clocks == slot_length,
               $sformatf("slot %0d began %0d clocks after the one before", slots, slot_clocks));
+
+      // exact edges of the slot's start
+      if (slots < ROWS) begin
+        check(same_time(rise_ns[slots], edge_ns),
+              $sformatf("wle[%0d] rose at %0.3f ns, not on the capture edge at %0.3f ns",
+                        slots, rise_ns[slots], edge_ns));
+        check(same_time(request_ns, edge_ns - PERIOD),
+              $sformatf("code_ready for row %0d rose at %0.3f ns, not at %0.3f ns",
+                        slots, request_ns, edge_ns - PERIOD));
+        if (th !== last_th)
+          check(same_time(th_ns, edge_ns),
+                $sformatf("th of row %0d loaded at %0.3f ns, not at %0.3f ns", slots, th_ns, edge_ns));
+        if (slots > 0)
+          check(same_time(rise_ns[slots] - fall_ns[slots-1], slot_length * PERIOD - open_length_ns),
+                $sformatf("wle[%0d] rose %0.3f ns after wle[%0d] fell, not %0.3f ns", slots,
+                          rise_ns[slots] - fall_ns[slots-1], slots - 1,
+                          slot_length * PERIOD - open_length_ns));
+      end
       slots++;
       slot_clocks = 0;
       open_clocks = 0;
@@ -199,8 +288,15 @@ module sequencer_bench #(
 
     // word line closes
     if (wle == 0 && last_wle != 0) begin
-      check(open_clocks == OPEN_CLOCKS,
+      check(open_clocks == slot_length - 1,
             $sformatf("row %0d open for %0d clocks", slots - 1, open_clocks));
+      if (slots >= 1 && slots <= ROWS) begin
+        check(same_time(fall_ns[slots-1] - rise_ns[slots-1], open_length_ns),
+              $sformatf("wle[%0d] open from %0.3f to %0.3f ns, not for %0.3f ns", slots - 1,
+                        rise_ns[slots-1], fall_ns[slots-1], open_length_ns));
+        check(wle_edges[slots-1] == 2,
+              $sformatf("wle[%0d] moved %0d times in its slot", slots - 1, wle_edges[slots-1]));
+      end
       check(busy, "busy low while a word line was open");
       if (slots < ROWS)
         check(code_ready, $sformatf("no code request after row %0d", slots - 1));
@@ -211,8 +307,12 @@ module sequencer_bench #(
     // frame end
     if (frame_on && frame_closing) begin
       check(slots == ROWS, $sformatf("frame ended after %0d slots", slots));
-      check($realtime - first_open_ns > FRAME_NS - 0.01 && $realtime - first_open_ns < FRAME_NS + 0.01,
-            $sformatf("frame took %0.2f ns from the first word line", $realtime - first_open_ns));
+      check(same_time($realtime - first_open_ns, ROWS * slot_length * PERIOD),
+            $sformatf("frame took %0.3f ns from the first word line, not %0.3f ns",
+                      $realtime - first_open_ns, ROWS * slot_length * PERIOD));
+      for (int r = 0; r < ROWS; r++)
+        check(wle_edges[r] == 2, $sformatf("wle[%0d] moved %0d times in the frame", r, wle_edges[r]));
+      clear_edges();
       check(wle == 0, "word line open after the frame");
       if (trim_waiting)
         check(busy === 1'b1, "no trim hold-off after a frame with a write waiting");
@@ -237,7 +337,7 @@ module sequencer_bench #(
     last_tc         = tc;
     last_code_ready = code_ready;
     last_busy       = busy;
-  end
+  endtask
 
   // STEPS
   task automatic pulse_start();
@@ -248,7 +348,7 @@ module sequencer_bench #(
   task automatic wait_ready(input string what);
     int clocks;
     clocks = 0;
-    while (busy !== 1'b0 && clocks < 4 * HOLD_CLOCKS) begin
+    while (busy !== 1'b0 && clocks < 4 * sequencer.HOLD_CLOCKS) begin
       @(negedge clk);
       clocks++;
     end
@@ -276,12 +376,13 @@ module sequencer_bench #(
           $sformatf("%s: code for row %0d never requested", what, row));
   endtask
 
+  int idle_clocks;  // clocks that the last wait_idle took
+
   task automatic wait_idle(input string frame_name);
-    int clocks;
-    clocks = 0;
-    while (busy !== 1'b0 && clocks < 2 * ROWS * SLOT_CLOCKS) begin
+    idle_clocks = 0;
+    while (busy !== 1'b0 && idle_clocks < 2 * ROWS * 5) begin
       @(negedge clk);
-      clocks++;
+      idle_clocks++;
     end
     check(busy === 1'b0, {frame_name, ": frame did not end"});
   endtask
@@ -304,14 +405,19 @@ module sequencer_bench #(
     end
   endtask
 
+  // The frame runs at the rate on the bus when it starts. busy falls on the
+  // edge that ends the last slot, one clock plus sixteen slots after start.
   task automatic write_frame(input string frame_name);
-    int started;
+    int started, clocks;
     wait_ready(frame_name);
     started = frames_started;
+    clocks  = 1 + ROWS * slot_clocks_of(rate);
     pulse_start();
     check(code_ready === 1'b1 && busy === 1'b1,
           {frame_name, ": code_ready not high in the clock after start"});
     wait_idle(frame_name);
+    check(idle_clocks == clocks,
+          $sformatf("%s: busy fell %0d clocks after start, not %0d", frame_name, idle_clocks, clocks));
     check(frames_started == started + 1,
           $sformatf("%s: %0d frames started", frame_name, frames_started - started));
     check_cells(frame_name);
@@ -341,14 +447,14 @@ module sequencer_bench #(
     clocks  = 0;
     started = frames_started;
     start   = 1'b1;
-    while (busy === 1'b1 && clocks < 4 * HOLD_CLOCKS) begin
+    while (busy === 1'b1 && clocks < 4 * sequencer.HOLD_CLOCKS) begin
       @(negedge clk);
       clocks++;
       check(tc === expected_tc, $sformatf("%s: tc %h in the hold-off, expected %h", what, tc, expected_tc));
     end
     start = 1'b0;
-    check(clocks == HOLD_CLOCKS,
-          $sformatf("%s: busy fell %0d clocks after the change, not %0d", what, clocks, HOLD_CLOCKS));
+    check(clocks == sequencer.HOLD_CLOCKS,
+          $sformatf("%s: busy fell %0d clocks after the change, not %0d", what, clocks, sequencer.HOLD_CLOCKS));
     check(frames_started == started, $sformatf("%s: start taken in the hold-off", what));
   endtask
 
@@ -386,7 +492,7 @@ module sequencer_bench #(
 
   // WATCHDOG
   initial begin
-    #(200 * FRAME_NS);
+    #(400 * FRAME_NS);
     check(1'b0, "bench did not finish");
     $display("failures = %0d", failures);
     $finish;
@@ -395,6 +501,9 @@ module sequencer_bench #(
   // MAIN SEQUENCE
   logic [5*COLUMNS-1:0] earlier_code [ROWS];
   logic [5:0]           trim_value;
+  logic [1:0]           rate_order [8] = '{2'd0, 2'd2, 2'd1, 2'd3, 2'd2, 2'd0, 2'd1, 2'd2};
+  int                   trim_column;
+  string                step_name;
 
   initial begin
     frames_started = 0;
@@ -564,6 +673,125 @@ module sequencer_bench #(
       for (int c = 0; c < COLUMNS; c++)
         frame_code[r][5*c +: 5] = 5'((earlier_code[r][5*c +: 5] + 14) % 30 + 1);
     write_frame("second frame after reset");
+
+    // every rate
+    // Rate 3 must run the five-clock slot of rate 0.
+    for (int r = 0; r < 4; r++) begin
+      rate = 2'(r);
+      fill_alternating(5'd0, 5'd31);  write_frame($sformatf("rate %0d, 0 and 31 alternating", r));
+      fill_alternating(5'd31, 5'd0);  write_frame($sformatf("rate %0d, 31 and 0 alternating", r));
+      fill_random(0, 31);             write_frame($sformatf("rate %0d, random", r));
+    end
+
+    // rate change between frames
+    // Each frame starts in the first clock after busy falls. The rate is on
+    // the bus only in the start clock and unknown at every other time.
+    begin
+      wait_ready("rate change between frames");
+      for (int f = 0; f < 8; f++) begin
+        fill_random(0, 31);
+        start = 1'b1;
+        rate  = rate_order[f];
+        @(negedge clk);
+        start = 1'b0;
+        rate  = 2'bx;
+        wait_idle($sformatf("rate change between frames, frame %0d", f));
+        check(idle_clocks == 1 + ROWS * slot_clocks_of(rate_order[f]),
+              $sformatf("rate change between frames, frame %0d at rate %0d: busy fell %0d clocks after start",
+                        f, rate_order[f], idle_clocks));
+        check_cells($sformatf("rate change between frames, frame %0d", f));
+      end
+      rate = 2'd0;
+    end
+
+    // rate change during a frame
+    // The frame keeps the four-clock slot it started with, whatever the bus
+    // carries meanwhile and whatever start does while busy. The value on the
+    // bus at the next start is taken.
+    begin
+      int started;
+      fill_random(0, 31);
+      wait_ready("rate change during a frame");
+      started = frames_started;
+      rate = 2'd1;
+      pulse_start();
+      rate = 2'd2;
+      wait_word_line(3, 1'b1, "rate change during a frame");
+      rate = 2'd0;
+      wait_word_line(6, 1'b1, "rate change during a frame");
+      rate = 2'bx;
+      wait_word_line(9, 1'b1, "rate change during a frame");
+      @(negedge clk) start = 1'b1;
+      for (int k = 0; k < 8; k++) begin
+        rate = 2'(k);
+        @(negedge clk);
+      end
+      start = 1'b0;
+      rate  = 2'd3;
+      wait_word_line(12, 1'b1, "rate change during a frame");
+      rate = 2'd2;
+      wait_idle("rate change during a frame");
+      check(same_time(rise_ns[ROWS-1] - rise_ns[0], (ROWS - 1) * 4 * PERIOD),
+            $sformatf("rate change during a frame: rows 0 to 15 opened %0.3f ns apart, not %0.3f ns",
+                      rise_ns[ROWS-1] - rise_ns[0], (ROWS - 1) * 4 * PERIOD));
+      check(frames_started == started + 1,
+            $sformatf("rate change during a frame: %0d frames started", frames_started - started));
+      check_cells("rate change during a frame");
+      fill_random(0, 31);
+      write_frame("rate 2 taken at the start after a change during a frame");
+      check(same_time(rise_ns[ROWS-1] - rise_ns[0], (ROWS - 1) * 3 * PERIOD),
+            $sformatf("rate 2 after a change during a frame: rows 0 to 15 opened %0.3f ns apart",
+                      rise_ns[ROWS-1] - rise_ns[0]));
+    end
+
+    // trim writes at every rate
+    // A write while idle is followed by a frame at the rate, and a write in a
+    // frame goes out on the edge that ends it, one slot after the last capture.
+    for (int r = 0; r < 4; r++) begin
+      trim_column = (5 * r + 3) % COLUMNS;
+      step_name   = $sformatf("trim write in a frame at rate %0d", r);
+      rate = 2'(r);
+      apply_trim(trim_column, 6'(50 + 4 * r), $sformatf("trim write at rate %0d", r));
+      fill_random(0, 31);
+      write_frame($sformatf("frame after the trim write at rate %0d", r));
+
+      trim_value = 6'(7 + 9 * r);
+      fill_random(0, 31);
+      wait_ready(step_name);
+      pulse_start();
+      wait_word_line(4, 1'b1, step_name);
+      write_trim(trim_column, trim_value);
+      trim_waiting = 1'b1;
+      wait_word_line(ROWS - 1, 1'b1, step_name);
+      fork
+        wait (tc !== expected_tc);
+        #(FRAME_NS);
+      join_any
+      disable fork;
+      expected_tc[6*trim_column +: 6] = trim_value;
+      check(tc === expected_tc, $sformatf("%s: tc %h at the frame's end, expected %h", step_name, tc, expected_tc));
+      check(same_time(tc_ns, rise_ns[ROWS-1] + slot_clocks_of(2'(r)) * PERIOD),
+            $sformatf("%s: tc changed at %0.3f ns, not at the frame's end at %0.3f ns", step_name, tc_ns,
+                      rise_ns[ROWS-1] + slot_clocks_of(2'(r)) * PERIOD));
+      @(negedge clk);
+      check_cells(step_name);
+      hold_off(step_name);
+    end
+
+    // reset in a falling-edge close
+    // rst_n comes between the close of wle[7] and the next capture, while the
+    // falling-edge mask is set.
+    rate = 2'd2;
+    fill_constant(5'd0);
+    write_frame("all 0 at rate 2 before reset");
+    fill_constant(5'd31);
+    pulse_start();
+    wait_word_line(7, 1'b1, "reset in the close of wle[7]");
+    wait_word_line(7, 1'b0, "reset in the close of wle[7]");
+    reset_now("reset in the close of wle[7]");
+    fill_random(1, 30);
+    write_frame("first frame at rate 2 after reset");
+    rate = 2'd0;
 
     $display("sequencer_bench COLUMNS %0d: %0d checks, %0d frames", COLUMNS, checks, frames_started);
     $display("failures = %0d", failures);

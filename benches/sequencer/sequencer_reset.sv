@@ -13,6 +13,7 @@ module sequencer_reset #(
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b1;
   logic                  start = 1'b0;
+  logic [1:0]            rate = 'x;
   logic [5*COLUMNS-1:0]  code;
   logic                  trim_we = 1'b0;
   logic [COLUMN_BITS-1:0] trim_col = 'x;
@@ -26,7 +27,7 @@ module sequencer_reset #(
   always #(PERIOD / 2) clk = ~clk;
 
   clema_sequencer #(.COLUMNS(COLUMNS)) sequencer (
-    .clk, .rst_n, .start, .code, .trim_we, .trim_col, .trim_code,
+    .clk, .rst_n, .start, .rate, .code, .trim_we, .trim_col, .trim_code,
     .code_ready, .th, .wle, .tc, .busy
   );
 
@@ -75,18 +76,23 @@ module sequencer_reset #(
     @(negedge clk) rst_n = 1'b1;
   endtask
 
-  // Waits out the trim hold-off, so that every start begins a frame.
-  task automatic pulse_start();
+  // Waits out the trim hold-off, so that every start begins a frame. The rate
+  // is known only in the start clock.
+  task automatic pulse_start(input logic [1:0] value);
     int clocks;
     clocks = 0;
-    while (busy !== 1'b0 && clocks < 1024) begin
+    while (busy !== 1'b0 && clocks < 4 * sequencer.HOLD_CLOCKS) begin
       @(negedge clk);
       clocks++;
     end
     if (busy !== 1'b0)
-      $fatal(1, "busy still not low 1024 clocks after the trim hold-off began");
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
+      $fatal(1, "busy still not low %0d clocks after the trim hold-off began", clocks);
+    @(negedge clk);
+    start = 1'b1;
+    rate  = value;
+    @(negedge clk);
+    start = 1'b0;
+    rate  = 'x;
   endtask
 
   // The trim bus is unknown outside the write clock.
@@ -116,23 +122,37 @@ module sequencer_reset #(
     assert_reset("from power-up");
     repeat (10) @(posedge clk);
     write_trim(COLUMNS - 1, 6'd63);
-    pulse_start();
+    pulse_start(2'd0);
     repeat (100) @(posedge clk);
 
     // trim writes while idle and in a frame
     write_trim(0, 6'd0);
-    pulse_start();
+    pulse_start(2'd2);
     repeat (20) @(posedge clk);
     write_trim(COLUMNS - 1, 6'd17);
     repeat (150) @(posedge clk);
 
+    // every rate
+    pulse_start(2'd1);
+    repeat (80) @(posedge clk);
+    pulse_start(2'd3);
+    repeat (100) @(posedge clk);
+
     // reset again in the middle of a frame
-    pulse_start();
+    pulse_start(2'd0);
     repeat (37) @(posedge clk);
     assert_reset("in a frame");
     repeat (10) @(posedge clk);
-    pulse_start();
+    pulse_start(2'd1);
     repeat (100) @(posedge clk);
+
+    // reset in the capture clock of row 12 at rate 2, with wle[11] masked
+    pulse_start(2'd2);
+    repeat (36) @(posedge clk);
+    assert_reset("in a falling-edge close");
+    repeat (10) @(posedge clk);
+    pulse_start(2'd2);
+    repeat (60) @(posedge clk);
 
     $display("sequencer_reset COLUMNS %0d: %0d samples", COLUMNS, samples);
     $display("unknown_outputs = %0d", $countones(ever_unknown));
