@@ -102,24 +102,40 @@ lane per column on one row timing:
 ==========================  =========  ============================================================
 Pin                         Direction  Description
 ==========================  =========  ============================================================
-clk                         input      200 MHz clock, every output changes on its rising edge
+clk                         input      200 MHz clock, every output but a rate-2 word-line close changes
+                                       on its rising edge
 rst_n                       input      asynchronous reset, active low, clears th and wle at once
 start                       input      starts a frame of 16 cells, ignored while busy
+rate[1:0]                   input      slot of the frame, taken with start: 0 and 3 five clocks,
+                                       1 four clocks, 2 three clocks
 code[5*COLUMNS-1:0]         input      5-bit code of each column, captured when code_ready is high
 trim_we                     input      writes trim_code into column trim_col's trim register
 trim_col[COLUMN_BITS-1:0]   input      column written by trim_we, COLUMN_BITS = max(1, clog2(COLUMNS))
 trim_code[5:0]              input      fine trim code, 32 leaves the full scale as TRIM sets it
 code_ready                  output     high for exactly the clock whose ending edge captures code
 th[31*COLUMNS-1:0]          output     thermometer code, th[i] of a lane is high when its code > i
-wle[15:0]                   output     row enable, one row high for four clocks (20 ns) a slot
+wle[15:0]                   output     row enable, one row high a slot: 20 ns at rate 0 and 3, 15 ns
+                                       at rate 1, 12.5 ns at rate 2
 tc[6*COLUMNS-1:0]           output     fine trim code of each column, to its TC0..TC5, 32 after reset
 busy                        output     high from start until the last slot of the frame ends, and
                                        during the trim hold-off
 ==========================  =========  ============================================================
 
 Every sequencer pin is a VDD-domain logic level. After start, code_ready is high for the next
-clock. The edge that captures code loads th and raises wle[row], and the fifth clock of the slot
+clock. The edge that captures code loads th and raises wle[row], and the last clock of the slot
 asks for the next code, so a cell never sees the following code.
+
+==========  ==========  ============  ===================================================  ========
+rate        Slot        Write rate    Word line open                                       Frame
+==========  ==========  ============  ===================================================  ========
+0, 3        5 clocks    40 Mcell/s    20 ns, to the rising edge ending the fourth clock     400 ns
+1           4 clocks    50 Mcell/s    15 ns, to the rising edge ending the third clock      320 ns
+2           3 clocks    66.7 Mcell/s  12.5 ns, to the falling edge in the third clock       240 ns
+==========  ==========  ============  ===================================================  ========
+
+At rate 2 the word line closes 2.5 ns before the next code reaches th. The sequencer's flow
+times that close to leave the block within 1.5 ns of the falling edge, which leaves the kit
+buffers and the word-line drivers 1.0 ns. A rate taken at start holds for the whole frame.
 
 Results
 -------
@@ -261,12 +277,18 @@ stores its own code, for frames of edge codes and of fixed-seed random codes. Be
 capture clocks the testbench drives the complement of the code, so a capture on any other edge
 stores a wrong level. It also checks the first code after start, that start while busy is
 ignored, that rst_n in the middle of a frame clears th, wle, busy and code_ready before the
-next clock edge, and that the next start writes a whole frame. For the trim registers it
+next clock edge, and that the next start writes a whole frame. Every frame is checked at its
+own rate to the picosecond (word-line rise on the capture edge, its close, code_ready and th),
+with frames at each of the four rate values, rate changes between frames, and a rate change or
+an ignored start during a frame, which must wait for the next start. Every word-line transition
+is counted, so a glitch shows between samples. For the trim registers it
 checks that reset sets every tc lane to 32 with busy high, that a write to each column reaches
-its own lane alone, that busy stays high for exactly 256 clocks after each applied write with
+its own lane alone, that busy stays high for exactly 128 clocks after each applied write with
 start ignored, that tc never changes within a frame and a write made during one is applied at
-its end, and bursts of writes and writes together with start. The reset test starts every
-register unknown and fails on any output bit, tc included, that is unknown from reset on.
+its end, and bursts of writes and writes together with start, at every rate. The reset test
+starts every register unknown, drives rate unknown outside the start clocks, and fails on any
+output bit, tc included, that is unknown from reset on, also after a reset in the middle of a
+rate-2 close.
 
 The stock OpenROAD flow (flow/run_flow.sh) takes the sequencer with COLUMNS = 16 through
 synthesis, placement, clock tree and routing on sky130hd at 200 MHz, repairing at the slow
@@ -369,10 +391,10 @@ busy                              output     also high during the trim hold-off 
 - A write goes to the shadow register at once and is applied to tc while the sequencer is
   idle, or on the clock that ends the frame when it comes during one, so a frame is never
   written with two codes.
-- busy stays high for 256 clocks (1.28 us) after rst_n is released and after each applied
-  write, and start is ignored meanwhile. The full scale takes up to 1.24 us to settle within
-  0.1 % after a fine-code step (ss_cold and 85 C, design sweep trim_settle), and it overshoots
-  by 11 to 35 % on the way, so no frame may start sooner.
+- busy stays high for 128 clocks (640 ns) after rst_n is released and after each applied
+  write, and start is ignored meanwhile. The full scale takes up to 367 ns to settle within
+  0.1 % after a fine-code step (fs_cold and 85 C, design sweep trim_settle), so no frame may
+  start sooner.
 - Several writes in a row each restart the hold-off when they are applied.
 
 Finding a column's code

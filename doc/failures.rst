@@ -338,3 +338,31 @@ drains move by 0.2 V at every code change, which kicked the first diode's gate (
 nothing measurable. The dump diode is now a copy of the fine diode, and the worst step settles
 in 68 ns on the schematic. The keep-alive units stay, so that neither diode carries no current
 at a code end.
+
+Output resistance with the switch as the cascode
+------------------------------------------------
+
+The unit_rout row asks for 50 MOhm up to 1.11 V at every corner and temperature end. Three
+sizes were tried on the schematic, each with the tail level set from VDD (rout bench, worst of
+the ten corner and temperature runs):
+
+- switch 5/0.35 with the tail about 0.3 V below VDD: 3.0 MOhm (the switch left saturation
+  at 85 C)
+- switch 7/0.5 with the tail about 0.15 V below VDD: 4.1 MOhm at fs_cold and 85 C, 9.9 at
+  sf_cold and -20 C
+- switch 7/0.5 and a 30/2 source, four times the gate area at the same W/L: 12.6 MOhm at
+  sf_cold and -20 C
+
+Even at 0 V out, where the switch has a volt of margin, tt gave 42 MOhm with the 15/1 source and
+68 with the 30/2 one. A 15/1 source (ro near 1 MOhm at 10 uA) under a short switch (gm ro of
+15 to 25) cannot reach 50 MOhm within the 0.51 V stack. The 7/0.5 switch also settled 0.75 ns
+slower than 5/0.35 and dumped half as much charge again into PCASC, so the drawn switch is
+5/0.35, whose worst figure is 3.0 MOhm at fs_cold and 85 C. The row stays in signoff/pending.
+INL, which is what the output resistance costs, is 0.074 LSB at worst over the corners.
+
+Gate capacitor fingers past the tap distance
+--------------------------------------------
+
+Doubling PCASC's gate capacitor by drawing its eight fingers 40 um wide instead of 20 um put
+p-diffusion more than 15 um from the nearest n-tap, and Magic's DRC failed LU.3 at 35 places.
+The capacitor is now sixteen fingers of 20 um.

@@ -18,7 +18,7 @@ set prototypes {
     mirror_p  {sky130_fd_pr__pfet_01v8 15 1 1}
     pair_p    {sky130_fd_pr__pfet_01v8_lvt 8 0.5 1}
     clean_p   {sky130_fd_pr__pfet_01v8_lvt 1.5 0.7 1}
-    gate_cap  {sky130_fd_pr__pfet_01v8 320 6 8}
+    gate_cap  {sky130_fd_pr__pfet_01v8 320 6 16}
     switch05  {sky130_fd_pr__pfet_01v8 0.5 0.15 1}
     switch1   {sky130_fd_pr__pfet_01v8 1 0.15 1}
     switch2   {sky130_fd_pr__pfet_01v8 2 0.15 1}

@@ -6,12 +6,15 @@ res_high_po load, so the bit line settles to M x 10 uA x 3 kOhm (30 mV a step, 0
 scale). The addressed pixel cell samples the bit line on a 100 fF cap_mim_m3_1 through a
 CMOS transmission gate, whose channel charge is taken back by dummy devices switched in the
 opposite phase, and holds it under its mirror electrode until the next frame. One cell
-is written every 25 ns, 40 Mcell/s per column.
+is written every 25 ns, 40 Mcell/s per column, or every 20 or 15 ns (50 or 66.7 Mcell/s) in
+the faster write modes.
 
 Every source conducts all the time and only steers between the bit line and a matched dummy
 load, so the supply current does not depend on the code and no source has to start up
 between writes. This differs from switched sources that turn off, which lose accuracy while
-their gate and cascode nodes recover. The cell stores on a MIM capacitor, not on a gate: its
+their gate and cascode nodes recover. The steering switch that is on is itself the source's
+cascode: its gate sits at PCASC, so the source's drain stays put while the bit line moves, and
+the bit line carries no node of the unit but the switch's drain. The cell stores on a MIM capacitor, not on a gate: its
 value is linear in voltage, lies above the active area and leaks only through the
 transmission gate's channel and junctions, which the hold row bounds at 85 C.
 
@@ -22,7 +25,7 @@ transmission gate's channel and junctions, which the hold row bounds at 85 C.
          |  clema_bias |---------------->|  clema_array        |-------+------------ ... ----+
          +-------------+                 |  31 x clema_unit    |       |          |           |
                                          |  PMOS source,       |--+  clema_load  clema_cell 0 ... clema_cell 15
- th[30:0] from clema_sequencer --------->|  cascode, steering  |  |  3k to VSS   gate + 100 fF MIM (+20 fF mirror)
+ th[30:0] from clema_sequencer --------->|  steering cascode   |  |  3k to VSS   gate + 100 fF MIM (+20 fF mirror)
                                          +---------------------+  |                ^  ^
                                                        DUMMY -----+-- 3k to VSS    |  |  WL, WLB
  wle[15:0] from clema_sequencer --------------------> 16 x clema_wldrv ------------+--+
@@ -40,7 +43,7 @@ transmission gate's channel and junctions, which the hold row bounds at 85 C.
 | clema_wldrv | spice/clema_wldrv.spice | VDD VSS WLE WL WLB |
 | clema_row | spice/clema_row.spice | VDD VSS WLE BL MIR |
 | clema_column | spice/clema_column.spice | VDD VSS IREF TRIM TC0..TC5 TH0..TH30 WLE0..WLE15 BL MIR0..MIR15 |
-| clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start code trim_we trim_col trim_code code_ready th wle tc busy |
+| clema_sequencer | rtl/clema_sequencer.sv | clk rst_n start rate code trim_we trim_col trim_code code_ready th wle tc busy |
 | clema_column_model | model/clema_column_model.sv | th wle gain tc (real-number model of one column) |
 | clema_patch | spice/clema_patch.spice | BL0..BL2 WL0..WL2 WLB0..WLB2 MIR00..MIR22 VDD VSS (3 x 3 drawn cells, for abutment and coupling) |
 
@@ -54,25 +57,39 @@ one thermometer lane per column on one row timing.
 
 ## Sequencer timing
 
-The sequencer runs at 200 MHz, five clocks a slot. code_ready is an output, high for
-exactly the clock whose ending rising edge captures code, and the source advances after
-that edge. After start, code_ready is high for the next clock. The capturing edge loads
-th and raises wle[row], which stays high for four clocks (20 ns). The fifth clock
-requests the next code, so a cell never sees the following code. A frame of 16 cells
-takes 400 ns. rst_n clears th and wle at once, and start while busy is ignored.
+The sequencer runs at 200 MHz. Its 2-bit input rate, taken on the clock that accepts start,
+sets the slot of the whole frame:
+
+| rate | Slot | Write rate | Word line open | Frame of 16 cells |
+|---|---|---|---|---|
+| 0 | 5 clocks, 25 ns | 40 Mcell/s | 20 ns, closed on the rising edge that ends the fourth clock | 400 ns |
+| 1 | 4 clocks, 20 ns | 50 Mcell/s | 15 ns, closed on the rising edge that ends the third clock | 320 ns |
+| 2 | 3 clocks, 15 ns | 66.7 Mcell/s | 12.5 ns, closed on the falling edge in the third clock | 240 ns |
+| 3 | 5 clocks, 25 ns | 40 Mcell/s | as rate 0 | 400 ns |
+
+code_ready is an output, high for exactly the clock whose ending rising edge captures code,
+and the source advances after that edge. After start, code_ready is high for the next clock.
+The capturing edge loads th and raises wle[row]. The last clock of the slot requests the next
+code, so a cell never sees the following code: the word line closes a clock (2.5 ns at rate 2)
+before th changes. A change of rate during a frame is taken at the next start, so a frame never
+mixes slots. rst_n clears th and wle at once, and start while busy is ignored. The falling-edge
+close of rate 2 is timed to leave the sequencer within 1.5 ns of the falling edge, which leaves
+the kit buffers and the word-line drivers 1.0 ns to close the row before the next code.
 
 The sequencer also holds each column's fine trim code. trim_we writes trim_code into the
 shadow register of column trim_col on a rising edge. The write reaches tc while the sequencer
 is idle, or on the clock that ends the frame when it comes during one, so a frame never sees
-two codes. busy stays high for 256 clocks (1.28 us) after rst_n is released and after each
-applied write, because the bias's full scale takes up to 1.24 us to settle after a code step,
-and start is ignored meanwhile. Reset sets every code to 32.
+two codes. busy stays high for 128 clocks (640 ns) after rst_n is released and after each
+applied write, because the bias's full scale takes up to 367 ns to settle within 0.1 % after a
+code step, and start is ignored meanwhile. Reset sets every code to 32.
 
 The sequencer's testbench (benches/sequencer/) drives one column model per lane and checks,
 for frames of random and edge codes at COLUMNS = 1 and 16, that every row stores its own code,
 that code is taken only on code_ready's capture edge, that start while busy is ignored and that
-rst_n in the middle of a frame clears the outputs at once. It also writes each column's trim
-register and checks the reset value, a write during a frame and the hold-off. A reset test fails on any output
+rst_n in the middle of a frame clears the outputs at once. It checks each rate's slot to the
+picosecond (word-line rise and close, code_ready, th), a rate change between frames and during
+one, and the fourth value. It also writes each column's trim register at every rate and checks
+the reset value, a write during a frame and the hold-off. A reset test fails on any output
 bit that is unknown after reset, with every register starting unknown. The stock OpenROAD flow
 (flow/run_flow.sh) synthesizes, places and routes the sequencer with COLUMNS = 16 on sky130hd
 at 200 MHz, and times it at the slow and fast corners with a 5 % derate.
@@ -85,12 +102,13 @@ line settles to M Iu (RL || Rout/M), with Iu scaled by the column's gain and its
 its word line is high, takes a pedestal that is a line in its voltage when the word line
 falls, and drifts toward the bit line through its leakage while it holds. The command bench
 `model` (scripts/model_bench.py) fits the eight parameters to block runs at each corner,
-writes codes 0 to 31 into the far cell in the model and in the transistor column, and prints
-the worst difference. It then writes a 16 by 16 frame, every code eight times, into sixteen
+writes codes 0 to 31 into the far cell in the model and in the transistor column, once in
+25 ns slots and once in 15 ns slots with the word line open 12.5 ns, and prints the worst
+difference of each. It then writes a 16 by 16 frame, every code eight times, into sixteen
 column models on one set of word lines driven by the sequencer with COLUMNS = 16
 (model/clema_frame_bench.sv), each column with the gain of one committed mismatch sample,
-and prints the largest spread of a row's stored levels across the columns before and after
-the trim codes of tests/cases/trim_codes.txt. The fits and first figures are in
+at rate 0 and again at rate 2, and prints the largest spread of a row's stored levels across
+the columns before and after the trim codes of tests/cases/trim_codes.txt. The fits and first figures are in
 doc/design_notes.rst.
 
 ## Results
