@@ -18,26 +18,20 @@ Xarray vdd 0 pbias pcasc th th th th th th th th th th th th th th th th th th t
 Xload out dummy 0 clema_load
 
 * FINE CODE
-* A swept source whose bits drive kit buffers, so one DC sweep carries each code's
-* solution into the next.
+* A swept source whose bits are the code lines, so one DC sweep carries each code's solution
+* into the next. In DC a kit buffer only passes a rail, so the lines are sources: each kit
+* device in the deck adds to ngspice's setup, which grows faster than their count.
 Vfine fine 0 32
-Bfine0 fine0 0 V = (floor((v(fine)+0.5)/1) - 2*floor((v(fine)+0.5)/2)) * {vdd}
-Bfine1 fine1 0 V = (floor((v(fine)+0.5)/2) - 2*floor((v(fine)+0.5)/4)) * {vdd}
-Bfine2 fine2 0 V = (floor((v(fine)+0.5)/4) - 2*floor((v(fine)+0.5)/8)) * {vdd}
-Bfine3 fine3 0 V = (floor((v(fine)+0.5)/8) - 2*floor((v(fine)+0.5)/16)) * {vdd}
-Bfine4 fine4 0 V = (floor((v(fine)+0.5)/16) - 2*floor((v(fine)+0.5)/32)) * {vdd}
-Bfine5 fine5 0 V = (floor((v(fine)+0.5)/32) - 2*floor((v(fine)+0.5)/64)) * {vdd}
-Xtc0 fine0 0 0 vdd vdd tc0 sky130_fd_sc_hd__buf_2
-Xtc1 fine1 0 0 vdd vdd tc1 sky130_fd_sc_hd__buf_2
-Xtc2 fine2 0 0 vdd vdd tc2 sky130_fd_sc_hd__buf_2
-Xtc3 fine3 0 0 vdd vdd tc3 sky130_fd_sc_hd__buf_2
-Xtc4 fine4 0 0 vdd vdd tc4 sky130_fd_sc_hd__buf_2
-Xtc5 fine5 0 0 vdd vdd tc5 sky130_fd_sc_hd__buf_2
+Bfine0 tc0 0 V = (floor((v(fine)+0.5)/1) - 2*floor((v(fine)+0.5)/2)) * {vdd}
+Bfine1 tc1 0 V = (floor((v(fine)+0.5)/2) - 2*floor((v(fine)+0.5)/4)) * {vdd}
+Bfine2 tc2 0 V = (floor((v(fine)+0.5)/4) - 2*floor((v(fine)+0.5)/8)) * {vdd}
+Bfine3 tc3 0 V = (floor((v(fine)+0.5)/8) - 2*floor((v(fine)+0.5)/16)) * {vdd}
+Bfine4 tc4 0 V = (floor((v(fine)+0.5)/16) - 2*floor((v(fine)+0.5)/32)) * {vdd}
+Bfine5 tc5 0 V = (floor((v(fine)+0.5)/32) - 2*floor((v(fine)+0.5)/64)) * {vdd}
 
 * DAC CODE
-* Every thermometer line follows one buffer, all 31 on at 1.6 V, which is a logic high at
-* every supply corner.
+* Every thermometer line is one node, all 31 on (at VDD) when code is above 0.8 V.
 Vcode code 0 1.6
-Xth code 0 0 vdd vdd th sky130_fd_sc_hd__buf_2
+Bth th 0 V = v(code) > 0.8 ? {vdd} : 0
 
 .end

@@ -251,10 +251,14 @@ if {[low dummy] - [high out] < 0.26 + 2 * 0.14} {error "no room for the tail bar
 set y_top [expr {max([pad source], [pad dummy]) + 0.19 + 0.5}]
 set nwell_low [expr {$n_high + 0.34}]
 set nwell_high [expr {max($y_top + 0.385, [top source], [top dummy])}]
-rect nwell 0 $nwell_low $tile_width $nwell_high
-tap p 0 $tile_width $y_vss
-tap n 0 $tile_width $y_vdd
-tap n 0 $tile_width $y_top
+proc wells {} {
+    global tile_width nwell_low nwell_high y_vss y_vdd y_top
+    rect nwell 0 $nwell_low $tile_width $nwell_high
+    tap p 0 $tile_width $y_vss
+    tap n 0 $tile_width $y_vdd
+    tap n 0 $tile_width $y_top
+}
+wells
 
 # NMOS DRIVERS
 # Sources on the PCASC line
@@ -398,20 +402,25 @@ dict for {name_track y} $track {
 }
 
 # SUPPLY COLUMN AND PLATE
-foreach y [list $y_vss $y_vdd $y_top] {
-    via12 $x_supply $y
-    centred $x_supply $y 0.6 0.6
-    paint m3
-}
-rect m3 [expr {$x_supply - 0.3}] [expr {$y_vss - 0.3}] [expr {$x_supply + 0.3}] [expr {[dict get $track vss] + 0.2}]
-rect m3 [expr {$x_supply - 0.3}] $y_vdd [expr {$x_supply + 0.3}] $y_top
-foreach name {vss vdd vdd_shield} {via3 $x_supply [dict get $track $name]}
+proc supply {} {
+    global x_supply y_vss y_vdd y_top track x_th riser_width th_tracks track_width
+    foreach y [list $y_vss $y_vdd $y_top] {
+        via12 $x_supply $y
+        centred $x_supply $y 0.6 0.6
+        paint m3
+    }
+    rect m3 [expr {$x_supply - 0.3}] [expr {$y_vss - 0.3}] [expr {$x_supply + 0.3}] [expr {[dict get $track vss] + 0.2}]
+    rect m3 [expr {$x_supply - 0.3}] $y_vdd [expr {$x_supply + 0.3}] $y_top
+    foreach name {vss vdd vdd_shield} {via3 $x_supply [dict get $track $name]}
 
-# The TH tracks pass over the drivers and the source, so a VDD plate on metal 3 lies between.
-# It is wider than 3 um and keeps 0.4 um from other metal 3 (met3.3d).
-set plate [list [expr {$x_th + $riser_width / 2.0 + 0.4}] [expr {[dict get $track th0] - $track_width / 2.0}] \
-    [expr {$x_supply + 0.3}] [expr {[dict get $track [lindex $th_tracks end]] + $track_width / 2.0}]]
-rect m3 {*}$plate
+    # The TH tracks pass over the drivers and the source, so a VDD plate on metal 3 lies between.
+    # It is wider than 3 um and keeps 0.4 um from other metal 3 (met3.3d).
+    set plate [list [expr {$x_th + $riser_width / 2.0 + 0.4}] [expr {[dict get $track th0] - $track_width / 2.0}] \
+        [expr {$x_supply + 0.3}] [expr {[dict get $track [lindex $th_tracks end]] + $track_width / 2.0}]]
+    rect m3 {*}$plate
+    return $plate
+}
+set plate [supply]
 lassign $plate x1 y1 x2 y2
 if {[column pdummy 0] - 0.19 < $x1 || $y_vdd_joint - 0.165 < $y1 || $y_vdd_joint + 0.165 > $y2} {
     error "the pull-ups' VDD via misses the plate"
@@ -422,6 +431,25 @@ if {[column pdummy 0] - 0.19 < $x1 || $y_vdd_joint - 0.165 < $y1 || $y_vdd_joint
 set tile_height [grid [expr {max($y_top + 0.6, $nwell_high - $nwell_low + 1.3, \
     [dict get $track vdd_shield] + $track_width / 2.0 + 0.3 - $margin)}]]
 puts [format "tile %.2f x %.2f um" $tile_width $tile_height]
+
+# RING TILE
+# The dummy ring holds the source device alone, where a unit has it, in the unit's wells, taps,
+# supply column and VDD plate, so that the sources at the grid's edge keep their surroundings.
+# Gate, drain and source are all on VDD, so it carries no current. The ring's drivers and
+# switches matched nothing and were 348 of the array's 780 extracted devices; ngspice's setup
+# time grows faster than the device count, so every bench that holds the array pays for them.
+cellname create clema_ring
+load clema_ring
+select top cell
+edit
+snap internal
+fet ring_source sky130_fd_pr__pfet_01v8 $source_w $source_l $source_nf 1 0
+put ring_source [field source x] [field source y]
+wells
+supply
+gate_bar ring_source
+vline m1 [gate ring_source 0] [pad ring_source] $y_top
+for {set i 0} {$i <= $source_nf} {incr i} {vline m1 [column ring_source $i] $y_vdd [low ring_source]}
 
 # ARRAY
 cellname create clema_array
@@ -442,7 +470,8 @@ for {set row 0} {$row < $rows + 2} {incr row} {
     for {set col 0} {$col < $columns + 2} {incr col} {
         box values [grid [expr {$x_array + $col * $tile_width}]]um [grid [expr {$y_array + $row * $tile_height}]]um \
             [grid [expr {$x_array + $col * $tile_width}]]um [grid [expr {$y_array + $row * $tile_height}]]um
-        getcell clema_unit child 0 0
+        set edge [expr {$row == 0 || $row == $rows + 1 || $col == 0 || $col == $columns + 1}]
+        getcell [expr {$edge ? "clema_ring" : "clema_unit"}] child 0 0
     }
 }
 
@@ -528,12 +557,13 @@ for {set row 0} {$row < $rows + 2} {incr row} {
         if {[string match TH* $target]} {label_port $target metal4 [expr {$x1 + 0.25}] $y}
     }
 
-    # Riser to track vias. Dummy units take VDD on the source gate and VSS on every other pin,
-    # OUT and DUMMY on one metal 3 strip down to the VSS shield.
+    # Riser to track vias, none in the ring. The spare takes VDD on the source gate and VSS on
+    # every other pin, OUT and DUMMY on one metal 3 strip down to the VSS shield.
     for {set col 0} {$col < $columns + 2} {incr col} {
         set x0 [expr {$x_array + $col * $tile_width}]
         set k [expr {$col - 1}]
-        set unit [expr {!$ring && $k >= 0 && $k < $columns && [lindex $order $slot_row $k] ne "S"}]
+        if {$ring || $k < 0 || $k >= $columns} continue
+        set unit [expr {[lindex $order $slot_row $k] ne "S"}]
         if {$unit} {
             set choice [dict create pbias pbias pcasc pcasc out out dummy dummy th th$k]
         } else {
