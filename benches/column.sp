@@ -159,5 +159,15 @@ foreach section 1 2 3 4
   end
 end
 echo "stress_v = $&stress"
+
+* BIT LINE'S LOWEST LEVEL
+* The switch drivers' edges reach the bit line through the switches' gate-drain capacitance;
+* its lowest level over the three frames, at the array and at each section along the cells.
+let bl_low = vecmin(v(xbench.bl))
+foreach section 1 2 3 4
+  let bl_low = min(bl_low, vecmin(v(xbench.xcolumn.bl$section)))
+end
+let bl_low_mv = 1e3*bl_low
+echo "bl_low_mv = $&bl_low_mv"
 .endc
 .end

@@ -38,12 +38,29 @@ Xbench vdd 0 iref trim 0 0 0 0 0 vdd step step step step step step step step ste
 set num_threads=1
 option klu
 set wr_singlescale
-save v(xbench.mir15) v(step) v(vdd) v(xbench.xcolumn.pcasc)
+save v(xbench.mir15) v(step) v(vdd) v(xbench.xcolumn.pcasc) v(xbench.bl) v(xbench.xcolumn.bl4) v(xbench.th0) v(xbench.xcolumn.xarray.xunit0_drive_out)
 * The step may grow to 100 ps, where the error control allows it: at ss_cold and 85 C the
 * settling times moved by 0.003 ns (13.259 against 13.256 ns up) against the 20 ps that the
 * default would hold, in 14 s against 54 s.
 tran 20p 105n 0 100p
 wrdata settle.txt v(xbench.mir15) v(step)/v(vdd)
+
+* WHERE THE TIME GOES
+* The bit line at the array and at the far cell's section, judged like the cell, and the drive:
+* th0 at mid-swing after the kit buffer, and unit 0's out switch gate halfway down from VDD to
+* PCASC, where the switch turns on, each counted from the step's mid-swing.
+wrdata settle_bl.txt v(xbench.bl) v(step)/v(vdd)
+wrdata settle_far.txt v(xbench.xcolumn.bl4) v(step)/v(vdd)
+let half = v(vdd)[0] / 2
+set half_v = "$&half"
+let gate_middle = (v(vdd)[0] + v(xbench.xcolumn.pcasc)[0]) / 2
+set gate_middle_v = "$&gate_middle"
+meas tran step_middle when v(step)=$half_v rise=1
+meas tran th_middle when v(xbench.th0)=$half_v rise=1
+meas tran gate_on when v(xbench.xcolumn.xarray.xunit0_drive_out)=$gate_middle_v fall=1
+let th_delay_ns = 1e9*(th_middle - step_middle)
+let switch_on_ns = 1e9*(gate_on - step_middle)
+print th_delay_ns switch_on_ns
 
 * PCASC EXCURSION
 * Every switch gate that turns on at the up step dumps its charge into PCASC. The peak is held

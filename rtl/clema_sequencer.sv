@@ -18,7 +18,7 @@ module clema_sequencer #(
   output logic                   busy
 );
 
-  localparam int         HOLD_CLOCKS = 128;  // full scale within 0.1 % of its new level 367 ns after a code change at worst
+  localparam int         HOLD_CLOCKS = 128;  // full scale within 0.1 % of its new level 378 ns after a code change at worst
   localparam int         HOLD_BITS = $clog2(HOLD_CLOCKS + 1);
   localparam logic [5:0] TRIM_MIDDLE = 6'd32;
 

@@ -217,27 +217,36 @@ WHERE = {"sequencer_bench": LOGIC, "sequencer_reset": LOGIC, "sequencer_setup_sl
 LINE_DIGITS = {"sequencer_setup_slack": 3, "sequencer_hold_slack": 3}
 LINES = [
     ("Frame errors, 16-code frame", ["function_tt", "function"], "tt", None),
+    ("Frame errors at 50 Mcell/s", ["function_50_tt"], "tt", None),
+    ("Frame errors at 66.7 Mcell/s", ["function_fast"], "tt", None),
     ("Written full scale at typical", ["full_scale_tt"], "tt", None),
     ("Written-cell INL", ["inl", "inl_tt", "inl_stretch"], "tt", None),
     ("Full-scale settling to 0.5 LSB", ["settling", "settling_stretch"], "tt", None),
+    ("Settling for the 12.5 ns word line", ["settling_fast"], "tt", None),
+    ("PCASC rise at a full-scale step", ["pcasc_excursion"], "tt", None),
+    ("PCASC start-up after a supply ramp", ["pcasc_startup"], "tt", None),
+    ("PCASC overshoot, 20 uA load step", ["pcasc_overshoot"], "tt", None),
     ("Mismatch INL, untrimmed, 30 samples", ["mismatch_inl"], None, None),
     ("Mismatch DNL, untrimmed, 30 samples", ["mismatch_dnl"], None, None),
     ("Gain-trim error at tt, 30 samples", ["trim_error"], None, None),
     ("Hold drift at 85 C, 100 us", ["hold"], "tt temp=85", None),
     ("Power at 40 Mcell/s", ["power"], "tt", None),
+    ("Power at 66.7 Mcell/s", ["power_fast"], "tt", None),
     ("Unit output resistance to 1.11 V", ["unit_rout"], "tt temp=85", None),
     ("Device voltage, driver and cell", ["device_stress"], "tt", None),
     ("Pedestal bend", ["pedestal_bend"], "tt", None),
     ("Code 0 stored level", ["pedestal_code0"], "tt", None),
     ("Model error, written cell", ["model"], "tt", "model"),
     ("Model frame errors, 16 by 16", ["model_frame"], "tt", "model"),
+    ("Model error at the 15 ns slot", ["model_fast"], "tt", "model"),
+    ("Model frame errors at 66.7 Mcell/s", ["model_frame_fast"], "tt", "model"),
     ("Sequencer bench failures", ["sequencer_bench"], "tt", "RTL"),
     ("Sequencer unknown outputs after reset", ["sequencer_reset"], "tt", "RTL"),
     ("Sequencer setup slack", ["sequencer_setup_slack"], "tt", "routed layout"),
     ("Sequencer hold slack", ["sequencer_hold_slack"], "tt", "routed layout"),
     ("Sequencer routing violations", ["sequencer_route"], "tt", "routed layout"),
 ]
-DIGITS = {"LSB": 3, "ns": 1, "V": 3, "mV": 1, "mW": 3, "uA": 1, "MOhm": 1}
+DIGITS = {"LSB": 3, "ns": 1, "V": 3, "mV": 1, "mW": 3, "uA": 1, "MOhm": 1, "us": 2, "%": 2}
 
 
 def number(value, unit, digits=None):

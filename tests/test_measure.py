@@ -215,6 +215,31 @@ def test_settle_command_on_a_normalised_drive(tmp_path):
     assert figures["settle_ns"] == pytest.approx(12.830, abs=0.005)
 
 
+def test_settle_command_times_other_nodes_on_the_same_edges(tmp_path):
+    # the bit line settles in 2 ns ln 72 = 8.553 ns up, the cell behind it in 3 ns ln 72 = 12.830 ns;
+    # given in either order, each figure keeps its own node's name
+    write_settle_files(tmp_path, normalised_steps(3e-9, 2e-9))
+    line = normalised_steps(2e-9, 3e-9)
+    (tmp_path / "line.txt").write_text("".join(f"{moment:.6e} {cell:.9g} {drive:.9g}\n" for moment, cell, drive in zip(*line)))
+    for main, other, main_up, other_up in [("settle.txt", "line.txt", 12.830, 8.553), ("line.txt", "settle.txt", 8.553, 12.830)]:
+        done = subprocess.run([sys.executable, "-m", "measure", "settle", str(tmp_path / main), "--level", "0.5", "--window", "40e-9",
+                               "--finals", str(tmp_path / "settle_final.txt"), "--also", f"bl={tmp_path / other}"],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.split("\n") if line)}
+        assert figures["settle_up_ns"] == pytest.approx(main_up, abs=0.005)
+        assert figures["bl_settle_up_ns"] == pytest.approx(other_up, abs=0.005)
+        assert figures["bl_settle_down_ns"] == pytest.approx(main_up, abs=0.005)
+
+
+@pytest.mark.parametrize("also", ["bl=absent.txt", "bl", "=line.txt", f"bl={CASES / 'settle_garbled.txt'}"])
+def test_settle_command_fails_on_a_bad_other_node(tmp_path, also):
+    write_settle_files(tmp_path, normalised_steps(2e-9, 2e-9))
+    done = subprocess.run([sys.executable, "-m", "measure", "settle", str(tmp_path / "settle.txt"), "--level", "0.5", "--window", "40e-9",
+                           "--finals", str(tmp_path / "settle_final.txt"), "--also", also], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "error:" in done.stderr and not done.stdout
+
+
 @pytest.mark.parametrize("trace, finals", [("settle_garbled.txt", None), ("settle_two_columns.txt", None), ("absent.txt", None),
                                            (None, "absent.txt"), (None, "settle_final_garbled.txt")])
 def test_settle_command_fails_on_missing_or_garbled_files(tmp_path, trace, finals):
