@@ -38,7 +38,7 @@ Parameter                Min    Typ      Max    Unit      Note
 Supply VDD               1.62   1.80     1.98   V         analog, drivers and logic on one rail
 Temperature              -20    27       85     C
 Reference IREF                  10              uA        sunk from the IREF pin
-TRIM                     0      0.6114   1.2    V         set once at tt, never re-trimmed at a corner
+TRIM                     0      0.6107   1.2    V         set once at tt, never re-trimmed at a corner
 Fine trim code TC               32              code      0 to 63 a column, about 0.27 % a step
 Unit current                    10              uA        31 units
 Load                            3               kOhm      res_high_po, with a matched dummy load
@@ -46,15 +46,15 @@ Full scale, written             0.93            V         span V(31) - V(0) of t
 LSB                             30              mV        full scale / 31
 Storage cell                    100             fF        cap_mim_m3_1, plus 20 fF mirror on the bench
 Cells per column                16
-Sequencer clock                 200             MHz       five clocks a cell
-Write rate                      40              Mcell/s   25 ns a cell, 400 ns a frame of 16 cells
+Sequencer clock                 200             MHz       five, four or three clocks a cell
+Write rate               40     40       66.7   Mcell/s   rate 0 (and 3), 1, 2: 25, 20 or 15 ns a cell
 Pixel pitch                     10.8            um        clema_cell tile, both ways
-Bias area (drawn)               21,563          um2       clema_bias, 158.9 um x 135.6 um
-Array area (drawn)              16,525          um2       clema_array, 107.9 um x 153.9 um
+Bias area (drawn)               24,416          um2       clema_bias, 166.6 um x 146.6 um
+Array area (drawn)              12,258          um2       clema_array, signoff's figure (88.0 um x 140.1 um drawn)
 Load area (drawn)               452.5           um2       clema_load, 14.4 um x 31.4 um
 Cell area (drawn)               116.6           um2       clema_cell, 10.8 um x 10.8 um
-Column area (drawn)             40,406          um2       bias, array, load and 16 cells
-Sequencer area (routed)         102,948         um2       COLUMNS = 16, 320.9 um x 320.9 um die
+Column area (drawn)             38,992          um2       bias, array, load and 16 cells
+Sequencer area (routed)         107,479         um2       COLUMNS = 16, 327.8 um x 327.8 um die
 =======================  =====  =======  =====  ========  ==============================================
 
 The sign-off corners are:
@@ -140,12 +140,12 @@ buffers and the word-line drivers 1.0 ns. A rate taken at start holds for the wh
 Results
 -------
 
-The figures below come from the sign-off run in one ``.ci/run`` of commit 71e0c2c on a clean
+The figures below come from the sign-off run in one ``.ci/run`` of commit 1d50996 on a clean
 clone with an empty HOME (``signoff run`` on every configuration in signoff/), which passed
-whole in 22.2 minutes. Typical is tt at 27 C, and the hold and output-resistance rows'
-typical is tt at 85 C. The settling rows run only at the temperature ends, so settling
-has no typical. Min and max are taken over the five corners, and for INL, settling and output
-resistance over both temperature ends as well. The view says which netlist the bench
+whole in 26.9 minutes. Typical is tt at 27 C, and the hold and output-resistance rows'
+typical is tt at 85 C. The settling and PCASC rows run only at the temperature ends, so they
+have no typical. Min and max are taken over the five corners, and for INL, settling, PCASC and
+output resistance over both temperature ends as well. The view says which netlist the bench
 simulated. The bias, the array, the load and the pixel cell are drawn and extracted (Magic,
 capacitance only), and the word-line driver and the kit buffers are on the schematic with kit
 models, junction areas and the wire loads that no tile holds. The pedestal rows come from one
@@ -158,57 +158,66 @@ RUN --table``.
 Parameter                              Min    Typ    Max    Limit                       Unit        Worst at                           View                                             Status
 =====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
 Frame errors, 16-code frame            0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Frame errors at 50 Mcell/s                    0             at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Frame errors at 66.7 Mcell/s           0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
 Written full scale at typical                 0.930         0.915 to 0.945              V           tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Written span, every corner             0.794  0.930  1.078  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted bias, array, load and cell
-Written-cell INL                       0.009  0.010  0.022  at most 0.5 (stretch 0.25)  LSB         ff_hot, 85 C                       schematic, extracted bias, array, load and cell  met
-Full-scale settling to 0.5 LSB         6.2           13.3   at most 20 (stretch 12)     ns          ss_cold, 85 C                      schematic, extracted bias, array, load and cell  met, stretch missed
-Mismatch INL, untrimmed, 30 samples    0.044         0.122  at most 0.5                 LSB         tt sample 1                        schematic, extracted bias, array and load        met
-Mismatch DNL, untrimmed, 30 samples    0.031         0.061  at most 0.5                 LSB         tt sample 14                       schematic, extracted bias, array and load        met
-Gain-trim error at tt, 30 samples      0.000         0.041  at most 0.1                 LSB         tt sample 25                       schematic, extracted bias, array and load        met
+Written span, every corner             0.795  0.930  1.074  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted bias, array, load and cell
+Written-cell INL                       0.041  0.043  0.074  at most 0.5 (stretch 0.25)  LSB         ss_cold, 85 C                      schematic, extracted bias, array, load and cell  met
+Full-scale settling to 0.5 LSB         4.7           9.6    at most 20 (stretch 12)     ns          ss_cold, -20 C                     schematic, extracted bias, array, load and cell  met
+Settling for the 12.5 ns word line     4.7           9.6    at most 11                  ns          ss_cold, -20 C                     schematic, extracted bias, array, load and cell  met
+PCASC rise at a full-scale step        29.5          42.0   at most 58                  mV          ff_hot, -20 C                      schematic, extracted bias, array, load and cell  met
+PCASC start-up after a supply ramp     0.84          1.11   at most 2                   us          ss_cold, 85 C                      schematic, extracted bias, array and load        met
+PCASC overshoot, 20 uA load step       0.01          0.02   at most 10                  %           ff_hot, -20 C                      schematic, extracted bias, array and load        met
+Mismatch INL, untrimmed, 30 samples    0.042         0.180  at most 0.5                 LSB         tt sample 7                        schematic, extracted bias, array and load        met
+Mismatch DNL, untrimmed, 30 samples    0.030         0.062  at most 0.5                 LSB         tt sample 10                       schematic, extracted bias, array and load        met
+Gain-trim error at tt, 30 samples      0.001         0.040  at most 0.1                 LSB         tt sample 27                       schematic, extracted bias, array and load        met
 Hold drift at 85 C, 100 us             0.078  0.113  0.214  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted bias, array, load and cell  met
-Power at 40 Mcell/s                           0.776         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Unit output resistance to 1.11 V       12.5   84.9   115.7  at least 50                 MOhm        sf_cold, 85 C                      schematic, extracted bias, array and load        missed at sf_cold, 85 C
-Device voltage, driver and cell        1.672  1.845  2.017  at most 1.98                V           ff_hot, 85 C                       schematic, extracted bias, array, load and cell  missed at ff_hot, 85 C
+Power at 40 Mcell/s                           1.028         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Power at 66.7 Mcell/s                         1.104         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Unit output resistance to 1.11 V       3.0    10.1   16.9   at least 50                 MOhm        fs_cold, 85 C                      schematic, extracted bias, array and load        missed at fs_cold, 85 C
+Device voltage, driver and cell        1.673  1.845  2.017  at most 1.98                V           ff_hot, 85 C                       schematic, extracted bias, array, load and cell  missed at ff_hot, 85 C
 Pedestal bend                          0.015  0.022  0.033  at most 0.1                 LSB         ff_hot, 85 C                       schematic, extracted cell                        met
 Code 0 stored level                    2.1    2.7    3.3    at least 0                  mV          ss_cold, -20 C                     schematic, extracted cell                        met
-Model error, written cell              0.1    0.2    0.5    at most 6                   mV          ff_hot, 85 C                       model                                            met
+Model error, written cell              0.5    0.5    0.7    at most 6                   mV          ss_cold, -20 C                     model                                            met
 Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
+Model error at the 15 ns slot          0.6    0.6    1.9    at most 6                   mV          ss_cold, -20 C                     model                                            met
+Model frame errors at 66.7 Mcell/s     0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
 Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                                              met
 Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                                              met
-Sequencer setup slack                         0.060         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
-Sequencer hold slack                          0.102         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
+Sequencer setup slack                         0.081         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
+Sequencer hold slack                          0.052         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
 Sequencer routing violations                  0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout                                    met
 =====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
 
 Two rows are missed. Device voltage: at ff_hot the supply is 1.98 V, the limit itself, so any
-edge that takes a node past a rail fails it. The worst figure is 2.017 V, as before the blocks
-were drawn. Read on the schematic cell, it came from the word-line driver's first stage 36 mV
-over VDD, WLE 23 mV over VDD and the bit line 25 mV below VSS at a full-scale step. Three
-recorded attempts brought it from 2.114 V in the first cut, and the row stays listed as unmet
-in signoff/pending. Every other corner stays at or below 1.845 V. Unit output resistance: near
-the top of the range at 85 C the cascode runs out of headroom, and one unit's output
-resistance falls to 12.5 MOhm at sf_cold, 17.6 at ss_cold and 22.4 at fs_cold, against the
-50 MOhm that the plan budgets; it is met at -20 C at every corner and at 85 C at tt and ff_hot,
-and INL is met everywhere. It stays listed in signoff/pending.
+edge that takes a node past a rail fails it. The worst figure is 2.017 V, as before the steering
+switch became the cascode; the bit line dips to -29 mV at ff_hot at the switch drivers' edges
+(design notes, A faster column). Three recorded attempts brought it from 2.114 V in the first
+cut, and the row stays listed as unmet in signoff/pending. Every other corner stays at or below
+1.845 V. Unit output resistance: the on switch is the cascode, and with the 15/1 source it
+gives 3.0 to 16.9 MOhm up to 1.11 V, against the 50 MOhm that the plan budgets; near 1.11 V at
+85 C the switch leaves saturation, which lies above every corner's own full scale but ss at
+85 C. Three sizes were tried (doc/failures.rst), INL is met everywhere (0.074 LSB at worst),
+and the row stays listed in signoff/pending.
 
-The stretch row on INL (0.25 LSB) is met at every corner and temperature end. The stretch row
-on settling (12 ns) is missed at ss_cold and 85 C (13.3 ns) and met everywhere else. Settling
-is now judged against 15 mV from the time the drive crosses half its swing (design review,
-finding 24); the older measure read 12.6 ns at the same corner. A stretch row gates nothing,
-and this one stays printed as missed.
+Both stretch rows are met at every corner and temperature end: INL (0.25 LSB) at 0.074 LSB and
+settling (12 ns) at 9.6 ns. Settling is the same figure for every write rate: the word line is
+open 20 ns at 40 Mcell/s, 15 ns at 50 Mcell/s and 12.5 ns at 66.7 Mcell/s, and the 11 ns row
+for the last holds at every corner (worst 9.63 ns at ss_cold and -20 C). The frames at 66.7
+Mcell/s (every corner) and 50 Mcell/s (tt) store every cell within 0.5 LSB.
 
 The drawn blocks' own configurations end in SIGNOFF PASS in the same run:
 
 ==================  ===========================================  ========  ==============================
 Row (block)         Figure                                       Limit     Worst
 ==================  ===========================================  ========  ==============================
-bias_full_scale     31 x 10 uA through the extracted bias        0.915     0.933 V (tt)
+bias_full_scale     31 x 10 uA through the extracted bias        0.915     0.932 V (tt)
                                                                  -0.945
-trim_step           largest step of the fine trim, 30 samples    0.3 %     0.290 % (ss_cold, sample 6)
-trim_monotonic      smallest step of the fine trim               0.01 %    0.245 % (ss_cold, sample 17)
-trim_range          reach down, code 32 to 0                     8 %       8.41 % (ss_cold, sample 10)
-trim_range_up       reach up, code 32 to 63                      8 %       8.12 % (ss_cold, sample 10)
-array_mismatch_inl  INL of the extracted array, 30 samples       0.5       0.162 LSB (tt, sample 5)
+trim_step           largest step of the fine trim, 30 samples    0.3 %     0.287 % (tt, sample 7)
+trim_monotonic      smallest step of the fine trim               0.01 %    0.241 % (ss_cold, sample 6)
+trim_range          reach down, code 32 to 0                     8 %       8.22 % (ss_cold, sample 6)
+trim_range_up       reach up, code 32 to 63                      8 %       8.01 % (ss_cold, sample 17)
+array_mismatch_inl  INL of the extracted array, 30 samples       0.5       0.141 LSB (tt, sample 25)
 cell_hold           one extracted cell, 85 C                     0.5       0.244 LSB (sf_cold)
 patch_hold          centre cell of the patch, three bit lines    0.5       0.246 LSB (sf_cold)
 patch_coupling      three bit lines into the centre cell's MIR   0.4       0.184 fF (sf_cold, 85 C)
@@ -217,8 +226,8 @@ load_full_scale     31 x 10 uA into the extracted load           0.915     0.930
 ==================  ===========================================  ========  ==============================
 
 The array's configuration runs the mismatch bench on the schematic bias and the extracted
-array, and the column's on both extracted, so their draws and worst samples differ (0.162 LSB
-at sample 5 against 0.122 LSB at sample 1).
+array, and the column's on both extracted, so their draws and worst samples differ (0.141 LSB
+at sample 25 against 0.180 LSB at sample 7).
 
 Outside the sign-off corners, the shortest bench of each block was run once with the drawn
 blocks extracted at the crossings of the specification's ranges (ff at 1.62 V and 85 C with low
@@ -301,18 +310,18 @@ and removal checks.
 ====================================  ===================================
 Flow result (COLUMNS = 16)            Value
 ====================================  ===================================
-Instances at the finish               5,028 (the flow's count), 723 flip-flops
-Die                                   320.9 x 320.9 um (102,948 um2)
-Cell area, utilization                40,264 um2, 42 % of the core
-Worst setup slack                     0.060 ns (slow, trim_we to the shadow registers)
-Worst hold slack                      0.102 ns (slow, rst_n removal)
+Instances at the finish               5,277 (the flow's count), 758 flip-flops
+Die                                   327.8 x 327.8 um (107,479 um2)
+Cell area, utilization                41,943 um2, 41 % of the core
+Worst setup slack                     0.081 ns (slow, the hold-off counter to busy)
+Worst hold slack                      0.052 ns (slow, rst_n removal)
 Routing violations                    0
 ====================================  ===================================
 
-The trim registers added 96 shadow and 96 tc flip-flops, the pending write and the 9-bit
-hold-off counter (202 flip-flops), and the
-setup path that ends nearest its limit is now trim_we into the shadow registers, whose write
-enable fans out to every column. The figures come from the routed flow of the sign-off run
+The trim registers added 96 shadow and 96 tc flip-flops, the pending write and the hold-off
+counter, 8 bits for its 128 clocks (201 flip-flops). With the rate input and the falling-edge close of rate 2,
+the setup path that ends nearest its limit runs from the hold-off counter to busy, and the
+hold path nearest its limit is rst_n's removal at the th registers. The figures come from the routed flow of the sign-off run
 named under Results; the cell counts and areas from the flow's final metrics.
 
 Mismatch
@@ -392,7 +401,7 @@ busy                              output     also high during the trim hold-off 
   idle, or on the clock that ends the frame when it comes during one, so a frame is never
   written with two codes.
 - busy stays high for 128 clocks (640 ns) after rst_n is released and after each applied
-  write, and start is ignored meanwhile. The full scale takes up to 367 ns to settle within
+  write, and start is ignored meanwhile. The full scale takes up to 378 ns to settle within
   0.1 % after a fine-code step (fs_cold and 85 C, design sweep trim_settle), so no frame may
   start sooner.
 - Several writes in a row each restart the hold-off when they are applied.
@@ -432,7 +441,7 @@ Curves
 ------
 
 Each plot is made by ``make datasheet`` (scripts/datasheet.py) from the sign-off run named in
-its footnote, which also gives the view. They come from the run of commit 71e0c2c, with the
+its footnote, which also gives the view. They come from the run of commit 1d50996, with the
 bias, the array, the load and the cells extracted.
 
 .. figure:: datasheet_levels.png
@@ -468,24 +477,28 @@ rows on its closing edge are written.
 =============  ===============  =========  ============================  ==========================
 Block          Size (um)        Area um2   DRC, KLayout and Magic        LVS
 =============  ===============  =========  ============================  ==========================
-clema_bias     158.9 x 135.6    21,563     no error                      match, 71 devices
-clema_array    107.9 x 153.9    16,525     no error                      match, 480 devices
+clema_bias     166.6 x 146.6    24,416     no error                      match, 283 extracted devices
+clema_array    88.0 x 140.1     12,258     no error                      match, 444 extracted devices
 clema_load     14.4 x 31.4      452.5      no error                      match, 2 devices
 clema_cell     10.8 x 10.8      116.6      no error                      match, 5 devices
 clema_patch    32.4 x 32.4      1,049.8    no error                      match, 45 devices
 =============  ===============  =========  ============================  ==========================
 
 The figures come from the ``signoff run`` of each block's configuration named under Results.
-One column (bias, array, load and 16 cells) covers 40,406 um2. The pixel pitch is
+One column (bias, array, load and 16 cells) covers 38,992 um2. The array's area is signoff's
+figure; the script prints its drawn outline. The pixel pitch is
 10.8 um both ways, so the 16 cells of a column stand 172.8 um tall.
 
-- The bias holds its 86 PMOS units of 4/8 um (the first diode, the fixed copy, the fine
-  trim's three bits and seven segments) on a 7 by 13 grid inside a ring of dummy units,
-  point-symmetric about bit 0 in the centre, the NMOS ratio pairs in rows of 8/16 um fingers
-  with a dummy, the reference source in five fingers and its cascode, and the two 32 by 32 um
-  MIM decoupling caps over the unit grid.
-- The array holds the 31 units and a spare in a 4 by 8 common-centroid grid inside a ring of
-  dummy units, at a unit pitch of 7.81 um by 23.31 um.
+- The bias holds its 88 PMOS units of 4/8 um (the first diode, the fixed copy, the fine
+  trim's three bits and seven segments, and the keep-alive units of the fine and dump diodes)
+  on a 7 by 13 grid inside a ring of dummy units, point-symmetric about bit 0 in the centre;
+  the NMOS ratio pairs, the fine and dump diodes interleaved in two rows of 2/4 um fingers; the
+  reference source in five fingers with its replica of the steering switch; the PCASC sink
+  stage; MIM decoupling on PBIAS and PCASC (32 by 32 um) and on the clean level (16 by 16 um);
+  and 16 pF of PMOS gate on PCASC in sixteen 20/6 um fingers.
+- The array holds the 31 units and a spare in a 4 by 8 common-centroid grid, at a unit pitch
+  of 5.82 um by 21.02 um, inside a ring of tiles that hold the unit's source device alone in
+  the unit's wells and taps.
 - The load holds OUT and DUMMY as 2.85 um res_high_po strips side by side, between two dummy
   strips, inside a p+ guard ring.
 - The cell is a tile that abuts on all four sides. BL runs vertically on metal 2, WL and WLB

@@ -145,6 +145,9 @@ WL and WLB cross within 20 ps, inside the 100 ps rule.
 DAC core
 --------
 
+This section describes the unit with a separate cascode, up to commit c9e4678; the steering
+switch became the cascode in commit 8c78826 (see A faster column).
+
 The unit is a pfet_01v8 source of 15/1 (overdrive near 0.14 V), a pfet_01v8 cascode of 20/0.5
 in two fingers and a low-Vt steering pair of 1.5/0.35, with its own two-inverter driver that
 pulls up weakly so that one switch is always on. A low-Vt cascode was tried first and gave
@@ -192,8 +195,8 @@ cell for TRIM from 0 to 1.2 V in 0.1 V steps, and scripts/trim.py interpolates t
 span to 0.93 V. It wrote 0.5774 V in the first cut and 0.6006 V with the repaired unit, both
 on the schematic. On the drawn column (extracted array, load and cells) it writes 0.6012 V,
 which spice/clema_trim.spice held. The bias with its fine trim, drawn and extracted, needs
-0.6114 V for the same written span with the fine code at 32, which the file now holds and
-every bench reads.
+0.6114 V for the same written span with the fine code at 32. The redrawn bias of the faster
+column needs 0.6107 V, which the file now holds and every bench reads.
 
 Fine gain trim
 --------------
@@ -327,6 +330,9 @@ that seed, which draws differently (see failures).
 
 Trim hold-off
 -------------
+
+This section describes the bias before its fine sources steered into a dump node; see A faster
+column for the hold-off of 128 clocks that followed.
 
 A new fine code moves the whole bias, and no frame may start until the full scale has settled.
 The design sweep ``trim_settle`` (benches/trim_settle.sp: drawn bias, array and load, every
@@ -888,3 +894,230 @@ its deck instantiates bias, array and load without the column, so the model's er
 fails as well as its frame. With the true final level the settling tail no longer reaches 1 %
 within the 40 ns window, and the tau fit then takes the one-pole time constant of what is left
 at the window's end.
+
+A faster column
+---------------
+
+The steering switch that is on is now the source's cascode, PCASC is driven by a sink stage in
+the bias, the fine trim's sources steer into a dump node, and the sequencer writes at 40, 50 or
+66.7 Mcell/s (design review, findings 29 to 33). Unless a table says otherwise, the figures
+below come from the ``signoff run`` of every configuration in the clean ``.ci/run`` of commit
+1d50996 on this machine, with the bias, the array, the load and the cells drawn and extracted
+(capacitance only) and the word-line drivers and kit buffers on their schematics.
+
+Unit and headroom
+~~~~~~~~~~~~~~~~~
+
+At ss, 1.62 V, 85 C and a 1.11 V bit line the stack has 0.51 V, so the switch was sized for a
+Vdsat of about 0.2 V there: pfet_01v8_lvt at W/L 14. Of the two lengths tried on the
+schematic (settle bench of signoff/clema.toml on the working tree before commit 8c78826),
+5/0.35 settled the full-scale step in 8.74 ns at ss_cold and -20 C and 7/0.5 in 9.48 ns, and 7/0.5 dumped half as much charge again into PCASC at each step, so the drawn
+switch is 5/0.35. The tail level comes from VDD (failures, Cascode level set from VSS), and each
+driver's pull-down is a transmission gate to PCASC (failures, NMOS pull-down too weak at
+fs_cold). Margins from ``make dac`` (benches/dac_margin.sp on the schematic, TRIM at its
+committed value, all 31 units on, each corner at its own full scale), as Vds minus Vdsat of
+the source and of the on switch:
+
+============  ============  ==========  ==========  ===========  ==============
+corner, temp  full scale V  source mV   switch mV   switch Vdsat  DC INL LSB
+                                                    mV            (extracted)
+============  ============  ==========  ==========  ===========  ==============
+tt -20        0.879         173         507         118           0.031
+tt 85         1.001         190         271         182           0.038
+ss -20        0.946         131         300         121           0.047
+ss 85         1.077         140         59          190           0.068
+ff -20        0.798         218         722         117           0.022
+ff 85         0.911         239         491         180           0.027
+sf -20        0.896         134         351         114           0.044
+sf 85         1.021         144         117         180           0.058
+fs -20        0.842         186         331         141           0.033
+fs 85         0.963         200         90          213           0.046
+============  ============  ==========  ==========  ===========  ==============
+
+On the redrawn array (``signoff extract signoff/clema_array.toml clema_array`` at commit
+1d50996) the extracted capacitors on OUT add up to 70.7 fF, inside the 100 fF that the plan
+allows, and ``tail_cap`` at tt gives 2.39 fF a unit on the bit line for each switch that turns
+on, where the old unit's cascode drain added 20.6 fF (at ss_cold and 85 C).
+
+Every device keeps a positive margin at its corner's own full scale; the least is the switch's
+59 mV at ss and 85 C. The DC INL column is benches/dac_dc.sp on the extracted array and load
+in the same ``make dac``. The unit_rout row forces 1.11 V at every corner and falls to 3.0 MOhm
+at fs_cold and 85 C, where the switch leaves saturation well below 1.11 V; it stays in
+signoff/pending after three sizes (failures, Output resistance with the switch as the
+cascode). Against the old cascoded unit, INL over the corners rose from 0.022 to 0.074 LSB
+(ss_cold, 85 C), still under the 0.25 LSB stretch row.
+
+PCASC stage
+~~~~~~~~~~~
+
+Each switch that turns on pulls its gate from VDD down to PCASC, so a full-scale up step puts
+charge into PCASC with one sign. The sink stage (a low-Vt pair comparing PCASC with the clean
+replica level, steering into a 5 to 1 NMOS mirror against five unit pull-ups) and 20 pF on the
+node (16 pF of PMOS gate, 4 pF of MIM) hold it:
+
+============  ============  ============  ============  ============
+corner, temp  PCASC rise    left at       start-up us   overshoot %
+              mV (limit 58) 12.5 ns mV    (limit 2)     (limit 10)
+============  ============  ============  ============  ============
+tt -20        41.4          26.8          0.93          0.015
+tt 85         31.1          23.4          1.01          0.012
+ss_cold -20   39.2          28.1          1.03          0.013
+ss_cold 85    30.5          24.4          1.11          0.010
+ff_hot -20    42.0          24.9          0.84          0.016
+ff_hot 85     31.4          22.2          0.92          0.014
+sf_cold -20   39.3          27.5          1.01          0.012
+sf_cold 85    31.4          24.5          1.09          0.010
+fs_cold -20   37.6          25.0          0.99          0.016
+fs_cold 85    29.5          22.3          1.06          0.013
+============  ============  ============  ============  ============
+
+The rise is the settle bench's (rows pcasc_excursion, and the level left where the 15 ns slot
+closes the word line), start-up and overshoot are the pcasc bench's (1 us supply ramp; 20 uA
+load step, which moves PCASC by 67 to 90 mV). The step response overshoots by no more than
+0.016 % at any corner, so the loop settles like a single pole, set by the 20 pF on the node.
+
+Fine trim into a dump node and the hold-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fine trim's switched sources now steer between the fine diode and a dump diode of the
+same size, so a code change no longer moves their drains (failures, Slow fine trim at 85 C).
+The design sweep ``trim_settle`` (drawn bias, array and load; code 32 to 0 to 63 to 32, 2 us
+apart) at commit 1874b6f (``signoff sim signoff/clema.toml trim_settle --corner tt``, and
+``--corner ss_cold,ff_hot,sf_cold,fs_cold --at temp=-20,85``) gives the time after each step at
+which the full scale last lies 0.1 % from its final level:
+
+===================  ===========  ===========  ===========
+corner, temp         32 to 0 ns   0 to 63 ns   63 to 32 ns
+===================  ===========  ===========  ===========
+tt 27                71           171          190
+ss_cold -20          77           178          195
+ss_cold 85           87           183          244
+ff_hot -20           61           164          191
+ff_hot 85            70           175          301
+sf_cold -20          76           180          211
+sf_cold 85           85           181          204
+fs_cold -20          69           169          195
+fs_cold 85           350          176          378
+===================  ===========  ===========  ===========
+
+The slowest step takes 378 ns (fs_cold, 85 C), against up to 1,240 ns before the dump node.
+The sequencer's hold-off is now 128 clocks (640 ns), 262 ns more than the slowest step, down
+from 256 clocks.
+
+Settling
+~~~~~~~~
+
+Full-scale steps on the far cell with its word line open (settle bench), judged to 0.5 LSB
+of the true final level from the drive's mid-swing:
+
+============  ============  ============
+corner, temp  up ns         down ns
+============  ============  ============
+tt -20        6.53          5.41
+tt 85         6.69          6.24
+ss_cold -20   9.63          7.20
+ss_cold 85    8.97          8.30
+ff_hot -20    4.67          4.08
+ff_hot 85     5.01          4.72
+sf_cold -20   9.13          5.82
+sf_cold 85    7.71          6.66
+fs_cold -20   6.36          5.57
+fs_cold 85    6.73          6.46
+============  ============  ============
+
+settling_stretch (12 ns) and settling_fast (11 ns) are met at every corner and both
+temperature ends; the worst is 9.63 ns at ss_cold and -20 C, against 13.3 ns at ss_cold and
+85 C with the old cascoded unit. The slowest corner moved from 85 C to -20 C, where the cell's
+transmission gate is weakest at mid-scale.
+
+Where the time goes, from the settle bench at commit 1874b6f at ss_cold (``signoff sim
+signoff/clema.toml settle --corner ss_cold --at temp=-20``, and ``temp=85``), each time counted
+from the drive's mid-swing, up step:
+
+=====================================  ===========  ===========
+                                       -20 C        85 C
+=====================================  ===========  ===========
+th0 at mid-swing (kit buffer)          0.19 ns      0.18 ns
+unit 0's out switch on (gate halfway   0.49 ns      0.47 ns
+from VDD to PCASC)
+bit line at the array within 0.5 LSB   8.50 ns      8.27 ns
+bit line at the far section            8.67 ns      8.45 ns
+far cell within 0.5 LSB                9.63 ns      8.97 ns
+=====================================  ===========  ===========
+
+The drive takes half a nanosecond, and the switch's pull-down meets finding 31's 1.5 ns with
+a margin of 1 ns. Read off the waveforms at -20 C, the bit line at the array is 745 mV short of
+its final level 1 ns after the edge and 306 mV short at 2 ns (the load's own time constant,
+near 1 ns), but then decays with a time constant of 2.3 to 2.9 ns: 89 mV at 4 ns, 29 mV at
+7 ns, 12 mV at 9 ns. That tail is the cell charging through its transmission gate, whose
+current the 3 kOhm load turns into a drop on the bit line; the cell is still 255 mV short at
+4 ns. So the bit line and the cell settle as one two-pole system: the wire between the array
+and the far cell adds 0.17 ns, and the cell's gate sets the last 1 to 2 ns and, through its
+current, most of the bit line's tail.
+
+Device voltage and the bit line's lowest level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+device_stress reads 2.017 V (2.0174) at ff_hot, as before the redraw, and 1.67 to 1.84 V at the
+other corners; it stays in signoff/pending. The column bench now prints the bit line's lowest
+level over its three frames (``signoff sim signoff/clema.toml column --corner ff_hot``, and
+``--corner tt,ss_cold,sf_cold,fs_cold``, at commit 1874b6f): -23.3 mV at tt, -22.9 mV at
+ss_cold, -29.2 mV at ff_hot, -29.8 mV at sf_cold and -18.7 mV at fs_cold, where the switch
+drivers' edges reach the bit line through the switches' gate-drain capacitance. A dip of
+30 mV leaves every junction on the bit line far from forward bias.
+
+Write modes
+~~~~~~~~~~~
+
+The column bench writes its 16-code frame at 40, 66.7 and 50 Mcell/s after one hold-off: no
+cell is off at any corner at 66.7 Mcell/s (function_fast) or at tt at 50 Mcell/s, and it draws
+1.028 mW at 40 Mcell/s and 1.104 mW at 66.7 Mcell/s at tt. The model, fitted at each corner,
+agrees with the transistor column within 0.66 mV at the 25 ns slot and within 1.85 mV at the
+15 ns slot (ss_cold, model_fast), and its 16 by 16 frame has no cell off at either rate. The
+routed sequencer with the rate input and the falling-edge close of rate 2 has 0.081 ns of
+setup and 0.052 ns of hold slack.
+
+Run time of the faster column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three clean ``.ci/run`` on this machine (8 cores, a fresh clone, empty HOME, the system's
+Python first on PATH, nothing else running), summed by ``scripts/run_minutes.py`` by bench:
+commit c9e4678 before the faster column, c344058 with it, and 1d50996 with the array's ring
+thinned and the DC benches driven from sources (failures, Clean run over 30 minutes).
+
+==========================  ========  ========  ========
+bench, run-minutes          c9e4678   c344058   1d50996
+==========================  ========  ========  ========
+column                      16.2      28.7      18.0
+linearity                   11.2      13.7      11.6
+settle                      4.5       5.1       4.1
+mismatch                    15.7      33.2      11.7
+hold                        4.8       6.9       5.0
+rout                        3.2       7.6       5.9
+pcasc                       (new)     7.7       5.4
+model                       25.4      44.0      33.4
+gain_trim                   31.1      44.1      24.2
+flow                        8.8       7.5       7.9
+pedestal, sequencer         0.4       0.4       0.4
+faults of the column        10.9      27.8      21.3
+array configuration         22.2      29.9      11.4
+bias configuration          13.5      37.3      40.3
+cell and load               0.2       0.2       0.2
+sum                         169.3     295.7     201.8
+wall time, minutes          21.5      38.6      26.9
+==========================  ========  ========  ========
+
+The sum also holds the extraction, DRC and LVS steps, which the rows leave out. The faster
+column added the pcasc bench, a second and third frame in the column bench, the
+15 ns slot in the model bench and a planted fault on the settle bench, and the redrawn bias
+(283 extracted devices against 71) made every bench that holds it slower to set up. The bias's
+own configuration, 90 trim_transfer runs and 90 more for its planted fault, grew most: a run
+takes 4 s alone, but 15 s on average beside the column's runs, and it is now the path that
+finishes last (from 6.3 to 26.7 minutes, against 24.2 minutes for the column's). No row,
+corner, sample or fault was dropped; c9e4678's run ended with one fault open
+(load_dummy_open, then a listed miss), and both later runs caught all four.
+
+Tried and not taken: ngspice's HSPICE compatibility mode (``set ngbehavior=hs`` in
+.spiceinit) cut the setup of 1,000 PMOS from 10.2 s to 1.7 s, but moved their operating
+point (1.969 against 1.958 nV on a leaking node), so its model evaluation is not the same; and
+kit buffers replaced by sources in trim_transfer saved nothing (4.14 against 4.0 s a run).

@@ -403,7 +403,7 @@ which is not built yet.
      - serious
      - PCASC is driven by a sink stage in the bias: a low-Vt pair compares PCASC with the
        clean replica level and steers its tail into a 5 to 1 mirror that sinks from PCASC,
-       against five unit currents that pull it up. PCASC carries 4 pF of MIM and 8 pF of PMOS
+       against five unit currents that pull it up. PCASC carries 4 pF of MIM and 16 pF of PMOS
        gate. The excursion limit is half the sources' least margin (58 mV of 117 mV). The
        stage is a loop, so its start-up and its step response have rows.
      - own rows pcasc_excursion (settle bench), pcasc_startup and pcasc_overshoot (pcasc
@@ -412,9 +412,10 @@ which is not built yet.
      - At ss, 1.62 V, 85 C and a 1.11 V bit line the stack has 0.51 V, and the old 1.5/0.35
        switch needs about 0.3 V of Vdsat.
      - serious
-     - The switch is pfet_01v8_lvt 7/0.5 (Vdsat 0.19 V there). Its output resistance with
-       the 15/1 source still falls short of 50 MOhm; three sizes were tried and the row stands
-       in signoff/pending with its best figure.
+     - The switch is pfet_01v8_lvt 5/0.35, W/L 14 (Vdsat near 0.2 V there); 7/0.5 at the same
+       W/L settled 0.75 ns slower. Its output resistance with the 15/1 source still falls short
+       of 50 MOhm; three sizes were tried and the row stands in signoff/pending with its best
+       figure.
      - own row unit_rout (pending); ``make dac`` (dac_margin, margins in the design notes)
    * - 31
      - The drivers' pull-down has its source at PCASC and its body at VSS, so body effect

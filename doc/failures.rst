@@ -323,7 +323,8 @@ With 4 pF on PCASC the full-scale up step lifted PCASC by 100 to 142 mV, and its
 through the sink (time constant near 10 ns) carried the tails with it. The current that their
 capacitance returned left the far cell 2 to 6 mV above its final level 20 ns after the step.
 With 8 pF of PMOS gate added, the jump is 43 to 62 mV and the cell is within 1.3 mV of its final
-level at 20 ns at every corner.
+level at 20 ns at every corner. The drawn bias holds 16 pF of PMOS gate in sixteen 20/6 fingers
+beside the 4 pF of MIM (the pcasc_excursion row gives the jump that is left).
 
 Slow fine trim at 85 C
 ----------------------
@@ -366,3 +367,27 @@ Gate capacitor fingers past the tap distance
 Doubling PCASC's gate capacitor by drawing its eight fingers 40 um wide instead of 20 um put
 p-diffusion more than 15 um from the nearest n-tap, and Magic's DRC failed LU.3 at 35 places.
 The capacitor is now sixteen fingers of 20 um.
+
+Code table on another draw
+--------------------------
+
+The clean ``.ci/run`` of commit c344058 failed in the gain-trim rows: at tt, 29 of the 30
+samples stopped on the code table's fingerprint (sample 2's untrimmed span was 0.937488 V
+against the table's 0.926983 V). The table had been searched before the bias's PCASC gate
+capacitor went from eight fingers to sixteen, and the eight more devices in the bias moved every
+sample's seeded draw. The fingerprint did its job. The table is searched again
+(``make trim-codes``) after every change to the devices of the bias, the array or the load,
+and was after the array's ring below.
+
+Clean run over 30 minutes
+-------------------------
+
+The same run took 38.6 minutes (2314 s) on this machine, and its runs summed 295.7
+run-minutes, against 155.5 before the faster column. Most of the growth was in ngspice's
+setup, not in simulation: the time that ngspice spends expanding the kit's subcircuits grows
+faster than the number of kit devices (1.4 s for 250 PMOS, 3.4 s for 500, 11.7 s for 1,000 and
+63 s for 2,000, each alone in one deck), and the redrawn bias (283 extracted devices, from 71)
+and array (780, from 480) put about 1,250 in the mismatch deck, which then spent 28 s of its
+34 s in setup. The array's dummy ring now holds the unit's source device alone (444 extracted
+devices), and the DC benches (mismatch and gain_trim) drive their code lines from sources
+rather than kit buffers: a mismatch sample takes 7.6 s alone, 6.1 s of it setup.

@@ -37,6 +37,7 @@ transmission gate's channel and junctions, which the hold row bounds at 85 C.
 |---|---|---|
 | clema_bias | spice/clema_bias.spice | VDD VSS IREF TRIM TC0..TC5 PBIAS PCASC |
 | clema_unit | spice/clema_unit.spice | VDD VSS PBIAS PCASC TH OUT DUMMY |
+| clema_ring | spice/clema_ring.spice | VDD VSS (the array's dummy ring tile: one source device, off) |
 | clema_array | spice/clema_array.spice | VDD VSS PBIAS PCASC TH0..TH30 OUT DUMMY |
 | clema_load | spice/clema_load.spice | OUT DUMMY VSS |
 | clema_cell | spice/clema_cell.spice | BL WL WLB MIR VDD VSS |
@@ -80,7 +81,7 @@ The sequencer also holds each column's fine trim code. trim_we writes trim_code 
 shadow register of column trim_col on a rising edge. The write reaches tc while the sequencer
 is idle, or on the clock that ends the frame when it comes during one, so a frame never sees
 two codes. busy stays high for 128 clocks (640 ns) after rst_n is released and after each
-applied write, because the bias's full scale takes up to 367 ns to settle within 0.1 % after a
+applied write, because the bias's full scale takes up to 378 ns to settle within 0.1 % after a
 code step, and start is ignored meanwhile. Reset sets every code to 32.
 
 The sequencer's testbench (benches/sequencer/) drives one column model per lane and checks,
@@ -113,8 +114,8 @@ doc/design_notes.rst.
 
 ## Results
 
-From the `signoff run` of every configuration in one `.ci/run` of commit 71e0c2c on a clean
-clone with an empty HOME and the system's Python first on PATH (8 cores, 22.2 minutes, passed
+From the `signoff run` of every configuration in one `.ci/run` of commit 1d50996 on a clean
+clone with an empty HOME and the system's Python first on PATH (8 cores, 26.9 minutes, passed
 whole). The bias, the array, the load and the pixel cell are drawn, and every bench simulates
 them extracted (capacitance only). The word-line drivers and the kit buffers are on their
 schematics (kit models, junction areas, and the wire loads that no tile holds, taken from the
@@ -125,67 +126,68 @@ The trim rows' samples are the 30 fixed-seed mismatch samples of bias, array and
 |---|---|---|---|
 | function_tt (cells off the frame's endpoint line by more than 0.5 LSB) | 0 | 0 | tt, after a trim write of code 0 |
 | function | 0 | 0 at every corner | all five corners |
+| function_fast (own row, the frame at 66.7 Mcell/s) | 0 | 0 at every corner | all five corners |
+| function_50_tt (own row, the frame at 50 Mcell/s) | 0 | 0 | tt |
 | full_scale_tt (written span V(31) - V(0)) | 0.915 to 0.945 V | 0.930 V | tt |
-| inl_tt | 0.5 LSB | 0.010 LSB | tt |
-| inl | 0.5 LSB | 0.022 LSB | ff_hot, 85 C (worst of 10) |
-| inl_stretch | 0.25 LSB | 0.022 LSB, met | ff_hot, 85 C |
-| settling | 20 ns | 13.3 ns | ss_cold, 85 C (worst of 10) |
-| settling_stretch | 12 ns | 13.3 ns, missed (gates nothing) | ss_cold, 85 C; met at the other 9 |
-| mismatch_inl | 0.5 LSB | 0.122 LSB | tt, worst of 30 samples |
-| mismatch_dnl | 0.5 LSB | 0.061 LSB | tt, worst of 30 samples |
+| inl_tt | 0.5 LSB | 0.043 LSB | tt |
+| inl | 0.5 LSB | 0.074 LSB | ss_cold, 85 C (worst of 10) |
+| inl_stretch | 0.25 LSB | 0.074 LSB, met | ss_cold, 85 C |
+| settling | 20 ns | 9.63 ns | ss_cold, -20 C (worst of 10) |
+| settling_stretch | 12 ns | 9.63 ns, met | ss_cold, -20 C |
+| settling_fast (own row, for the 12.5 ns word line) | 11 ns | 9.63 ns | ss_cold, -20 C (worst of 10) |
+| pcasc_excursion (own row, PCASC's rise at a full-scale step) | 58 mV | 42.0 mV | ff_hot, -20 C (worst of 10) |
+| pcasc_startup (own row) | 2 us | 1.11 us | ss_cold, 85 C (worst of 10) |
+| pcasc_overshoot (own row) | 10 % | 0.016 % | ff_hot, -20 C (worst of 10) |
+| mismatch_inl | 0.5 LSB | 0.180 LSB | tt, worst of 30 samples |
+| mismatch_dnl | 0.5 LSB | 0.062 LSB | tt, worst of 30 samples |
 | hold | 0.5 LSB | 0.214 LSB | sf_cold, 85 C (worst of 5) |
-| power | 1.3 mW | 0.776 mW | tt |
+| power | 1.3 mW | 1.028 mW | tt |
+| power_fast (own row, at 66.7 Mcell/s) | 1.3 mW | 1.104 mW | tt |
 | device_stress (own row) | 1.98 V | 2.017 V, missed | ff_hot |
-| unit_rout (own row, one unit up to 1.11 V) | 50 MOhm or more | 12.5 MOhm, missed | sf_cold, 85 C; missed also at ss_cold and fs_cold at 85 C, met at the other 7 |
+| unit_rout (own row, one unit up to 1.11 V) | 50 MOhm or more | 3.0 MOhm, missed | fs_cold, 85 C; 3.0 to 16.9 MOhm over the 10 |
 | pedestal_bend (own row) | 0.1 LSB | 0.033 LSB | ff_hot (worst of 5) |
 | pedestal_code0 (own row) | 0 mV or more | +2.1 mV | ss_cold (lowest of 5) |
-| trim_error (own row, code table at tt) | 0.1 LSB | 0.041 LSB | tt, worst of 30 samples |
-| trim_spread_cold (own row, trimmed sigma/mean at -20 C) | 0.27 % | 0.151 % (untrimmed 1.020 %) | fs_cold (worst of 5) |
-| trim_spread_hot (own row, trimmed sigma/mean at 85 C) | 0.27 % | 0.137 % (untrimmed 0.801 %) | ff_hot (worst of 5) |
-| model (model against the transistor column, every code) | 6 mV | 0.46 mV | ff_hot (worst of 5) |
+| trim_error (own row, code table at tt) | 0.1 LSB | 0.040 LSB | tt, worst of 30 samples |
+| trim_spread_cold (own row, trimmed sigma/mean at -20 C) | 0.27 % | 0.152 % | fs_cold (worst of 5) |
+| trim_spread_hot (own row, trimmed sigma/mean at 85 C) | 0.27 % | 0.131 % | ff_hot (worst of 5) |
+| model (model against the transistor column, every code) | 6 mV | 0.66 mV | ss_cold (worst of 5) |
+| model_fast (own row, at the 15 ns slot) | 6 mV | 1.85 mV | ss_cold (worst of 5) |
 | model_frame (16 by 16 frame in the model) | 0 cells | 0 at every corner | all five corners |
+| model_frame_fast (own row, the same frame at 66.7 Mcell/s) | 0 cells | 0 at every corner | all five corners |
 | sequencer_bench | 0 checks | 0 | RTL, COLUMNS = 1 and 16 |
 | sequencer_reset | 0 outputs | 0 | RTL, COLUMNS = 1 and 16 |
-| sequencer_setup_slack | 0 ns or more | 0.060 ns | routed, slow Liberty, 5 % derate |
-| sequencer_hold_slack | 0 ns or more | 0.102 ns | routed, slow Liberty, 5 % derate |
+| sequencer_setup_slack | 0 ns or more | 0.081 ns | routed, slow Liberty, 5 % derate |
+| sequencer_hold_slack | 0 ns or more | 0.052 ns | routed, slow Liberty, 5 % derate |
 | sequencer_route | 0 | 0 | routed, COLUMNS = 16 |
-| bias_full_scale (clema_bias) | 0.915 to 0.945 V | 0.933 V | tt |
-| trim_step (own row, clema_bias) | 0.3 % | 0.290 % | ss_cold, worst of 90 (30 samples at 3 corners) |
-| trim_monotonic (own row, clema_bias) | 0.01 % or more | 0.245 % | ss_cold |
-| trim_range, trim_range_up (own rows, clema_bias) | 8 % or more | 8.41 % down, 8.12 % up | ss_cold |
-| array_mismatch_inl (clema_array) | 0.5 LSB | 0.162 LSB | tt, worst of 30 samples |
+| bias_full_scale (clema_bias) | 0.915 to 0.945 V | 0.932 V | tt |
+| trim_step (own row, clema_bias) | 0.3 % | 0.287 % | tt, worst of 90 (30 samples at 3 corners) |
+| trim_monotonic (own row, clema_bias) | 0.01 % or more | 0.241 % | ss_cold |
+| trim_range, trim_range_up (own rows, clema_bias) | 8 % or more | 8.22 % down, 8.01 % up | ss_cold |
+| array_mismatch_inl (clema_array) | 0.5 LSB | 0.141 LSB | tt, worst of 30 samples |
 | cell_hold (clema_cell) | 0.5 LSB | 0.244 LSB | sf_cold, 85 C (worst of 5) |
 | patch_hold (own row, clema_patch) | 0.5 LSB | 0.246 LSB | sf_cold, 85 C (worst of 5) |
 | patch_coupling (own row, clema_patch; budget 0.4 fF) | 0.4 fF | 0.184 fF | sf_cold, 85 C (worst of 5) |
 | load_full_scale (clema_load) | 0.915 to 0.945 V | 0.930 V | tt |
 
 In the model's frame of sixteen columns, each with the gain of one mismatch sample, the largest
-spread of a row's stored levels across the columns is 1.18 LSB untrimmed and 0.075 LSB with
-the committed codes at tt.
+spread of a row's stored levels across the columns is 0.83 LSB untrimmed and 0.072 LSB with
+the committed codes at tt, at both 40 and 66.7 Mcell/s.
 
-Over two clean runs each on this machine, the sign-off's runs add up to 155.5 run-minutes,
-against 156.5 for commit 9bd9e24 before the trim (doc/design_notes.rst, Run time with the gain
-trim). Two runs of one tree differ by up to a quarter here, so the two are equal within that.
-The clean run of 4f2431b, which printed the same figures as that of 71e0c2c, took 17.7 minutes.
+The sign-off's runs add up to 201.8 run-minutes, against 295.7 for commit c344058, whose
+clean run took 38.6 minutes (doc/design_notes.rst, Run time of the faster column).
 
 The bias, array, cell and load configurations end in SIGNOFF PASS, each with no DRC error in
-KLayout or Magic and an LVS match (bias 71 devices, array 480 devices and 37 ports, load 2 and
-3, cell 5 and 6, patch 45 and 20). The column configuration ends in SIGNOFF OPEN: device_stress,
-unit_rout and the planted fault load_dummy_open, the failing items, are on the pending list.
-The planted faults:
+KLayout or Magic and an LVS match. The column configuration ends in SIGNOFF OPEN: device_stress
+and unit_rout, the failing items, are on the pending list. The planted faults:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/cell_dummy_phase.patch | the drawn cell's dummy PMOS gated by WLB, in phase with the PMOS | pedestal_bend |
-| tests/faults/load_dummy_open.patch | the column ties the load's DUMMY pin to the bit line, leaving the array's DUMMY open | not caught by model_frame since the bias was drawn (0 cells; listed miss in signoff/pending); the model row sees it, 464 mV at tt |
+| tests/faults/load_dummy_open.patch | the column ties the load's DUMMY pin to the bit line, leaving the array's DUMMY open | model_frame (208 to 216 cells at every corner; model error 414 to 466 mV) |
+| tests/faults/unit_pulldown_length.patch | the out switch driver's pull-downs drawn 1.5 um long instead of 0.15 um, in layout and schematic alike | settling_fast (20.6 ns at fs_cold and -20 C; 3.2 to 9.1 ns at the other nine) |
 | tests/faults/sequencer_last_row.patch | the sequencer stops asking for codes one row early | sequencer_bench |
 | tests/faults/layout_tail_via.patch | a missing via in the array | LVS |
 | tests/faults/bias_trim_bits.patch | the drawn bias swaps the switch gates of fine-trim bits 0 and 1 | trim_step (clema_bias) |
-
-The settling stretch row was met at 11.4 ns before the cell and the load were drawn. Their
-extracted capacitance on the stored node and the bit line adds about 1.2 ns at ss_cold and
-85 C, and the repaired measure (15 mV from half the drive's swing) reads 13.3 ns there
-(doc/design_notes.rst).
 
 Figures not yet met, and every part of the specification not built yet, stand in
 signoff/pending, which CI prints.
@@ -202,8 +204,8 @@ until rows on its closing edge are written.
 
 | Block | Size | Notes |
 |---|---|---|
-| clema_bias | 158.9 x 135.6 um (21,563 um2) | 86 PMOS units of 4/8 um (first diode, fixed copy, fine-trim bits and segments) in common centroid with dummies, the NMOS ratio pairs, the reference stack, and two 32 x 32 um MIM decoupling caps over the unit grid |
-| clema_array | 107.9 x 153.9 um (16,525 um2) | 31 units and a spare in a 4 by 8 common-centroid grid inside a ring of dummy units |
+| clema_bias | 166.6 x 146.6 um (24,416 um2), 283 extracted devices | 88 PMOS units of 4/8 um (first diode, fixed copy, fine-trim bits and segments, two keep-alive units) in common centroid with dummies; the NMOS ratio pairs, with the fine and dump diodes interleaved; the reference stack with its replica of the steering switch; the PCASC sink stage; MIM decoupling on PBIAS and PCASC (32 x 32 um each) and on the clean level (16 x 16 um), and 16 pF of PMOS gate on PCASC in sixteen 20/6 fingers |
+| clema_array | 88.0 x 140.1 um (12,258 um2 by signoff's figure), 444 extracted devices | 31 units and a spare in a 4 by 8 common-centroid grid, inside a ring of tiles that hold the unit's source device alone (clema_ring), in the unit's wells and taps |
 | clema_load | 14.4 x 31.4 um (452.5 um2) | OUT and DUMMY as 2.85 um res_high_po strips, 25.08 um long, between dummy strips |
 | clema_cell | 10.8 x 10.8 um (116.6 um2) | pixel tile that abuts on all four sides, devices under the MIM, BL on metal 2, WL and WLB on metal 1 |
 | clema_patch | 32.4 x 32.4 um | 3 x 3 tiles; its DRC and LVS show that the tile abuts, and its bench takes the coupling of three bit lines into the centre cell |
