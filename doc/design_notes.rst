@@ -911,17 +911,18 @@ Unit and headroom
 At ss, 1.62 V, 85 C and a 1.11 V bit line the stack has 0.51 V, so the switch was sized for a
 Vdsat of about 0.2 V there: pfet_01v8_lvt at W/L 14. Of the two lengths tried on the
 schematic (settle bench of signoff/clema.toml on the working tree before commit 8c78826),
-5/0.35 settled the full-scale step in 8.74 ns at ss_cold and -20 C and 7/0.5 in 9.48 ns, and 7/0.5 dumped half as much charge again into PCASC at each step, so the drawn
-switch is 5/0.35. The tail level comes from VDD (failures, Cascode level set from VSS), and each
+5/0.35 settled the full-scale step in 8.74 ns at ss_cold and -20 C and 7/0.5 in 9.48 ns,
+and 7/0.5 dumped half as much charge again into PCASC at each step, so the drawn switch is
+5/0.35. The tail level comes from VDD (failures, Cascode level set from VSS), and each
 driver's pull-down is a transmission gate to PCASC (failures, NMOS pull-down too weak at
-fs_cold). Margins from ``make dac`` (benches/dac_margin.sp on the schematic, TRIM at its
-committed value, all 31 units on, each corner at its own full scale), as Vds minus Vdsat of
-the source and of the on switch:
+fs_cold). Margins from ``make dac`` at commit 1874b6f (benches/dac_margin.sp on the
+schematic, TRIM at its committed value, all 31 units on, each corner at its own full scale),
+as Vds minus Vdsat of the source and of the on switch:
 
-============  ============  ==========  ==========  ===========  ==============
+============  ============  ==========  ==========  ============  ==============
 corner, temp  full scale V  source mV   switch mV   switch Vdsat  DC INL LSB
                                                     mV            (extracted)
-============  ============  ==========  ==========  ===========  ==============
+============  ============  ==========  ==========  ============  ==============
 tt -20        0.879         173         507         118           0.031
 tt 85         1.001         190         271         182           0.038
 ss -20        0.946         131         300         121           0.047
@@ -932,7 +933,7 @@ sf -20        0.896         134         351         114           0.044
 sf 85         1.021         144         117         180           0.058
 fs -20        0.842         186         331         141           0.033
 fs 85         0.963         200         90          213           0.046
-============  ============  ==========  ==========  ===========  ==============
+============  ============  ==========  ==========  ============  ==============
 
 On the redrawn array (``signoff extract signoff/clema_array.toml clema_array`` at commit
 1d50996) the extracted capacitors on OUT add up to 70.7 fF, inside the 100 fF that the plan
@@ -955,21 +956,21 @@ charge into PCASC with one sign. The sink stage (a low-Vt pair comparing PCASC w
 replica level, steering into a 5 to 1 NMOS mirror against five unit pull-ups) and 20 pF on the
 node (16 pF of PMOS gate, 4 pF of MIM) hold it:
 
-============  ============  ============  ============  ============
-corner, temp  PCASC rise    left at       start-up us   overshoot %
-              mV (limit 58) 12.5 ns mV    (limit 2)     (limit 10)
-============  ============  ============  ============  ============
-tt -20        41.4          26.8          0.93          0.015
-tt 85         31.1          23.4          1.01          0.012
-ss_cold -20   39.2          28.1          1.03          0.013
-ss_cold 85    30.5          24.4          1.11          0.010
-ff_hot -20    42.0          24.9          0.84          0.016
-ff_hot 85     31.4          22.2          0.92          0.014
-sf_cold -20   39.3          27.5          1.01          0.012
-sf_cold 85    31.4          24.5          1.09          0.010
-fs_cold -20   37.6          25.0          0.99          0.016
-fs_cold 85    29.5          22.3          1.06          0.013
-============  ============  ============  ============  ============
+============  =============  ============  ============  ============
+corner, temp  PCASC rise     left at       start-up us   overshoot %
+              mV (limit 58)  12.5 ns mV    (limit 2)     (limit 10)
+============  =============  ============  ============  ============
+tt -20        41.4           26.8          0.93          0.015
+tt 85         31.1           23.4          1.01          0.012
+ss_cold -20   39.2           28.1          1.03          0.013
+ss_cold 85    30.5           24.4          1.11          0.010
+ff_hot -20    42.0           24.9          0.84          0.016
+ff_hot 85     31.4           22.2          0.92          0.014
+sf_cold -20   39.3           27.5          1.01          0.012
+sf_cold 85    31.4           24.5          1.09          0.010
+fs_cold -20   37.6           25.0          0.99          0.016
+fs_cold 85    29.5           22.3          1.06          0.013
+============  =============  ============  ============  ============
 
 The rise is the settle bench's (rows pcasc_excursion, and the level left where the 15 ns slot
 closes the word line), start-up and overshoot are the pcasc bench's (1 us supply ramp; 20 uA
@@ -1038,20 +1039,20 @@ from the drive's mid-swing, up step:
                                        -20 C        85 C
 =====================================  ===========  ===========
 th0 at mid-swing (kit buffer)          0.19 ns      0.18 ns
-unit 0's out switch on (gate halfway   0.49 ns      0.47 ns
-from VDD to PCASC)
+unit 0's out switch on                 0.49 ns      0.47 ns
 bit line at the array within 0.5 LSB   8.50 ns      8.27 ns
 bit line at the far section            8.67 ns      8.45 ns
 far cell within 0.5 LSB                9.63 ns      8.97 ns
 =====================================  ===========  ===========
 
-The drive takes half a nanosecond, and the switch's pull-down meets finding 31's 1.5 ns with
-a margin of 1 ns. Read off the waveforms at -20 C, the bit line at the array is 745 mV short of
+The switch counts as on when its gate is halfway from VDD down to PCASC. The drive takes half
+a nanosecond, and the switch's pull-down meets finding 31's 1.5 ns with a margin of 1 ns.
+Read off the waveforms at -20 C, the bit line at the array is 745 mV short of
 its final level 1 ns after the edge and 306 mV short at 2 ns (the load's own time constant,
 near 1 ns), but then decays with a time constant of 2.3 to 2.9 ns: 89 mV at 4 ns, 29 mV at
-7 ns, 12 mV at 9 ns. That tail is the cell charging through its transmission gate, whose
-current the 3 kOhm load turns into a drop on the bit line; the cell is still 255 mV short at
-4 ns. So the bit line and the cell settle as one two-pole system: the wire between the array
+7 ns, 12 mV at 9 ns. The cell is still 255 mV short at 4 ns, so the tail follows the cell: the
+current that charges it through its transmission gate comes through the 3 kOhm load and holds
+the bit line back. So the bit line and the cell settle as one two-pole system: the wire between the array
 and the far cell adds 0.17 ns, and the cell's gate sets the last 1 to 2 ns and, through its
 current, most of the bit line's tail.
 

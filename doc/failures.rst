@@ -375,7 +375,7 @@ The clean ``.ci/run`` of commit c344058 failed in the gain-trim rows: at tt, 29 
 samples stopped on the code table's fingerprint (sample 2's untrimmed span was 0.937488 V
 against the table's 0.926983 V). The table had been searched before the bias's PCASC gate
 capacitor went from eight fingers to sixteen, and the eight more devices in the bias moved every
-sample's seeded draw. The fingerprint did its job. The table is searched again
+sample's seeded draw, which the fingerprint caught as it should. The table is searched again
 (``make trim-codes``) after every change to the devices of the bias, the array or the load,
 and was after the array's ring below.
 
@@ -383,7 +383,8 @@ Clean run over 30 minutes
 -------------------------
 
 The same run took 38.6 minutes (2314 s) on this machine, and its runs summed 295.7
-run-minutes, against 155.5 before the faster column. Most of the growth was in ngspice's
+run-minutes, against 169.3 (21.5 minutes) for commit c9e4678 before the faster column, run
+the same day. Most of the growth was in ngspice's
 setup, not in simulation: the time that ngspice spends expanding the kit's subcircuits grows
 faster than the number of kit devices (1.4 s for 250 PMOS, 3.4 s for 500, 11.7 s for 1,000 and
 63 s for 2,000, each alone in one deck), and the redrawn bias (283 extracted devices, from 71)

@@ -22,7 +22,11 @@ PEDESTAL_DECK = "benches/pedestal.sp"   # cell and word-line driver, 16 bit-line
 SETTLE_DECK = "benches/settle.sp"       # full-scale steps on the far cell, word line open
 CELL_DECK = "benches/model_cell.sp"     # load resistance, cell capacitance and hold leakage
 COLUMN_DECK = "benches/linearity.sp"    # transistor column, codes 0 to 31 into the far cell
-COLUMN_RUNS = 4                         # the column's codes are written in this many runs
+# The column's codes are written in this many runs. Each run of the column deck spends about
+# 30 s of its CPU time setting up the kit's models before it simulates, so one run of 32 codes
+# costs about half of four runs of eight, and the model bench runs at every corner and again
+# for a planted fault.
+COLUMN_RUNS = 1
 # Each run holds about 0.8 GB and signoff runs the bench at five corners at once, so at most
 # this many of its runs go side by side.
 RUNS_AT_ONCE = 3
@@ -283,7 +287,7 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
     work.mkdir(parents=True, exist_ok=True)
     # Runs start longest first, so the short block runs fill the end: the column's at the
-    # 25 ns slot (40 to 60 s each at tt), at the 15 ns slot (32 to 44 s), then the blocks.
+    # 25 ns slot, at the 15 ns slot, then the blocks.
     columns = column_runs("column")
     fast_columns = column_runs("column_fast", FAST_TIMING)
     blocks = [(name, deck, None, None) for name, deck in

@@ -173,8 +173,9 @@ In the model's frame of sixteen columns, each with the gain of one mismatch samp
 spread of a row's stored levels across the columns is 0.83 LSB untrimmed and 0.072 LSB with
 the committed codes at tt, at both 40 and 66.7 Mcell/s.
 
-The sign-off's runs add up to 201.8 run-minutes, against 295.7 for commit c344058, whose
-clean run took 38.6 minutes (doc/design_notes.rst, Run time of the faster column).
+The sign-off's runs add up to 201.8 run-minutes, against 169.3 for commit c9e4678 before the
+faster column (21.5 minutes) and 295.7 for commit c344058, its first redraw (38.6 minutes),
+all three clean runs on this machine (doc/design_notes.rst, Run time of the faster column).
 
 The bias, array, cell and load configurations end in SIGNOFF PASS, each with no DRC error in
 KLayout or Magic and an LVS match. The column configuration ends in SIGNOFF OPEN: device_stress
