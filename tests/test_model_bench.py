@@ -193,7 +193,10 @@ def write_column(work, runs, volts):
         write_levels(work / name / "levels.txt", range(first, first + count), volts)
 
 
-def test_column_runs_split_the_codes():
+def test_column_runs_split_the_codes(monkeypatch):
+    runs = model_bench.column_runs("column_fast", model_bench.FAST_TIMING)
+    assert [(name, codes) for name, _, codes, _ in runs] == [("column_fast0", (0, 32))]
+    monkeypatch.setattr(model_bench, "COLUMN_RUNS", 4)
     runs = model_bench.column_runs("column_fast", model_bench.FAST_TIMING)
     assert [(name, codes) for name, _, codes, _ in runs] == [
         ("column_fast0", (0, 8)), ("column_fast1", (8, 8)), ("column_fast2", (16, 8)), ("column_fast3", (24, 8))]
@@ -212,7 +215,8 @@ def test_written_error_gathers_the_runs_in_code_order(shifts, worst, code, tmp_p
     assert read_levels(tmp_path / "column_levels_fast.txt") == pytest.approx([0.03 * value for value in range(32)])
 
 
-def test_written_error_refuses_missing_garbled_or_shuffled_runs(tmp_path):
+def test_written_error_refuses_missing_garbled_or_shuffled_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "COLUMN_RUNS", 4)
     runs = model_bench.column_runs("column_fast", model_bench.FAST_TIMING)
     write_levels(tmp_path / "model_levels_fast.txt", range(32), lambda value: 0.03 * value)
     write_column(tmp_path, runs[:3], lambda value: 0.03 * value)
@@ -373,16 +377,17 @@ def test_bench_prints_every_figure_once(tmp_path, monkeypatch, capsys):
     assert figures["settle_tau_ns"] == pytest.approx(2.5)
     assert "CLEMA_MODEL_FIT #(.UNIT_CURRENT_A(1e-05)" in (tmp_path / "clema_model_params.svh").read_text()
     assert {name: timing for name, timing in started if name.startswith("column_fast")} == {
-        f"column_fast{index}": model_bench.FAST_TIMING for index in range(4)}
+        f"column_fast{index}": model_bench.FAST_TIMING for index in range(model_bench.COLUMN_RUNS)}
     assert all(timing is None for name, timing in started if not name.startswith("column_fast"))
 
 
 def test_bench_fails_without_a_fast_column_run(tmp_path, monkeypatch, capsys):
-    fake_bench(monkeypatch, tmp_path, skip="column_fast3")
+    last = f"column_fast{model_bench.COLUMN_RUNS - 1}"
+    fake_bench(monkeypatch, tmp_path, skip=last)
     assert model_bench.main() == 1
     printed = capsys.readouterr()
     assert printed.out == ""
-    assert "column_fast3" in printed.err
+    assert last in printed.err
 
 
 # BENCHES IN ICARUS
