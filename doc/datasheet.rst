@@ -140,9 +140,9 @@ buffers and the word-line drivers 1.0 ns. A rate taken at start holds for the wh
 Results
 -------
 
-The figures below come from the sign-off run in one ``.ci/run`` of commit 1d50996 on a clean
+The figures below come from the sign-off run in one ``.ci/run`` of commit a60ecb4 on a clean
 clone with an empty HOME (``signoff run`` on every configuration in signoff/), which passed
-whole in 26.9 minutes. Typical is tt at 27 C, and the hold and output-resistance rows'
+whole in 24.1 minutes. Typical is tt at 27 C, and the hold and output-resistance rows'
 typical is tt at 85 C. The settling and PCASC rows run only at the temperature ends, so they
 have no typical. Min and max are taken over the five corners, and for INL, settling, PCASC and
 output resistance over both temperature ends as well. The view says which netlist the bench
@@ -178,9 +178,9 @@ Unit output resistance to 1.11 V       3.0    10.1   16.9   at least 50         
 Device voltage, driver and cell        1.673  1.845  2.017  at most 1.98                V           ff_hot, 85 C                       schematic, extracted bias, array, load and cell  missed at ff_hot, 85 C
 Pedestal bend                          0.015  0.022  0.033  at most 0.1                 LSB         ff_hot, 85 C                       schematic, extracted cell                        met
 Code 0 stored level                    2.1    2.7    3.3    at least 0                  mV          ss_cold, -20 C                     schematic, extracted cell                        met
-Model error, written cell              0.5    0.5    0.7    at most 6                   mV          ss_cold, -20 C                     model                                            met
+Model error, written cell              0.3    0.3    0.5    at most 6                   mV          ss_cold, -20 C                     model                                            met
 Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
-Model error at the 15 ns slot          0.6    0.6    1.9    at most 6                   mV          ss_cold, -20 C                     model                                            met
+Model error at the 15 ns slot          0.3    0.3    0.9    at most 6                   mV          ss_cold, -20 C                     model                                            met
 Model frame errors at 66.7 Mcell/s     0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
 Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                                              met
 Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                                              met
@@ -217,6 +217,8 @@ trim_step           largest step of the fine trim, 30 samples    0.3 %     0.287
 trim_monotonic      smallest step of the fine trim               0.01 %    0.241 % (ss_cold, sample 6)
 trim_range          reach down, code 32 to 0                     8 %       8.22 % (ss_cold, sample 6)
 trim_range_up       reach up, code 32 to 63                      8 %       8.01 % (ss_cold, sample 17)
+trim_step_tt        largest step, without mismatch               0.3 %     0.270 % (tt)
+trim_monotonic_tt   smallest step, without mismatch              0.01 %    0.266 % (tt)
 array_mismatch_inl  INL of the extracted array, 30 samples       0.5       0.141 LSB (tt, sample 25)
 cell_hold           one extracted cell, 85 C                     0.5       0.244 LSB (sf_cold)
 patch_hold          centre cell of the patch, three bit lines    0.5       0.246 LSB (sf_cold)
@@ -441,7 +443,7 @@ Curves
 ------
 
 Each plot is made by ``make datasheet`` (scripts/datasheet.py) from the sign-off run named in
-its footnote, which also gives the view. They come from the run of commit 1d50996, with the
+its footnote, which also gives the view. They come from the run of commit a60ecb4, with the
 bias, the array, the load and the cells extracted.
 
 .. figure:: datasheet_levels.png

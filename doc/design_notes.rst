@@ -688,7 +688,9 @@ what was done about it:
   DC analysis (see Mismatch).
 - The model bench ran its block decks one after another beside one 830 ns column run. It now
   writes the column's codes in four runs of eight and runs all eight at most three at a time
-  (56 s against 170 s alone at tt), and its planted fault shrinks with it.
+  (56 s against 170 s alone at tt), and its planted fault shrinks with it. (Since commit
+  a60ecb4 it writes them in one run a slot again, which costs less CPU; see Run time of the
+  faster column.)
 - The flow ran on two threads. It now takes every core, because the sign-off sets
   OMP_NUM_THREADS=1 for every bench and the flow starts after the column's simulations.
 - The configurations ran one after another. ``make signoff`` now runs them side by side,
@@ -860,7 +862,9 @@ error shrank to 0.43 to 0.75 mV over the five corners (run of 2ab8165), an eight
 The bench now writes the column's 32 codes in four runs of eight codes, each with the
 thermometer lines below its first code raised at the start, and runs its eight transistor
 runs at most three at a time. At tt the four runs gave the same error_mv as one run of 32 codes
-(0.58608 mV, every digit), and the bench took 56 s alone against 170 s. The cell's leakage for
+(0.58608 mV, every digit), and the bench took 56 s alone against 170 s. (Since commit a60ecb4
+the column's codes are one run a slot again, because CPU time, not one bench's wall time, now
+sets the sign-off's length.) The cell's leakage for
 G comes from benches/model_cell.sp, which now also holds two shut cells with 1.1 V across them,
 as benches/leakage.sp does; leakage.sp reads device currents that the extracted cell does not
 name, so it stays the schematic sweep of ``make leakage``.
@@ -1074,49 +1078,55 @@ The column bench writes its 16-code frame at 40, 66.7 and 50 Mcell/s after one h
 cell is off at any corner at 66.7 Mcell/s (function_fast) or at tt at 50 Mcell/s, and it draws
 1.028 mW at 40 Mcell/s and 1.104 mW at 66.7 Mcell/s at tt. The model, fitted at each corner,
 agrees with the transistor column within 0.66 mV at the 25 ns slot and within 1.85 mV at the
-15 ns slot (ss_cold, model_fast), and its 16 by 16 frame has no cell off at either rate. The
+15 ns slot (ss_cold, model_fast), and its 16 by 16 frame has no cell off at either rate. With
+the column's 32 codes in one run a slot (commit a60ecb4) the two read 0.52 and 0.92 mV; the
+causes of the change were not traced. The
 routed sequencer with the rate input and the falling-edge close of rate 2 has 0.081 ns of
 setup and 0.052 ns of hold slack.
 
 Run time of the faster column
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Three clean ``.ci/run`` on this machine (8 cores, a fresh clone, empty HOME, the system's
-Python first on PATH, nothing else running), summed by ``scripts/run_minutes.py`` by bench:
-commit c9e4678 before the faster column, c344058 with it, and 1d50996 with the array's ring
-thinned and the DC benches driven from sources (failures, Clean run over 30 minutes).
+Clean ``.ci/run`` on this machine (8 cores, a fresh clone, empty HOME, the system's Python
+first on PATH, nothing else running), summed by ``scripts/run_minutes.py`` by bench: commit
+c9e4678 before the faster column, c344058 with it, 1d50996 with the array's ring thinned and
+the DC benches driven from sources, and a60ecb4 with the model bench's column in one run a slot
+and the bias's planted fault on a nominal row (failures, Clean run over 30 minutes).
 
-==========================  ========  ========  ========
-bench, run-minutes          c9e4678   c344058   1d50996
-==========================  ========  ========  ========
-column                      16.2      28.7      18.0
-linearity                   11.2      13.7      11.6
-settle                      4.5       5.1       4.1
-mismatch                    15.7      33.2      11.7
-hold                        4.8       6.9       5.0
-rout                        3.2       7.6       5.9
-pcasc                       (new)     7.7       5.4
-model                       25.4      44.0      33.4
-gain_trim                   31.1      44.1      24.2
-flow                        8.8       7.5       7.9
-pedestal, sequencer         0.4       0.4       0.4
-faults of the column        10.9      27.8      21.3
-array configuration         22.2      29.9      11.4
-bias configuration          13.5      37.3      40.3
-cell and load               0.2       0.2       0.2
-sum                         169.3     295.7     201.8
-wall time, minutes          21.5      38.6      26.9
-==========================  ========  ========  ========
+==========================  ========  ========  ========  ========
+bench, run-minutes          c9e4678   c344058   1d50996   a60ecb4
+==========================  ========  ========  ========  ========
+column                      16.2      28.7      18.0      21.3
+linearity                   11.2      13.7      11.6      10.9
+settle                      4.5       5.1       4.1       3.8
+mismatch                    15.7      33.2      11.7      12.4
+hold                        4.8       6.9       5.0       4.9
+rout                        3.2       7.6       5.9       6.3
+pcasc                       (new)     7.7       5.4       6.0
+model                       25.4      44.0      33.4      31.4
+gain_trim                   31.1      44.1      24.2      25.6
+flow                        8.8       7.5       7.9       7.8
+pedestal, sequencer         0.4       0.4       0.4       0.5
+faults of the column        10.9      27.8      21.3      19.3
+array configuration         22.2      29.9      11.4      11.6
+bias configuration          13.5      37.3      40.3      23.7
+cell and load               0.2       0.2       0.2       0.2
+sum                         169.3     295.7     201.8     187.0
+wall time, minutes          21.5      38.6      26.9      24.1
+==========================  ========  ========  ========  ========
 
 The sum also holds the extraction, DRC and LVS steps, which the rows leave out. The faster
 column added the pcasc bench, a second and third frame in the column bench, the
 15 ns slot in the model bench and a planted fault on the settle bench, and the redrawn bias
 (283 extracted devices against 71) made every bench that holds it slower to set up. The bias's
 own configuration, 90 trim_transfer runs and 90 more for its planted fault, grew most: a run
-takes 4 s alone, but 15 s on average beside the column's runs, and it is now the path that
-finishes last (from 6.3 to 26.7 minutes, against 24.2 minutes for the column's). No row,
-corner, sample or fault was dropped; c9e4678's run ended with one fault open
-(load_dummy_open, then a listed miss), and both later runs caught all four.
+takes 4 s alone, but 15 s on average beside the column's runs, and in the run of 1d50996 it was
+the path that finished last (from 6.3 to 26.7 minutes, against 24.2 minutes for the column's).
+Its fault now runs once (failures). The same tree as 1d50996 with docs (1d474b1) took 34.0
+minutes and 267.3 run-minutes the same evening, slower nearly evenly over the benches, so one
+machine's runs of one tree differ by up to a third; a60ecb4's 24.1 minutes leaves about that
+much margin. No row, corner, sample or fault was dropped; c9e4678's run ended with one fault
+open (load_dummy_open, then a listed miss), and every later run caught all four column faults.
 
 Tried and not taken: ngspice's HSPICE compatibility mode (``set ngbehavior=hs`` in
 .spiceinit) cut the setup of 1,000 PMOS from 10.2 s to 1.7 s, but moved their operating

@@ -392,3 +392,14 @@ and array (780, from 480) put about 1,250 in the mismatch deck, which then spent
 34 s in setup. The array's dummy ring now holds the unit's source device alone (444 extracted
 devices), and the DC benches (mismatch and gain_trim) drive their code lines from sources
 rather than kit buffers: a mismatch sample takes 7.6 s alone, 6.1 s of it setup.
+
+The clean run of 1d50996 took 26.9 minutes, but the same tree with docs (commit 1d474b1) took
+34.0 minutes the same evening, 267.3 run-minutes against 201.8, slower nearly evenly over the
+benches: this machine's speed moves between runs, and several ngspice runs side by side slow
+each other (eight trim_transfer runs at once took 10 s of CPU each, one alone 4 s), so the run
+had no margin. Two more cuts followed, with no row, corner, sample or fault dropped: the model
+bench writes the column's 32 codes in one run a slot instead of four runs of eight, which
+spends one setup of the column deck (about 30 s of CPU) where it spent four, at every corner
+and again for its planted fault; and the bias's planted fault, which reran the 90 sampled
+trim_transfer runs, is now caught by a nominal row at tt (trim_step_tt, 0.538 % on the faulted
+copy against 0.270 % clean) in one run.

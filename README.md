@@ -114,8 +114,8 @@ doc/design_notes.rst.
 
 ## Results
 
-From the `signoff run` of every configuration in one `.ci/run` of commit 1d50996 on a clean
-clone with an empty HOME and the system's Python first on PATH (8 cores, 26.9 minutes, passed
+From the `signoff run` of every configuration in one `.ci/run` of commit a60ecb4 on a clean
+clone with an empty HOME and the system's Python first on PATH (8 cores, 24.1 minutes, passed
 whole). The bias, the array, the load and the pixel cell are drawn, and every bench simulates
 them extracted (capacitance only). The word-line drivers and the kit buffers are on their
 schematics (kit models, junction areas, and the wire loads that no tile holds, taken from the
@@ -150,8 +150,8 @@ The trim rows' samples are the 30 fixed-seed mismatch samples of bias, array and
 | trim_error (own row, code table at tt) | 0.1 LSB | 0.040 LSB | tt, worst of 30 samples |
 | trim_spread_cold (own row, trimmed sigma/mean at -20 C) | 0.27 % | 0.152 % | fs_cold (worst of 5) |
 | trim_spread_hot (own row, trimmed sigma/mean at 85 C) | 0.27 % | 0.131 % | ff_hot (worst of 5) |
-| model (model against the transistor column, every code) | 6 mV | 0.66 mV | ss_cold (worst of 5) |
-| model_fast (own row, at the 15 ns slot) | 6 mV | 1.85 mV | ss_cold (worst of 5) |
+| model (model against the transistor column, every code) | 6 mV | 0.52 mV | ss_cold (worst of 5) |
+| model_fast (own row, at the 15 ns slot) | 6 mV | 0.92 mV | ss_cold (worst of 5) |
 | model_frame (16 by 16 frame in the model) | 0 cells | 0 at every corner | all five corners |
 | model_frame_fast (own row, the same frame at 66.7 Mcell/s) | 0 cells | 0 at every corner | all five corners |
 | sequencer_bench | 0 checks | 0 | RTL, COLUMNS = 1 and 16 |
@@ -162,6 +162,7 @@ The trim rows' samples are the 30 fixed-seed mismatch samples of bias, array and
 | bias_full_scale (clema_bias) | 0.915 to 0.945 V | 0.932 V | tt |
 | trim_step (own row, clema_bias) | 0.3 % | 0.287 % | tt, worst of 90 (30 samples at 3 corners) |
 | trim_monotonic (own row, clema_bias) | 0.01 % or more | 0.241 % | ss_cold |
+| trim_step_tt, trim_monotonic_tt (own rows, clema_bias, without mismatch) | 0.3 %, 0.01 % or more | 0.270 %, 0.266 % | tt |
 | trim_range, trim_range_up (own rows, clema_bias) | 8 % or more | 8.22 % down, 8.01 % up | ss_cold |
 | array_mismatch_inl (clema_array) | 0.5 LSB | 0.141 LSB | tt, worst of 30 samples |
 | cell_hold (clema_cell) | 0.5 LSB | 0.244 LSB | sf_cold, 85 C (worst of 5) |
@@ -173,9 +174,10 @@ In the model's frame of sixteen columns, each with the gain of one mismatch samp
 spread of a row's stored levels across the columns is 0.83 LSB untrimmed and 0.072 LSB with
 the committed codes at tt, at both 40 and 66.7 Mcell/s.
 
-The sign-off's runs add up to 201.8 run-minutes, against 169.3 for commit c9e4678 before the
+The sign-off's runs add up to 187.0 run-minutes, against 169.3 for commit c9e4678 before the
 faster column (21.5 minutes) and 295.7 for commit c344058, its first redraw (38.6 minutes),
-all three clean runs on this machine (doc/design_notes.rst, Run time of the faster column).
+all clean runs on this machine, whose speed moves between runs by up to a third
+(doc/design_notes.rst, Run time of the faster column).
 
 The bias, array, cell and load configurations end in SIGNOFF PASS, each with no DRC error in
 KLayout or Magic and an LVS match. The column configuration ends in SIGNOFF OPEN: device_stress
@@ -188,7 +190,7 @@ and unit_rout, the failing items, are on the pending list. The planted faults:
 | tests/faults/unit_pulldown_length.patch | the out switch driver's pull-downs drawn 1.5 um long instead of 0.15 um, in layout and schematic alike | settling_fast (20.6 ns at fs_cold and -20 C; 3.2 to 9.1 ns at the other nine) |
 | tests/faults/sequencer_last_row.patch | the sequencer stops asking for codes one row early | sequencer_bench |
 | tests/faults/layout_tail_via.patch | a missing via in the array | LVS |
-| tests/faults/bias_trim_bits.patch | the drawn bias swaps the switch gates of fine-trim bits 0 and 1 | trim_step (clema_bias) |
+| tests/faults/bias_trim_bits.patch | the drawn bias swaps the switch gates of fine-trim bits 0 and 1 | trim_step_tt (clema_bias; 0.538 % against 0.3 %) |
 
 Figures not yet met, and every part of the specification not built yet, stand in
 signoff/pending, which CI prints.
