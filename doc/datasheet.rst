@@ -154,40 +154,40 @@ each corner, with the transistor column at that corner. The sequencer rows come 
 in Icarus and from its routed layout. The table is printed by ``python3 scripts/datasheet.py
 RUN --table``.
 
-=====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
-Parameter                              Min    Typ    Max    Limit                       Unit        Worst at                           View                                             Status
-=====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
-Frame errors, 16-code frame            0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Frame errors at 50 Mcell/s                    0             at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Frame errors at 66.7 Mcell/s           0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Written full scale at typical                 0.930         0.915 to 0.945              V           tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Written span, every corner             0.795  0.930  1.074  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted bias, array, load and cell
-Written-cell INL                       0.041  0.043  0.074  at most 0.5 (stretch 0.25)  LSB         ss_cold, 85 C                      schematic, extracted bias, array, load and cell  met
-Full-scale settling to 0.5 LSB         4.7           9.6    at most 20 (stretch 12)     ns          ss_cold, -20 C                     schematic, extracted bias, array, load and cell  met
-Settling for the 12.5 ns word line     4.7           9.6    at most 11                  ns          ss_cold, -20 C                     schematic, extracted bias, array, load and cell  met
-PCASC rise at a full-scale step        29.5          42.0   at most 58                  mV          ff_hot, -20 C                      schematic, extracted bias, array, load and cell  met
-PCASC start-up after a supply ramp     0.84          1.11   at most 2                   us          ss_cold, 85 C                      schematic, extracted bias, array and load        met
-PCASC overshoot, 20 uA load step       0.01          0.02   at most 10                  %           ff_hot, -20 C                      schematic, extracted bias, array and load        met
-Mismatch INL, untrimmed, 30 samples    0.042         0.180  at most 0.5                 LSB         tt sample 7                        schematic, extracted bias, array and load        met
-Mismatch DNL, untrimmed, 30 samples    0.030         0.062  at most 0.5                 LSB         tt sample 10                       schematic, extracted bias, array and load        met
-Gain-trim error at tt, 30 samples      0.001         0.040  at most 0.1                 LSB         tt sample 27                       schematic, extracted bias, array and load        met
-Hold drift at 85 C, 100 us             0.078  0.113  0.214  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted bias, array, load and cell  met
-Power at 40 Mcell/s                           1.028         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Power at 66.7 Mcell/s                         1.104         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
-Unit output resistance to 1.11 V       3.0    10.1   16.9   at least 50                 MOhm        fs_cold, 85 C                      schematic, extracted bias, array and load        missed at fs_cold, 85 C
-Device voltage, driver and cell        1.673  1.845  2.017  at most 1.98                V           ff_hot, 85 C                       schematic, extracted bias, array, load and cell  missed at ff_hot, 85 C
-Pedestal bend                          0.015  0.022  0.033  at most 0.1                 LSB         ff_hot, 85 C                       schematic, extracted cell                        met
-Code 0 stored level                    2.1    2.7    3.3    at least 0                  mV          ss_cold, -20 C                     schematic, extracted cell                        met
-Model error, written cell              0.3    0.3    0.5    at most 6                   mV          ss_cold, -20 C                     model                                            met
-Model frame errors, 16 by 16           0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
-Model error at the 15 ns slot          0.3    0.3    0.9    at most 6                   mV          ss_cold, -20 C                     model                                            met
-Model frame errors at 66.7 Mcell/s     0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
-Sequencer bench failures                      0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                                              met
-Sequencer unknown outputs after reset         0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                                              met
-Sequencer setup slack                         0.081         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
-Sequencer hold slack                          0.052         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
-Sequencer routing violations                  0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout                                    met
-=====================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
+=======================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
+Parameter                                Min    Typ    Max    Limit                       Unit        Worst at                           View                                             Status
+=======================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
+Frame errors, 16-code frame              0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Frame errors at 50 Mcell/s                      0             at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Frame errors at 66.7 Mcell/s             0      0      0      at most 0                   cells       tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Written full scale at typical                   0.930         0.915 to 0.945              V           tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Written span, every corner               0.795  0.930  1.074  no row                      V           ff_hot, -20 C / ss_cold, 85 C      schematic, extracted bias, array, load and cell
+Written-cell INL                         0.041  0.043  0.074  at most 0.5 (stretch 0.25)  LSB         ss_cold, 85 C                      schematic, extracted bias, array, load and cell  met
+Full-scale settling to 0.5 LSB           4.7           9.6    at most 20 (stretch 12)     ns          ss_cold, -20 C                     schematic, extracted bias, array, load and cell  met
+Settling for the 12.5 ns word line       4.7           9.6    at most 11                  ns          ss_cold, -20 C                     schematic, extracted bias, array, load and cell  met
+PCASC rise at a full-scale step          29.5          42.0   at most 58                  mV          ff_hot, -20 C                      schematic, extracted bias, array, load and cell  met
+PCASC start-up after a 1 us supply ramp  0.84          1.11   at most 2                   us          ss_cold, 85 C                      schematic, extracted bias, array and load        met
+PCASC overshoot, 20 uA load step         0.01          0.02   at most 10                  %           ff_hot, -20 C                      schematic, extracted bias, array and load        met
+Mismatch INL, untrimmed, 30 samples      0.042         0.180  at most 0.5                 LSB         tt sample 7                        schematic, extracted bias, array and load        met
+Mismatch DNL, untrimmed, 30 samples      0.030         0.062  at most 0.5                 LSB         tt sample 10                       schematic, extracted bias, array and load        met
+Gain-trim error at tt, 30 samples        0.001         0.040  at most 0.1                 LSB         tt sample 27                       schematic, extracted bias, array and load        met
+Hold drift at 85 C, 100 us               0.078  0.113  0.214  at most 0.5                 LSB         sf_cold, 85 C                      schematic, extracted bias, array, load and cell  met
+Power at 40 Mcell/s                             1.028         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Power at 66.7 Mcell/s                           1.104         at most 1.3                 mW          tt, 27 C                           schematic, extracted bias, array, load and cell  met
+Unit output resistance to 1.11 V         3.0    10.1   16.9   at least 50                 MOhm        fs_cold, 85 C                      schematic, extracted bias, array and load        missed at fs_cold, 85 C
+Device voltage, driver and cell          1.673  1.845  2.017  at most 1.98                V           ff_hot, 85 C                       schematic, extracted bias, array, load and cell  missed at ff_hot, 85 C
+Pedestal bend                            0.015  0.022  0.033  at most 0.1                 LSB         ff_hot, 85 C                       schematic, extracted cell                        met
+Code 0 stored level                      2.1    2.7    3.3    at least 0                  mV          ss_cold, -20 C                     schematic, extracted cell                        met
+Model error, written cell                0.3    0.3    0.5    at most 6                   mV          ss_cold, -20 C                     model                                            met
+Model frame errors, 16 by 16             0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
+Model error at the 15 ns slot            0.3    0.3    0.9    at most 6                   mV          ss_cold, -20 C                     model                                            met
+Model frame errors at 66.7 Mcell/s       0      0      0      at most 0                   cells       tt, 27 C                           model                                            met
+Sequencer bench failures                        0             at most 0                   checks      RTL, COLUMNS = 1 and 16            RTL                                              met
+Sequencer unknown outputs after reset           0             at most 0                   outputs     RTL, COLUMNS = 1 and 16            RTL                                              met
+Sequencer setup slack                           0.081         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
+Sequencer hold slack                            0.052         at least 0                  ns          slow and fast Liberty, 5 % derate  routed layout                                    met
+Sequencer routing violations                    0             at most 0                   violations  routed sequencer, COLUMNS = 16     routed layout                                    met
+=======================================  =====  =====  =====  ==========================  ==========  =================================  ===============================================  =======================
 
 Two rows are missed. Device voltage: at ff_hot the supply is 1.98 V, the limit itself, so any
 edge that takes a node past a rail fails it. The worst figure is 2.017 V, as before the steering
@@ -344,44 +344,45 @@ Column matching and trim
 
 Two columns given one code store different levels, because mismatch between each column's
 reference and its 31 units sets its full scale. Over the 30 fixed-seed samples of bias, array
-and load, all drawn and extracted, the untrimmed DC full scale spreads with a sigma of 1.0 %
-of its mean at -20 C and 0.8 % at 85 C, so two columns can differ by more than 1 LSB at code
-31. Each column's bias therefore holds a fine gain trim: a 6-bit code on pins TC0..TC5 scales
-the reference current in 63 steps of about 0.27 % of full scale, from about 8.4 % down at code
-0 to about 8.1 % up at code 63. Code 32 leaves the full scale where TRIM sets it. TRIM stays
-the chip-wide setting of the unit current, and the fine code is set once a column.
+and load, all drawn and extracted, the untrimmed DC full scale at tt spreads with a sigma of
+0.86 % of its mean at -20 C and 0.68 % at 85 C, so two columns can store levels about 1 LSB
+apart at code 31 (0.97 LSB between the extreme samples at tt and -20 C). Each column's bias
+therefore holds a fine gain trim: a 6-bit code on pins TC0..TC5 scales the reference current
+in 63 steps of about 0.27 % of full scale, from about 8.4 % down at code 0 to about 8.1 % up
+at code 63. Code 32 leaves the full scale where TRIM sets it. TRIM stays the chip-wide setting
+of the unit current, and the fine code is set once a column.
 
 Fine trim (clema_bias, own rows of signoff/clema_bias.toml, 30 samples at tt, ss_cold and
-ff_hot, drawn bias extracted):
+ff_hot, drawn bias extracted, from the sign-off run named under Results):
 
 ========================================  ============  =================  ==========
 Parameter                                 Worst          Limit              Row
 ========================================  ============  =================  ==========
-Largest step of the unit current          0.290 %       at most 0.3 %      trim_step
-Smallest step (monotonic)                 0.245 %       at least 0.01 %    trim_monotonic
-Reach down, code 32 to code 0             8.41 %        at least 8 %       trim_range
-Reach up, code 32 to code 63              8.12 %        at least 8 %       trim_range_up
+Largest step of the unit current          0.287 %       at most 0.3 %      trim_step
+Smallest step (monotonic)                 0.241 %       at least 0.01 %    trim_monotonic
+Reach down, code 32 to code 0             8.22 %        at least 8 %       trim_range
+Reach up, code 32 to code 63              8.01 %        at least 8 %       trim_range_up
 ========================================  ============  =================  ==========
 
-Codes found at tt and 27 C, kept at every corner (gain_trim, 30 samples, sigma over mean of
-the DC full scale):
+Codes found at tt and 27 C, kept at every corner (gain_trim bench of the sign-off run named
+under Results, 30 samples, sigma over mean of the DC full scale):
 
 ==========  ===================  ===================  ===================  ===================
 Corner      untrimmed -20 C      trimmed -20 C        untrimmed 85 C       trimmed 85 C
 ==========  ===================  ===================  ===================  ===================
-tt          1.010 %              0.141 %              0.810 %              0.124 %
-ss_cold     1.019 %              0.151 %              0.814 %              0.114 %
-ff_hot      0.997 %              0.131 %              0.801 %              0.137 %
-sf_cold     0.999 %              0.133 %              0.803 %              0.132 %
-fs_cold     1.020 %              0.151 %              0.816 %              0.115 %
+tt          0.864 %              0.137 %              0.676 %              0.118 %
+ss_cold     0.863 %              0.150 %              0.666 %              0.113 %
+ff_hot      0.859 %              0.130 %              0.675 %              0.131 %
+sf_cold     0.850 %              0.128 %              0.663 %              0.120 %
+fs_cold     0.873 %              0.152 %              0.676 %              0.112 %
 ==========  ===================  ===================  ===================  ===================
 
 The rows trim_spread_cold and trim_spread_hot allow 0.27 % (three sigma is then 0.25 LSB at
 code 31), and trim_error holds every sample's trimmed span at tt within 0.1 LSB of the target:
-the worst is 0.041 LSB. In the model's frame of sixteen columns, with gains and codes taken
-from the same samples, the largest spread of one row's stored levels across the columns falls
-from 1.18 LSB untrimmed to 0.075 LSB trimmed at tt (1.07 to 1.21 and 0.068 to 0.076 LSB
-over the five corners, model).
+the worst is 0.040 LSB. In the model's frame of sixteen columns at 40 Mcell/s, with gains and
+codes taken from the same samples, the largest spread of one row's stored levels across the
+columns falls from 0.83 LSB untrimmed to 0.072 LSB trimmed at tt (0.75 to 0.84 and 0.065 to
+0.073 LSB over the five corners; model bench of the same run).
 
 Register map
 ~~~~~~~~~~~~
@@ -406,6 +407,10 @@ busy                              output     also high during the trim hold-off 
   write, and start is ignored meanwhile. The full scale takes up to 378 ns to settle within
   0.1 % after a fine-code step (fs_cold and 85 C, design sweep trim_settle), so no frame may
   start sooner.
+- The hold-off does not cover the bias's start-up. After power-up the first start must come
+  at least 2 us after VDD and IREF are both present (the PCASC start-up row: 1.11 us at worst
+  after a 1 us supply ramp). A frame started sooner, as when rst_n is released on power-good,
+  can be written near 0 V.
 - Several writes in a row each restart the hold-off when they are applied.
 
 Finding a column's code
@@ -573,5 +578,3 @@ Not built yet
 - The chip's array of columns is simulated in the model only (sixteen column models on one set
   of word lines, each with the gain of one mismatch sample and its trim code). The transistor
   column is one column, with the lumped gates of the other fifteen on each word line.
-- Fine trim sources that steer into a dump node instead of switching off, which would cut the
-  bias's kick after a code step and the 256-clock hold-off.

@@ -224,7 +224,7 @@ LINES = [
     ("Full-scale settling to 0.5 LSB", ["settling", "settling_stretch"], "tt", None),
     ("Settling for the 12.5 ns word line", ["settling_fast"], "tt", None),
     ("PCASC rise at a full-scale step", ["pcasc_excursion"], "tt", None),
-    ("PCASC start-up after a supply ramp", ["pcasc_startup"], "tt", None),
+    ("PCASC start-up after a 1 us supply ramp", ["pcasc_startup"], "tt", None),
     ("PCASC overshoot, 20 uA load step", ["pcasc_overshoot"], "tt", None),
     ("Mismatch INL, untrimmed, 30 samples", ["mismatch_inl"], None, None),
     ("Mismatch DNL, untrimmed, 30 samples", ["mismatch_dnl"], None, None),

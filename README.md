@@ -82,7 +82,10 @@ shadow register of column trim_col on a rising edge. The write reaches tc while 
 is idle, or on the clock that ends the frame when it comes during one, so a frame never sees
 two codes. busy stays high for 128 clocks (640 ns) after rst_n is released and after each
 applied write, because the bias's full scale takes up to 378 ns to settle within 0.1 % after a
-code step, and start is ignored meanwhile. Reset sets every code to 32.
+code step, and start is ignored meanwhile. Reset sets every code to 32. The hold-off does not
+cover the bias's start-up. After power-up the first start must come at least 2 us after VDD
+and IREF are both present (the pcasc_startup row, after a 1 us supply ramp); a frame started
+sooner, as when rst_n is released on power-good, can be written near 0 V.
 
 The sequencer's testbench (benches/sequencer/) drives one column model per lane and checks,
 for frames of random and edge codes at COLUMNS = 1 and 16, that every row stores its own code,
@@ -136,7 +139,7 @@ The trim rows' samples are the 30 fixed-seed mismatch samples of bias, array and
 | settling_stretch | 12 ns | 9.63 ns, met | ss_cold, -20 C |
 | settling_fast (own row, for the 12.5 ns word line) | 11 ns | 9.63 ns | ss_cold, -20 C (worst of 10) |
 | pcasc_excursion (own row, PCASC's rise at a full-scale step) | 58 mV | 42.0 mV | ff_hot, -20 C (worst of 10) |
-| pcasc_startup (own row) | 2 us | 1.11 us | ss_cold, 85 C (worst of 10) |
+| pcasc_startup (own row, after a 1 us supply ramp) | 2 us | 1.11 us | ss_cold, 85 C (worst of 10) |
 | pcasc_overshoot (own row) | 10 % | 0.016 % | ff_hot, -20 C (worst of 10) |
 | mismatch_inl | 0.5 LSB | 0.180 LSB | tt, worst of 30 samples |
 | mismatch_dnl | 0.5 LSB | 0.062 LSB | tt, worst of 30 samples |
