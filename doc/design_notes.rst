@@ -1128,6 +1128,16 @@ machine's runs of one tree differ by up to a third; a60ecb4's 24.1 minutes leave
 much margin. No row, corner, sample or fault was dropped; c9e4678's run ended with one fault
 open (load_dummy_open, then a listed miss), and every later run caught all four column faults.
 
+The clean ``.ci/run`` of 292601b, whose circuits, benches and scripts are those of a60ecb4
+and whose changes are in the README, the datasheet and one table label, took 29.3 minutes
+(1758 s) on this machine, in a fresh clone with an empty HOME and the system's Python first
+on PATH. It passed whole with the sign-off lines that the Results give (SIGNOFF OPEN for the
+column, with device_stress and unit_rout open; SIGNOFF PASS for the array, the bias, the cell
+and the load), and the rows compared with them (trim_error, trim_spread_cold and _hot, model,
+model_fast, pcasc_startup, device_stress and unit_rout) gave the same figures. 29.3 against
+24.1 minutes for one set of circuits lies inside the spread of up to a third between runs; it
+leaves 0.7 minutes below 30.
+
 Tried and not taken: ngspice's HSPICE compatibility mode (``set ngbehavior=hs`` in
 .spiceinit) cut the setup of 1,000 PMOS from 10.2 s to 1.7 s, but moved their operating
 point (1.969 against 1.958 nV on a leaking node), so its model evaluation is not the same; and
